@@ -1,0 +1,159 @@
+# =============================================================================
+# measure.py  LO frequency, phasors, I/Q error and settling
+# =============================================================================
+"""Measurements on uniformly or non-uniformly sampled transient traces.
+
+Image rejection follows the wanted sequence of the macro, in which Q lags
+I by 90 degrees.  For I = cos(wt) and Q = A cos(wt - lag) the wanted and
+image powers of I + jQ are 1 + 2 A sin(lag) + A^2 and 1 - 2 A sin(lag) + A^2.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A trace that does not give the asked figure."""
+
+
+# -----------------------------------------------------------------------------
+# Zero crossings and frequency
+# -----------------------------------------------------------------------------
+
+def rising_crossings(time, signal, level=0.0):
+    """Interpolated times at which signal rises through level."""
+    shifted = np.asarray(signal, dtype=float) - level
+    below = shifted[:-1] < 0.0
+    above = shifted[1:] >= 0.0
+    index = np.nonzero(below & above)[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = shifted[index], shifted[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def window(time, signal, start, stop=None):
+    stop = time[-1] if stop is None else stop
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return time[keep], np.asarray(signal)[keep]
+
+
+def frequency(time, signal, start, stop=None, cycles=20):
+    """Mean frequency from rising crossings of the mid level over at least cycles periods."""
+    time, signal = window(time, signal, start, stop)
+    level = 0.5 * (np.max(signal) + np.min(signal))
+    crossings = rising_crossings(time, signal, level)
+    if crossings.size < cycles + 1:
+        raise MeasureError(f"{crossings.size} crossings, fewer than {cycles + 1}")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+# -----------------------------------------------------------------------------
+# Fundamental phasors
+# -----------------------------------------------------------------------------
+
+def phasor(time, signal, freq, stop=None, cycles=20, points=64):
+    """Complex fundamental (peak amplitude, cosine phase) over whole cycles ending at stop."""
+    stop = time[-1] if stop is None else stop
+    start = stop - cycles / freq
+    if start < time[0]:
+        raise MeasureError(f"trace shorter than {cycles} cycles")
+    grid = start + np.arange(cycles * points) / (points * freq)
+    samples = np.interp(grid, time, signal)
+    basis = np.exp(-2j * np.pi * freq * (grid - grid[0]))
+    return 2.0 * np.mean(samples * basis) * np.exp(-2j * np.pi * freq * grid[0])
+
+
+def harmonic_ratio(time, signal, freq, order, stop=None, cycles=20):
+    """Amplitude of harmonic order relative to the fundamental."""
+    fundamental = phasor(time, signal, freq, stop, cycles)
+    harmonic = phasor(time, signal, order * freq, stop, cycles * order)
+    return abs(harmonic) / abs(fundamental)
+
+
+def iq_error(i_phasor, q_phasor):
+    """Return (lag_deg, ratio): the phase by which Q lags I, and |Q| / |I|."""
+    if abs(i_phasor) == 0.0 or abs(q_phasor) == 0.0:
+        raise MeasureError("zero LO amplitude")
+    lag = math.degrees(np.angle(i_phasor / q_phasor))
+    return lag, abs(q_phasor) / abs(i_phasor)
+
+
+def image_rejection_db(lag_deg, ratio):
+    """Wanted-to-image power ratio of I + jQ, negative for the swapped sequence."""
+    cross = 2.0 * ratio * math.sin(math.radians(lag_deg))
+    wanted = 1.0 + cross + ratio * ratio
+    image = 1.0 - cross + ratio * ratio
+    if image <= 0.0:
+        return math.inf
+    if wanted <= 0.0:
+        return -math.inf
+    return 10.0 * math.log10(wanted / image)
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def cycle_track(time, signal, start):
+    """Per-cycle (end time, frequency, amplitude) from successive rising crossings."""
+    time, signal = window(time, signal, start)
+    crossings = rising_crossings(time, signal, 0.0)
+    if crossings.size < 3:
+        raise MeasureError("no oscillation after start")
+    ends, freqs, amps = [], [], []
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        keep = (time >= first) & (time <= last)
+        if np.count_nonzero(keep) < 4:
+            continue
+        piece = signal[keep]
+        ends.append(last)
+        freqs.append(1.0 / (last - first))
+        amps.append(0.5 * (np.max(piece) - np.min(piece)))
+    return np.array(ends), np.array(freqs), np.array(amps)
+
+
+def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycles=20, average=4,
+                  final_spread=0.03):
+    """Time from start until frequency stays within freq_tol and amplitude above amp_share of final.
+
+    Frequency is averaged over a few cycles because a single period read from
+    interpolated crossings carries the simulator's step noise.
+    """
+    ends, freqs, amps = cycle_track(time, signal, start)
+    if ends.size < final_cycles + average:
+        raise MeasureError(f"{ends.size} cycles, too few to find the final value")
+    kernel = np.ones(average) / average
+    smooth = np.convolve(freqs, kernel, mode="valid")
+    smooth_ends = ends[average - 1:]
+    final_freq = np.mean(freqs[-final_cycles:])
+    final_amp = np.mean(amps[-final_cycles:])
+
+    # final window must itself be steady, or a slow ramp reads as settled
+    tail_amps = amps[-final_cycles:]
+    if (np.max(tail_amps) - np.min(tail_amps)) > final_spread * final_amp:
+        raise MeasureError("amplitude still moving in the final window")
+    if np.any(np.abs(smooth[-final_cycles:] / final_freq - 1.0) > freq_tol):
+        raise MeasureError("frequency still moving in the final window")
+
+    bad_freq = np.abs(smooth / final_freq - 1.0) > freq_tol
+    bad_amp = amps < amp_share * final_amp
+    last_bad = start
+    if np.any(bad_freq):
+        last_bad = max(last_bad, smooth_ends[np.nonzero(bad_freq)[0][-1]])
+    if np.any(bad_amp):
+        last_bad = max(last_bad, ends[np.nonzero(bad_amp)[0][-1]])
+    if last_bad >= ends[-final_cycles]:
+        raise MeasureError("not settled before the final window")
+    return last_bad - start
+
+
+def worst(values, pick):
+    """Smallest (pick='min') or largest (pick='max') of named values, with its name."""
+    if not values:
+        raise MeasureError("no values to compare")
+    choose = min if pick == "min" else max
+    name = choose(values, key=lambda key: values[key])
+    return name, values[name]
