@@ -50,14 +50,39 @@ def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES):
 # Benches
 # -----------------------------------------------------------------------------
 
+def stress(traces):
+    """Peak terminal voltages of the pair and the varactors."""
+    tank_p, tank_n = traces["v(xdut.tank_p)"], traces["v(xdut.tank_n)"]
+    common = traces["v(xdut.xcore.common)"]
+    vtune = traces["v(vtune)"]
+    # cross-coupling makes the pair's peak VGS and peak VDS the same node pair
+    pair = max(np.max(tank_p - common), np.max(tank_n - common))
+    return {
+        "vds_pair_max_v":      pair,
+        "vgs_pair_max_v":      pair,
+        "vgs_varactor_max_v":  max(np.max(tank_p - vtune), np.max(tank_n - vtune)),
+    }
+
+
+STRESS_NODES = TANK_NODES + ["v(xdut.xcore.common)", "v(vtune)"]
+
+
 def macro(folder):
-    time, traces = waveform.read(folder / "macro.raw", LO_NODES + TANK_NODES)
+    time, traces = waveform.read(folder / "macro.raw", LO_NODES + STRESS_NODES + ["i(vdd)"])
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
     start = time[-1] - 60e-9
     freq = measure.frequency(time, tank, start)
     emit("f_ghz", freq / 1e9)
     emit("tank_amp_v", abs(measure.phasor(time, tank, freq, cycles=MEASURE_CYCLES)))
     for name, value in lo_figures(time, traces, freq).items():
+        emit(name, value)
+
+    # supply current over whole LO cycles
+    cycles = math.floor(60e-9 * freq)
+    grid = np.linspace(time[-1] - cycles / freq, time[-1], 64 * cycles + 1)
+    emit("idd_ma", -np.mean(np.interp(grid, time, traces["i(vdd)"])) * 1e3)
+
+    for name, value in stress(traces).items():
         emit(name, value)
 
 

@@ -1,0 +1,76 @@
+WHELM quadrature path from a replica tank into the mixer switch pairs
+
+.include benches/fixture.spice
+
+* ============================================================================
+* Drive
+* ============================================================================
+.param f_lo   = 1.895g
+.param period = {1 / f_lo}
+.param edge   = 60p
+
+* ============================================================================
+* Supplies
+* ============================================================================
+Vdd     vdd     0       {vdd}
+Vbench  vbench  0       {vdd}
+
+* ============================================================================
+* Replica tank
+* ============================================================================
+* Two coils and a fixed capacitance resonate at 1.895 GHz with the filter's
+* own input load, and a trapezoidal current of the tail's 4 mA is steered
+* between the sides, so the drive carries the tank's impedance and harmonics.
+Xcoil_p  tank_p  vdd  whelm_coil
+Xcoil_n  tank_n  vdd  whelm_coil
+Cfix_p   tank_p  0    1.76p
+Cfix_n   tank_n  0    1.76p
+Itail_p  tank_p  0    pulse(0  4m 0 {edge} {edge} {period / 2 - edge} {period})
+Itail_n  tank_n  0    pulse(4m 0  0 {edge} {edge} {period / 2 - edge} {period})
+
+* ============================================================================
+* Bias, filter and limiters
+* ============================================================================
+Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
+Xref    iref vbench iref_sink
+Ven     en   0      {vdd}
+
+Xdut    tank_p tank_n vbn_sf vcm i_p i_n q_p q_n vdd 0 whelm_quad
+
+* I chain
+Xcml_i1 i_p   i_n   i1_p  i1_n  vbn_cml vdd 0 whelm_cml
+Xcml_i2 i1_p  i1_n  i2_p  i2_n  vbn_cml vdd 0 whelm_cml
+Xcml_i3 i2_p  i2_n  lo_ip lo_in vbn_cml vdd 0 whelm_cml
+
+* Q chain
+Xcml_q1 q_p   q_n   q1_p  q1_n  vbn_cml vdd 0 whelm_cml
+Xcml_q2 q1_p  q1_n  q2_p  q2_n  vbn_cml vdd 0 whelm_cml
+Xcml_q3 q2_p  q2_n  lo_qp lo_qn vbn_cml vdd 0 whelm_cml
+
+* estimated wiring as in the top cell
+Cw_i1p  i1_p  0 8f
+Cw_i1n  i1_n  0 8f
+Cw_i2p  i2_p  0 8f
+Cw_i2n  i2_n  0 8f
+Cw_q1p  q1_p  0 8f
+Cw_q1n  q1_n  0 8f
+Cw_q2p  q2_p  0 8f
+Cw_q2n  q2_n  0 8f
+Cw_lip  lo_ip 0 30f
+Cw_lin  lo_in 0 30f
+Cw_lqp  lo_qp 0 30f
+Cw_lqn  lo_qn 0 30f
+
+* mixer switch pairs
+Xmix_i  lo_ip lo_in vbench mixer_pair
+Xmix_q  lo_qp lo_qn vbench mixer_pair
+
+* ============================================================================
+* Run
+* ============================================================================
+.control
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.follower_p) v(xdut.follower_n)
+tran 1p 20n 0 2p
+write quad.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.follower_p) v(xdut.follower_n)
+.endc
+.end

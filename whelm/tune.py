@@ -1,0 +1,139 @@
+# =============================================================================
+# tune.py  band-code search and Vtune sweep for the tune bench
+# =============================================================================
+"""Run as `python3 -m whelm.tune` from the project root, as a command bench.
+
+Each band code is one transient of benches/tune.sp in which Vtune is stepped
+through the 1 kOhm from 0.2 to 1.6 V, so the oscillator starts only once per
+code.  The search starts at the nominal code and moves one code at a time
+toward the side that misses.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from whelm import measure, waveform
+
+F_LOW_LIMIT = 1.87e9
+F_HIGH_LIMIT = 1.92e9
+NOMINAL_CODE = 3
+MAX_RUNS = 4
+
+VTUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
+FIRST_HOLD = 50e-9       # enable, start-up and settling at 0.2 V
+HOLD = 15e-9             # each later Vtune step
+WINDOW = 12e-9           # measured tail of every hold, over 20 cycles
+EDGE = 0.1e-9
+STOP = FIRST_HOLD + HOLD * (len(VTUNE_STEPS) - 1)
+
+# command benches get no .spiceinit of their own, so write the project's
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def vtune_pwl():
+    points = [(0.0, VTUNE_STEPS[0])]
+    for k, value in enumerate(VTUNE_STEPS[1:]):
+        switch = FIRST_HOLD + HOLD * k
+        points += [(switch, VTUNE_STEPS[k]), (switch + EDGE, value)]
+    return "pwl(" + " ".join(f"{t * 1e9:.4g}n {v:.3g}" for t, v in points) + ")"
+
+
+def hold_ends():
+    return [FIRST_HOLD + HOLD * k for k in range(len(VTUNE_STEPS))]
+
+
+def build_deck(root, template, code):
+    lines = template.read_text().splitlines()
+    deck = [lines[0],
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {root / line.split()[1]}"
+        elif line.startswith(".param code"):
+            line = f".param code  = {code}"
+        elif line.startswith("Vtset"):
+            line = f"Vtset   vtset   0       {vtune_pwl()}"
+        elif line.startswith("tran "):
+            line = f"tran 2p {STOP * 1e9:.4g}n 0 4p"
+        elif line.startswith("write "):
+            line = line.replace("tune.raw", f"tune_code{code}.raw")
+        deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def sweep(root, folder, code):
+    """Frequencies at every Vtune step of one band code."""
+    deck = folder / f"tune_code{code}.sp"
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck.write_text(build_deck(root, root / "benches" / "tune.sp", code))
+    with open(folder / f"tune_code{code}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed at code {code}")
+    time, traces = waveform.read(folder / f"tune_code{code}.raw", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
+    tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
+    return np.array([measure.frequency(time, tank, end - WINDOW, end) for end in hold_ends()])
+
+
+def search(root, folder):
+    results = {}
+    code = NOMINAL_CODE
+    for _ in range(MAX_RUNS):
+        freqs = sweep(root, folder, code)
+        results[code] = freqs
+        low, high = freqs[0], freqs[-1]
+        print(f"code{code}_f_low_ghz = {low / 1e9:.6g}")
+        print(f"code{code}_f_high_ghz = {high / 1e9:.6g}")
+        if low <= F_LOW_LIMIT and high >= F_HIGH_LIMIT:
+            break
+        if low > F_LOW_LIMIT and high >= F_HIGH_LIMIT:
+            step = 1
+        elif high < F_HIGH_LIMIT and low <= F_LOW_LIMIT:
+            step = -1
+        else:
+            break
+        code += step
+        if code in results or not 0 <= code <= 7:
+            break
+
+    # covering code, else the one that misses least
+    def miss(item):
+        freqs = item[1]
+        return max(freqs[0] - F_LOW_LIMIT, F_HIGH_LIMIT - freqs[-1], 0.0)
+
+    return min(results.items(), key=miss)
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    try:
+        code, freqs = search(root, folder)
+    except (measure.MeasureError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    slopes = np.diff(freqs) / np.diff(VTUNE_STEPS)
+    print(f"code = {code}")
+    print(f"f_low_ghz = {freqs[0] / 1e9:.6g}")
+    print(f"f_high_ghz = {freqs[-1] / 1e9:.6g}")
+    print(f"kvco_mhz_v = {np.max(np.abs(slopes)) / 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
