@@ -22,6 +22,6 @@ XMout common  set    0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8  as=5.8  p
 * ----------------------------------------------------------------------------
 .subckt iref_sink iref vbench
 Iset  vbench  set 50u
-XMset set     set 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMout iref    set 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMset set     set 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMout iref    set 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 .ends

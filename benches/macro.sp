@@ -6,7 +6,7 @@ WHELM macro at the nominal code and the 1.895 GHz tuning point
 * ============================================================================
 * Operating point
 * ============================================================================
-.param vtune = 0.95
+.param vtune = 1.0
 .param code  = 3
 
 * ============================================================================
@@ -46,8 +46,8 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 2.5u 0)
 * ============================================================================
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) vdd#branch
-save v(xdut.xcore.common)
+save v(xdut.xcore.tail)
 tran 2p 150n 0 4p
-write macro.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.common) vdd#branch
+write macro.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail) vdd#branch
 .endc
 .end

@@ -18,13 +18,15 @@ Vbench  vbench  0       {vdd}
 * ============================================================================
 * Replica tank
 * ============================================================================
-* Two coils and a fixed capacitance resonate at 1.895 GHz with the filter's
+* Two coils and a fixed capacitance resonate at 1.897 GHz with the filter's
 * own input load, and a trapezoidal current of the tail's 4 mA is steered
 * between the sides, so the drive carries the tank's impedance and harmonics.
-Xcoil_p  tank_p  vdd  whelm_coil
-Xcoil_n  tank_n  vdd  whelm_coil
-Cfix_p   tank_p  0    1.76p
-Cfix_n   tank_n  0    1.76p
+* Rloss stands for the pair and varactor loss and brings Rdiff to 330 Ohm.
+Xcoil_p  tank_p  vdd     whelm_coil
+Xcoil_n  tank_n  vdd     whelm_coil
+Cfix_p   tank_p  0       1.845p
+Cfix_n   tank_n  0       1.845p
+Rloss    tank_p  tank_n  2.5k
 Itail_p  tank_p  0    pulse(0  4m 0 {edge} {edge} {period / 2 - edge} {period})
 Itail_n  tank_n  0    pulse(4m 0  0 {edge} {edge} {period / 2 - edge} {period})
 
@@ -69,8 +71,8 @@ Xmix_q  lo_qp lo_qn vbench mixer_pair
 * Run
 * ============================================================================
 .control
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.follower_p) v(xdut.follower_n)
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.drive_p) v(xdut.drive_n)
 tran 1p 20n 0 2p
-write quad.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.follower_p) v(xdut.follower_n)
+write quad.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.drive_p) v(xdut.drive_n)
 .endc
 .end

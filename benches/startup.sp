@@ -45,30 +45,30 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 2.5u 0)
 * Run
 * ============================================================================
 .control
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.common)
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail)
 
 alterparam code = 0
 alterparam vtune = 0.2
 reset
 tran 2p 100n 0 4p
-write startup_c0_v02.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.common)
+write startup_c0_v02.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail)
 
 alterparam code = 0
 alterparam vtune = 1.6
 reset
 tran 2p 100n 0 4p
-write startup_c0_v16.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.common)
+write startup_c0_v16.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail)
 
 alterparam code = 7
 alterparam vtune = 0.2
 reset
 tran 2p 100n 0 4p
-write startup_c7_v02.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.common)
+write startup_c7_v02.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail)
 
 alterparam code = 7
 alterparam vtune = 1.6
 reset
 tran 2p 100n 0 4p
-write startup_c7_v16.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.common)
+write startup_c7_v16.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail)
 .endc
 .end

@@ -6,7 +6,7 @@ WHELM wake-up from enable
 * ============================================================================
 * Operating point
 * ============================================================================
-.param vtune = 0.95
+.param vtune = 1.0
 .param code  = 3
 
 * ============================================================================

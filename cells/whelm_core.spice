@@ -4,14 +4,14 @@
 .subckt whelm_core tank_p tank_n vbn_core vss
 
 * cross-coupled pair
-XMpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ gm 23 mS at ss_hot for loop gain 3
-XMpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
+XMpair_p tank_p tank_n   tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58   as=58   pd=423.2  ps=423.2   $ loop gain 3 at ss_hot, code 7
+XMpair_n tank_n tank_p   tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58   as=58   pd=423.2  ps=423.2
 
 * tail source
-XMtail   tail   vbn_core vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56   $ 16 bias units, 4 mA, long L keeps gm low
+XMtail   tail   vbn_core vss  vss sky130_fd_pr__nfet_01v8 w=160 l=1    nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56  $ 16 bias units for 4 mA, long L keeps gm low
 
 * tail capacitor
-XCtail   tail   vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                   $ 1.8 pF, 23 Ohm at 2f0
+XCtail   tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                     $ 1.8 pF, 23 Ohm at 2f0
 
 * wiring
 Cwire_tank_p  tank_p   vss 30f

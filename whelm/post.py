@@ -53,7 +53,7 @@ def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES):
 def stress(traces):
     """Peak terminal voltages of the pair and the varactors."""
     tank_p, tank_n = traces["v(xdut.tank_p)"], traces["v(xdut.tank_n)"]
-    common = traces["v(xdut.xcore.common)"]
+    common = traces["v(xdut.xcore.tail)"]
     vtune = traces["v(vtune)"]
     # cross-coupling makes the pair's peak VGS and peak VDS the same node pair
     pair = max(np.max(tank_p - common), np.max(tank_n - common))
@@ -64,7 +64,7 @@ def stress(traces):
     }
 
 
-STRESS_NODES = TANK_NODES + ["v(xdut.xcore.common)", "v(vtune)"]
+STRESS_NODES = TANK_NODES + ["v(xdut.xcore.tail)", "v(vtune)"]
 
 
 def macro(folder):
@@ -87,27 +87,31 @@ def macro(folder):
 
 
 def startup(folder):
-    amplitudes = {}
+    amplitudes, peaks = {}, {}
     for raw in sorted(folder.glob("startup_*.raw")):
-        time, traces = waveform.read(raw, LO_NODES)
+        time, traces = waveform.read(raw, LO_NODES + STRESS_NODES)
         i_diff = traces["v(lo_ip)"] - traces["v(lo_in)"]
         freq = measure.frequency(time, i_diff, time[-1] - 30e-9)
         figures = lo_figures(time, traces, freq)
         amplitudes[raw.stem] = figures["lo_amp_v"]
         print(f"{raw.stem}_f_ghz = {freq / 1e9:.6g}")
         print(f"{raw.stem}_amp_v = {figures['lo_amp_v']:.6g}")
+        for name, value in stress(traces).items():
+            peaks[name] = max(peaks.get(name, value), value)
     if len(amplitudes) != 4:
         raise measure.MeasureError(f"{len(amplitudes)} start-up runs found, 4 expected")
     _, lowest = measure.worst(amplitudes, "min")
     emit("min_amp_v", lowest)
+    for name, value in peaks.items():
+        emit(name, value)
 
 
 def quad(folder):
-    nodes = LO_NODES + ["v(xdut.follower_p)", "v(xdut.follower_n)"]
+    nodes = LO_NODES + ["v(xdut.drive_p)", "v(xdut.drive_n)"]
     time, traces = waveform.read(folder / "quad.raw", nodes)
     for name, value in lo_figures(time, traces, F_DRIVE, cycles=20).items():
         emit(name, value)
-    follower = traces["v(xdut.follower_p)"] - traces["v(xdut.follower_n)"]
+    follower = traces["v(xdut.drive_p)"] - traces["v(xdut.drive_n)"]
     third = measure.harmonic_ratio(time, follower, F_DRIVE, 3, cycles=20)
     emit("h3_filter_in_db", 20.0 * math.log10(third))
 
