@@ -79,8 +79,9 @@ release names that release.
      - serious
      - The ``quad`` bench is driven from a replica tank of two coils and a
        fixed capacitance, fed by a trapezoidal current of the tail's value.
-     - ``quad`` prints ``h3_filter_in_db`` at the follower outputs, and its
-       phase is compared with ``macro`` at tt.
+     - ``quad`` prints ``h3_filter_in_db`` at the follower outputs (-38.2 dB
+       at tt). Its phase at tt (90.26 degrees, nominal sample) lies within
+       1 degree of the ``macro`` phase (89.30 degrees), schematic.
    * - R7
      - Pulling the PMOS gates to vdd and the iref pin to vss acts on one node
        and shorts vdd to vss in power-down. Pulling only the gates up leaves
@@ -114,7 +115,8 @@ release names that release.
        settles within the wake-up budget adds noise worth the phase-noise
        margin. The peak voltages are reported.
      - ``macro`` and ``startup`` print the peak VGS and VDS of the pair and
-       the peak varactor VGS at every corner, ``startup`` at Vtune = 0.2 V.
+       the peak varactor VGS at every corner. At ff_hot ``startup`` reads
+       2.90 V varactor VGS and 2.48 V pair VDS (schematic).
    * - R11
      - The first corners left out the least-gain case (ss, 1.62 V, 85 C) and
        the RC extremes with temperature (0.74 to 1.31 of typical).
@@ -146,8 +148,10 @@ release names that release.
      - Once ``whelm_quad`` is drawn, the ``quad``, ``tune`` and ``macro``
        benches must use its netlist extracted in the same CI run, with
        parasitics and device mismatch, and must fail if it is missing.
-     - Second release (layout). Listed in the pending file until the
-       extracted netlist is in those benches.
+     - The case holds on the schematic. 10 fF added to the Q filter outputs
+       moved the ``quad`` bench at tt from 90.26 to 91.95 degrees and from
+       52.5 to 35.3 dB (nominal sample). Second release (layout), listed in
+       the pending file until then.
    * - R15
      - The phase-noise plan counts tail noise at 2f0 only. Reference-mirror
        noise at 1 MHz modulates the tail current and the amplitude, which
@@ -158,4 +162,10 @@ release names that release.
        with whelm_bias included, times the simulated frequency change per
        ampere of tail current. A bypassed vbn_core filter joins the design
        if the total needs it.
-     - Third release (model). Listed in the pending file until then.
+     - The case holds, and is worse than estimated. At tt the
+       ``tail_noise`` bench gives 843 pA/rtHz at 1 MHz with whelm_bias
+       (``.noise``), and the ``pushing`` bench gives -23.8 MHz/mA, which
+       together come to about -97 dBc/Hz. A trial run with the tail gate
+       held by a noiseless source gave 45.6 pA/rtHz, so nearly all of it
+       is the bias chain. Third release (model and vbn_core filter), listed
+       in the pending file until then.

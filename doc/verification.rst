@@ -25,7 +25,7 @@ following table.
      - Circuit
      - Figures
    * - macro
-     - whole macro, code 3, Vtune 0.95 V, 150 ns from enable
+     - whole macro, code 3, Vtune 1.0 V, 150 ns from enable
      - f_ghz, iq_phase_deg, lo_amp_v, irr_db, idd_ma, tank_amp_v, peak
        voltages
    * - startup
@@ -40,11 +40,18 @@ following table.
        driven from a replica tank, 30 samples
      - irr_db, iq_phase_deg, lo_amp_v, h3_filter_in_db
    * - wake
-     - whole macro, en rising at 5 ns, 260 ns
+     - whole macro, code 3, Vtune 1.0 V, en rising at 5 ns, 260 ns
      - settle_ns
    * - pd
      - whole macro, en low, code 7, reference sink on
      - idd_ua
+   * - tail_noise
+     - whelm_bias and whelm_core, tank nodes on one sense resistor,
+       ``.noise`` at 1 MHz
+     - tail_ma, tail_noise_pa (no row yet)
+   * - pushing
+     - whole macro at code 3, run twice with 0.2 mA added to the tail
+     - pushing_mhz_ma (no row yet)
 
 2. Extracted filter
 ===================

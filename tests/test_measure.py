@@ -150,3 +150,15 @@ def test_missing_trace_fails(simulate):
 def test_bench_script_fails_without_raw(tmp_path, capsys):
     assert post.main(["post", "macro", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_pushing_is_signed_slope(simulate, tmp_path, capsys):
+    # 1.895 GHz, then 1.890 GHz with 0.2 mA more: -25 MHz/mA
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    for index in (0, 1):
+        simulate(f"pushing_{index}").rename(folder / f"pushing_{index}.raw")
+    assert post.main(["post", "pushing", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pushing_mhz_ma"]) == pytest.approx(-25.0, abs=0.01)
+    assert float(printed["f_ghz"]) == pytest.approx(1.895, abs=1e-5)

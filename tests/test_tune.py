@@ -61,3 +61,20 @@ def test_main_fails_without_sign_off_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert tune.main() == 2
+
+
+def test_search_centres_a_code_with_little_room(monkeypatch):
+    # code 3 covers with 2 MHz at the low end, code 4 with 22 MHz
+    table = {3: (1.868e9, 1.98e9), 4: (1.848e9, 1.958e9)}
+    sweep, calls = fake_sweeps(table)
+    monkeypatch.setattr(tune, "sweep", sweep)
+    code, _ = tune.search(None, None)
+    assert calls == [3, 4] and code == 4
+
+
+def test_search_keeps_first_code_when_neighbour_misses(monkeypatch):
+    table = {3: (1.865e9, 1.93e9), 4: (1.845e9, 1.905e9)}
+    sweep, calls = fake_sweeps(table)
+    monkeypatch.setattr(tune, "sweep", sweep)
+    code, _ = tune.search(None, None)
+    assert calls == [3, 4] and code == 3

@@ -130,7 +130,20 @@ def wake(folder):
     emit("settle_ns", slowest * 1e9)
 
 
-BENCHES = {"macro": macro, "startup": startup, "quad": quad, "wake": wake}
+PUSHING_STEP_MA = 0.2    # extra tail current of the second run in benches/pushing.sp
+
+
+def pushing(folder):
+    freqs = []
+    for index in (0, 1):
+        time, traces = waveform.read(folder / f"pushing_{index}.raw", TANK_NODES)
+        tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
+        freqs.append(measure.frequency(time, tank, time[-1] - 60e-9))
+    emit("f_ghz", freqs[0] / 1e9)
+    emit("pushing_mhz_ma", (freqs[1] - freqs[0]) / 1e6 / PUSHING_STEP_MA)
+
+
+BENCHES = {"macro": macro, "startup": startup, "quad": quad, "wake": wake, "pushing": pushing}
 
 
 def main(argv):

@@ -6,7 +6,7 @@
 Each band code is one transient of benches/tune.sp in which Vtune is stepped
 through the 1 kOhm from 0.2 to 1.6 V, so the oscillator starts only once per
 code.  The search starts at the nominal code and moves one code at a time
-toward the side that misses.
+toward the side that misses or has the least room.
 """
 
 import os
@@ -22,6 +22,7 @@ F_LOW_LIMIT = 1.87e9
 F_HIGH_LIMIT = 1.92e9
 NOMINAL_CODE = 3
 MAX_RUNS = 4
+MARGIN = 10e6
 
 VTUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
 FIRST_HOLD = 50e-9       # enable, start-up and settling at 0.2 V
@@ -86,20 +87,32 @@ def sweep(root, folder, code):
     return np.array([measure.frequency(time, tank, end - WINDOW, end) for end in hold_ends()])
 
 
+def margins(freqs):
+    """Room below 1.87 GHz at Vtune = 0.2 V and above 1.92 GHz at 1.6 V."""
+    return F_LOW_LIMIT - freqs[0], freqs[-1] - F_HIGH_LIMIT
+
+
 def search(root, folder):
+    """Covering code with the widest margin at its worse end, else the one that misses least.
+
+    A covering code with less than MARGIN at one end is followed by one more
+    run at the neighbour on that side, because a higher code lowers both ends.
+    """
     results = {}
     code = NOMINAL_CODE
     for _ in range(MAX_RUNS):
         freqs = sweep(root, folder, code)
         results[code] = freqs
-        low, high = freqs[0], freqs[-1]
-        print(f"code{code}_f_low_ghz = {low / 1e9:.6g}")
-        print(f"code{code}_f_high_ghz = {high / 1e9:.6g}")
-        if low <= F_LOW_LIMIT and high >= F_HIGH_LIMIT:
-            break
-        if low > F_LOW_LIMIT and high >= F_HIGH_LIMIT:
+        print(f"code{code}_f_low_ghz = {freqs[0] / 1e9:.6g}")
+        print(f"code{code}_f_high_ghz = {freqs[-1] / 1e9:.6g}")
+        low_room, high_room = margins(freqs)
+        if low_room >= 0 and high_room >= 0:
+            if min(low_room, high_room) >= MARGIN:
+                break
+            step = 1 if low_room < high_room else -1
+        elif high_room >= 0:
             step = 1
-        elif high < F_HIGH_LIMIT and low <= F_LOW_LIMIT:
+        elif low_room >= 0:
             step = -1
         else:
             break
@@ -107,12 +120,7 @@ def search(root, folder):
         if code in results or not 0 <= code <= 7:
             break
 
-    # covering code, else the one that misses least
-    def miss(item):
-        freqs = item[1]
-        return max(freqs[0] - F_LOW_LIMIT, F_HIGH_LIMIT - freqs[-1], 0.0)
-
-    return min(results.items(), key=miss)
+    return max(results.items(), key=lambda item: min(margins(item[1])))
 
 
 def main():

@@ -1,0 +1,61 @@
+WHELM frequency pushing by the tail current
+
+.include cells/whelm.spice
+.include benches/fixture.spice
+
+* ============================================================================
+* Operating point
+* ============================================================================
+.param vtune = 1.0
+.param code  = 3
+.param extra = 0
+
+* ============================================================================
+* Supplies
+* ============================================================================
+Vdd     vdd     0       {vdd}
+Vbench  vbench  0       {vdd}
+
+* ============================================================================
+* Macro and its loads
+* ============================================================================
+Xdut    vdd 0 iref en vtune b0 b1 b2 lo_ip lo_in lo_qp lo_qn whelm
+
+Xref    iref   vbench         iref_sink
+Xmix_i  lo_ip  lo_in  vbench  mixer_pair
+Xmix_q  lo_qp  lo_qn  vbench  mixer_pair
+
+* loop-filter resistance
+Vtset   vtset   0       {vtune}
+Rtune   vtset   vtune   1k
+
+* band code and enable, CMOS levels through 1 kOhm
+Vb0     b0set   0       {vdd * (code - 2 * floor(code / 2))}
+Vb1     b1set   0       {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vb2     b2set   0       {vdd * floor(code / 4)}
+Rb0     b0set   b0      1k
+Rb1     b1set   b1      1k
+Rb2     b2set   b2      1k
+Ven     enset   0       pwl(0 0 2n 0 2.1n {vdd})
+Ren     enset   en      1k
+
+* extra tail current, stepped by the run below
+Iextra  xdut.xcore.tail 0 {extra}
+
+* tank noise start, 2.5 uA rms in 10 ps samples (4kT F / Rp over 50 GHz, F = 2.5)
+Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 2.5u 0)
+
+* ============================================================================
+* Run
+* ============================================================================
+.control
+save v(xdut.tank_p) v(xdut.tank_n)
+tran 2p 150n 0 4p
+write pushing_0.raw v(xdut.tank_p) v(xdut.tank_n)
+
+alterparam extra = 200u
+reset
+tran 2p 150n 0 4p
+write pushing_1.raw v(xdut.tank_p) v(xdut.tank_n)
+.endc
+.end
