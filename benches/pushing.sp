@@ -42,8 +42,8 @@ Ren     enset   en      1k
 * extra tail current, stepped by the run below
 Iextra  xdut.xcore.tail 0 {extra}
 
-* tank noise start, 2.5 uA rms in 10 ps samples (4kT F / Rp over 50 GHz, F = 2.5)
-Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 2.5u 0)
+* tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
+Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
 * ============================================================================
 * Run

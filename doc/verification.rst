@@ -11,8 +11,10 @@ WHELM verification
 
 Every bench is a plain ngspice deck in ``benches/`` except ``tune``, a command
 bench driven by ``whelm/tune.py``. Each oscillator bench starts from a seeded
-``trrandom`` current across the tank (2.5 uA rms in 10 ps samples, the tank's
-thermal noise for F = 2.5 over 50 GHz), never from an initial condition. The
+``trrandom`` current across the tank, never from an initial condition. Its
+4.4 uA rms in 10 ps samples is the tank's own noise current at the core's
+operating point (19.7 pA/rtHz at 1.895 GHz from the ``start_noise`` bench at
+tt, ``.noise``) over the 50 GHz bandwidth of the samples. The
 mixer switch pairs, their 1 mA sinks and the 50 uA reference sink run from
 the bench supply ``Vbench``, so supply currents are those of the macro's vdd
 pin alone. Vtune always comes through 1 kOhm. The benches are listed in the
@@ -45,6 +47,10 @@ following table.
    * - pd
      - whole macro, en low, code 7, reference sink on
      - idd_ua
+   * - start_noise
+     - whelm_bias, whelm_core, whelm_tank and the coils at their operating
+       point, ``.noise`` at 1.895 GHz
+     - noise_pa, start_noise_ua (no row)
    * - tail_noise
      - whelm_bias and whelm_core, tank nodes on one sense resistor,
        ``.noise`` at 1 MHz
