@@ -131,7 +131,7 @@ def test_missing_raw_fails(tmp_path):
 
 def test_garbled_raw_fails():
     with pytest.raises(waveform.WaveformError):
-        waveform.read(CASES / "garbled.raw", ["v(lo_ip)"])
+        waveform.read(CASES / "garbled_raw.txt", ["v(lo_ip)"])
 
 
 def test_truncated_raw_fails(simulate, tmp_path):

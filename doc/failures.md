@@ -82,3 +82,12 @@ kick on each PMOS gate line, and the slowest line (vbn_core) settles in 33 ns.
 4.4 Core current low at ss_cold. The core tail runs 9.3 % low at ss_cold,
 because the reference sink delivers 47.6 uA and the bridge output loses 3.7 %
 at its low VDS. This stays open, inside 10 %.
+
+## 5. Benches
+
+5.1 Tuning code with little room. The first code search stopped at the first
+code that covered 1.87 to 1.92 GHz, which at ff_hot was code 3 with 2.3 MHz
+left at the low end and at ss_hot code 2 with 4.6 MHz at the high end. The
+search now takes one more code toward the tighter end when either end has
+less than 10 MHz, and keeps the code with the widest room (code 4 at ff_hot
+with 21 MHz, code 1 at ss_hot with 30 MHz).
