@@ -113,10 +113,12 @@ taken from `/usr/bin/time` around `signoff sim signoff/whelm.toml BENCH
 | quad | 158.1 (30 samples) | 4 corners |
 | wake | 33.3 | 4 corners |
 | pd | 28.4 | ff_hot |
-| tail_noise | 1.6 | 4 corners |
-| pushing | 38.4 | 4 corners |
+| start_noise | 1.5 | none, no row uses it |
+| tail_noise | 1.6 | none, no row uses it |
+| pushing | 35.8 | none, no row uses it |
 
 With up to three band codes at the slow corners the whole sign-off comes to
-about 1,500 core-seconds. On 8 cores it is bounded by the longest single run
+about 1,330 core-seconds. On 8 cores it is bounded by the longest single run
 (a three-code tune, about 90 s) and is estimated at under 5 minutes of wall
-time, against a budget of 25 minutes.
+time, against a budget of 25 minutes. The benches without a row are run by
+hand with `make bench BENCH=NAME`.
