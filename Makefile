@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 # bench scripts that signoff starts as python3 find its packages.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test macro bench layout signoff ci clean
+.PHONY: all test macro bench layout crossings crossings_mismatch signoff ci clean
 
 all: test macro
 
@@ -34,11 +34,11 @@ test: $(STAMP)
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 # main job: macro bench at one corner
-macro: $(STAMP)
+macro: $(STAMP) layout
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
 # one bench at one corner
-bench: $(STAMP)
+bench: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
@@ -47,6 +47,33 @@ bench: $(STAMP)
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/whelm_quad.tcl
+
+# -----------------------------------------------------------------------------
+# Crossing corners
+# -----------------------------------------------------------------------------
+# Run once before the corners count as closed, never in CI. Each bench runs at
+# every crossing, one bench at a time, into its own folder.
+CROSSINGS        := crossings/whelm_crossings.toml
+CROSSING_CORNERS := ss_cold_high_vdd,ff_hot_low_vdd,ff_cold,ff_cold_rc_high,ss_hot_rc_low
+CROSSING_BENCHES := macro startup tune wake pd quad
+CROSSING_JOBS    ?= 3
+
+crossings: $(STAMP) layout
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	        -j $(CROSSING_JOBS) --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
+
+# quad mismatch at the lowest and highest RC of the crossings
+crossings_mismatch: $(STAMP) layout
+	@status=0; \
+	for corner in ff_cold ss_cold_high_vdd; do \
+	    signoff sim $(CROSSINGS) quad --corner $$corner --samples 30 \
+	        -j $(CROSSING_JOBS) --out build/crossings/quad_$$corner || status=1; \
+	done; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Sign-off

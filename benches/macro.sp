@@ -6,6 +6,7 @@ WHELM macro at the nominal code and the 1.895 GHz tuning point
 * ============================================================================
 * Operating point
 * ============================================================================
+* Vtune for 1.895 GHz at code 3 and tt
 .param vtune = 1.0
 .param code  = 3
 
@@ -35,7 +36,9 @@ Vb2     b2set   0       {vdd * floor(code / 4)}
 Rb0     b0set   b0      1k
 Rb1     b1set   b1      1k
 Rb2     b2set   b2      1k
-Ven     enset   0       pwl(0 0 2n 0 2.1n {vdd})
+* en edges sit 5 ps off the 10 ps grid of the noise source, whose breakpoints
+* would otherwise collapse the time step
+Ven     enset   0       pwl(0 0 2.005n 0 2.105n {vdd})
 Ren     enset   en      1k
 
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
@@ -44,10 +47,12 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * ============================================================================
 * Run
 * ============================================================================
+* The figures come from the last 60 ns, which start after the tail bias has
+* settled through its filter bypass (about 130 ns at ss_hot).
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) vdd#branch
 save v(xdut.xcore.tail)
-tran 2p 150n 0 4p
+tran 2p 200n 0 4p
 write macro.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail) vdd#branch
 .endc
 .end

@@ -35,11 +35,16 @@ Vb2     b2set   0       {vdd * floor(code / 4)}
 Rb0     b0set   b0      1k
 Rb1     b1set   b1      1k
 Rb2     b2set   b2      1k
-Ven     enset   0       pwl(0 0 2n 0 2.1n {vdd})
+Ven     enset   0       {vdd}
 Ren     enset   en      1k
 
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
+
+* Start with en high at the operating point and the filter bypass armed, so
+* the tail gate holds while the oscillation builds. Waking from power-down
+* would spend the first hold on bias settling, which the wake bench covers.
+.ic v(xdut.xbias.delay) = {vdd}
 
 * ============================================================================
 * Run

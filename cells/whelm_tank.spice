@@ -10,8 +10,8 @@ XMvar_p  vtune   tank_p vtune vss sky130_fd_pr__nfet_01v8 w=110  l=0.5  nf=22 ad
 XMvar_n  vtune   tank_n vtune vss sky130_fd_pr__nfet_01v8 w=110  l=0.5  nf=22 ad=31.9 as=31.9 pd=232.76 ps=232.76
 
 * fixed band capacitance
-XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=19.9  l=19.9                                               $ puts code 3 at 1.895 GHz near Vtune 1.0 V
-XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=19.9  l=19.9
+XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=18.9  l=18.9                                               $ puts code 3 at 1.895 GHz near Vtune 1.0 V
+XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=18.9  l=18.9
 
 * Each off node is lifted to vdd only while its bit is low, so no code draws
 * static current and the b pins drive gates alone.

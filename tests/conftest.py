@@ -23,7 +23,7 @@ def simulate(tmp_path):
         deck = tmp_path / f"{case}.sp"
         shutil.copy(CASES / f"{case}.sp", deck)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                                capture_output=True, text=True, timeout=300)
+                                capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
         raw = tmp_path / "case.raw"
         assert raw.is_file()

@@ -120,6 +120,135 @@ def test_unsettled_trace_fails():
         measure.settling_time(time, signal, 0.0)
 
 
+def test_final_values_from_a_separate_run_catch_a_flat_offset():
+    # the wake trace is steady but 2 MHz (0.11 %) above the settled run, so it never settles
+    time = np.arange(0, 200e-9, 2e-12)
+    wake = np.sin(2 * np.pi * 1.897e9 * time)
+    settled = np.sin(2 * np.pi * 1.895e9 * time)
+    final = measure.final_values(time, settled, 100e-9)
+    assert final[0] == pytest.approx(1.895e9, rel=1e-5)
+    assert final[1] == pytest.approx(1.0, rel=1e-3)
+    assert measure.settling_time(time, wake, 0.0) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, wake, 0.0, final=final)
+
+
+def test_amplitude_settling_against_given_final():
+    time = np.arange(0, 200e-9, 2e-12)
+    start, tau = 20e-9, 10e-9
+    envelope = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    signal = envelope * np.sin(2 * np.pi * F_CASE * time) + 1e-6
+    # final amplitude 1.1 puts 90 % of it at 0.99, tau ln 100 = 46.05 ns after start
+    assert measure.settling_time(time, signal, start, final=(F_CASE, 1.1)) == pytest.approx(
+        46.05e-9, abs=0.7e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, signal, start, final=(F_CASE, 0.0))
+
+
+# -----------------------------------------------------------------------------
+# Supply current per cycle
+# -----------------------------------------------------------------------------
+
+def supply_with_bump(bump, scale=1.0):
+    # 20 mA with 5 mA of ripple at the LO and 2 mA at 2f0, and a bump of 20 LO cycles
+    time = np.arange(0, 100e-9, 1e-12)
+    omega = 2 * np.pi * F_CASE
+    current = 20e-3 + 5e-3 * np.sin(omega * time) + 2e-3 * np.cos(2 * omega * time)
+    current += bump * ((time > 40e-9) & (time < 40e-9 + 20 / F_CASE))
+    return time, scale * current
+
+
+def test_cycle_average_known_answer():
+    time, current = supply_with_bump(2e-3)
+    grid, average = measure.cycle_average(time, current, 1 / F_CASE, 5e-9)
+    assert grid[0] == pytest.approx(5e-9 + 1 / F_CASE, rel=1e-9)
+    # ripple cancels over whole cycles, so the bump shows at its own height
+    assert np.max(average) == pytest.approx(22e-3, rel=2e-3)
+    assert np.min(average) == pytest.approx(20e-3, rel=2e-3)
+    assert measure.overshoot_pct(np.max(average), 20e-3) == pytest.approx(10.0, abs=0.2)
+
+
+def test_cycle_average_factor_of_two():
+    time, current = supply_with_bump(4e-3)
+    _, average = measure.cycle_average(time, current, 1 / F_CASE, 5e-9)
+    assert measure.overshoot_pct(np.max(average), 20e-3) == pytest.approx(20.0, abs=0.2)
+    # doubling the whole current doubles the figure in mA and keeps the percentage
+    time, doubled = supply_with_bump(2e-3, scale=2.0)
+    _, average = measure.cycle_average(time, doubled, 1 / F_CASE, 5e-9)
+    assert np.max(average) == pytest.approx(44e-3, rel=2e-3)
+    assert measure.overshoot_pct(np.max(average), 40e-3) == pytest.approx(10.0, abs=0.2)
+    # below the settled value reads negative, not as an overshoot
+    assert measure.overshoot_pct(18e-3, 20e-3) == pytest.approx(-10.0)
+
+
+def test_cycle_average_rejects_garbled_input():
+    time, current = supply_with_bump(2e-3)
+    broken = current.copy()
+    broken[5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_average(time, broken, 1 / F_CASE, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_average(time[::-1], current, 1 / F_CASE, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_average(time[:10], current[:10], 1 / F_CASE, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_average(time, current, 1 / F_CASE, 99.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(22e-3, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Wake bench, end to end
+# -----------------------------------------------------------------------------
+
+def wake_folder(simulate, tmp_path):
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    for run in ("settled", "cold", "low20", "low100"):
+        simulate(f"wake_{run}").rename(folder / f"wake_{run}.raw")
+    return folder
+
+
+def test_wake_bench_figures(simulate, tmp_path, capsys):
+    folder = wake_folder(simulate, tmp_path)
+    assert post.main(["post", "wake", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figure = {name: float(value) for name, value in printed.items()}
+
+    # by hand: 90 % of the envelope at tau ln 10 after each enable edge
+    assert figure["settle_cold_ns"] == pytest.approx(23.03, abs=0.7)
+    assert figure["settle_low20_ns"] == pytest.approx(27.63, abs=0.7)
+    assert figure["settle_low100_ns"] == pytest.approx(18.42, abs=0.7)
+    assert figure["settle_ns"] == pytest.approx(27.63, abs=0.7)
+
+    # bumps of 1, 2 and 3 mA on 20 mA settled; the worst is the last run
+    assert figure["idd_settled_ma"] == pytest.approx(20.0, rel=2e-3)
+    assert figure["idd_overshoot_cold_pct"] == pytest.approx(5.0, abs=0.2)
+    assert figure["idd_overshoot_low20_pct"] == pytest.approx(10.0, abs=0.2)
+    assert figure["idd_overshoot_pct"] == pytest.approx(15.0, abs=0.2)
+
+    # tank 1.8 + 0.55 V settled, tail 1.1 V, vtune 1.0 V; during the bumps 0.2 V more, highest
+    # as the last run's bump ends 5 tau in: 1.8 + 0.55 (1 - exp(-5)) + 0.2
+    assert figure["vds_pair_settled_max_v"] == pytest.approx(1.25, abs=2e-3)
+    assert figure["vds_pair_wake_max_v"] == pytest.approx(1.4463, abs=2e-3)
+    assert figure["vgs_varactor_settled_max_v"] == pytest.approx(1.35, abs=2e-3)
+    assert figure["vgs_varactor_wake_max_v"] == pytest.approx(1.5463, abs=2e-3)
+
+
+def test_wake_bench_fails_without_its_settled_run(simulate, tmp_path, capsys):
+    folder = wake_folder(simulate, tmp_path)
+    (folder / "wake_settled.raw").unlink()
+    assert post.main(["post", "wake", str(folder)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_wake_bench_fails_on_a_garbled_run(simulate, tmp_path, capsys):
+    folder = wake_folder(simulate, tmp_path)
+    (folder / "wake_low20.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    assert post.main(["post", "wake", str(folder)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
 # -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
@@ -150,15 +279,3 @@ def test_missing_trace_fails(simulate):
 def test_bench_script_fails_without_raw(tmp_path, capsys):
     assert post.main(["post", "macro", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
-
-
-def test_pushing_is_signed_slope(simulate, tmp_path, capsys):
-    # 1.895 GHz, then 1.890 GHz with 0.2 mA more: -25 MHz/mA
-    folder = tmp_path / "bench"
-    folder.mkdir()
-    for index in (0, 1):
-        simulate(f"pushing_{index}").rename(folder / f"pushing_{index}.raw")
-    assert post.main(["post", "pushing", str(folder)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["pushing_mhz_ma"]) == pytest.approx(-25.0, abs=0.01)
-    assert float(printed["f_ghz"]) == pytest.approx(1.895, abs=1e-5)

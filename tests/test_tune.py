@@ -24,7 +24,8 @@ def test_schedule_holds_each_step():
     assert ends[0] == pytest.approx(50e-9)
     assert ends[-1] == pytest.approx(tune.STOP)
     assert tune.VTUNE_STEPS[0] == 0.2 and tune.VTUNE_STEPS[-1] == 1.6
-    assert "50.1n 0.3" in tune.vtune_pwl()
+    # corners 5 ps off the noise source's 10 ps grid
+    assert "50005p 0.2 50105p 0.3" in tune.vtune_pwl()
 
 
 def test_search_moves_up_when_low_end_is_too_high(monkeypatch):

@@ -115,19 +115,11 @@ def cycle_track(time, signal, start):
     return np.array(ends), np.array(freqs), np.array(amps)
 
 
-def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycles=20, average=4,
-                  final_spread=0.03):
-    """Time from start until frequency stays within freq_tol and amplitude above amp_share of final.
-
-    Frequency is averaged over a few cycles because a single period read from
-    interpolated crossings carries the simulator's step noise.
-    """
+def final_values(time, signal, start, final_cycles=20, average=4, freq_tol=1e-3, final_spread=0.03):
+    """Mean per-cycle (frequency, amplitude) over the last final_cycles, which must be steady."""
     ends, freqs, amps = cycle_track(time, signal, start)
     if ends.size < final_cycles + average:
         raise MeasureError(f"{ends.size} cycles, too few to find the final value")
-    kernel = np.ones(average) / average
-    smooth = np.convolve(freqs, kernel, mode="valid")
-    smooth_ends = ends[average - 1:]
     final_freq = np.mean(freqs[-final_cycles:])
     final_amp = np.mean(amps[-final_cycles:])
 
@@ -135,8 +127,33 @@ def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycle
     tail_amps = amps[-final_cycles:]
     if (np.max(tail_amps) - np.min(tail_amps)) > final_spread * final_amp:
         raise MeasureError("amplitude still moving in the final window")
+    smooth = np.convolve(freqs, np.ones(average) / average, mode="valid")
     if np.any(np.abs(smooth[-final_cycles:] / final_freq - 1.0) > freq_tol):
         raise MeasureError("frequency still moving in the final window")
+    return final_freq, final_amp
+
+
+def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycles=20, average=4,
+                  final_spread=0.03, final=None):
+    """Time from start until frequency stays within freq_tol and amplitude above amp_share of final.
+
+    final is (frequency, amplitude) from a separate settled run; without it the
+    last final_cycles of this trace are taken as final. Either way the trace must
+    end with final_cycles good cycles.
+
+    Frequency is averaged over a few cycles because a single period read from
+    interpolated crossings carries the simulator's step noise.
+    """
+    if final is None:
+        final = final_values(time, signal, start, final_cycles, average, freq_tol, final_spread)
+    final_freq, final_amp = final
+    if not (final_freq > 0.0 and final_amp > 0.0):
+        raise MeasureError("final frequency and amplitude must be positive")
+    ends, freqs, amps = cycle_track(time, signal, start)
+    if ends.size < final_cycles + average:
+        raise MeasureError(f"{ends.size} cycles, too few to judge settling")
+    smooth = np.convolve(freqs, np.ones(average) / average, mode="valid")
+    smooth_ends = ends[average - 1:]
 
     bad_freq = np.abs(smooth / final_freq - 1.0) > freq_tol
     bad_amp = amps < amp_share * final_amp
@@ -148,6 +165,37 @@ def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycle
     if last_bad >= ends[-final_cycles]:
         raise MeasureError("not settled before the final window")
     return last_bad - start
+
+
+# -----------------------------------------------------------------------------
+# Supply current
+# -----------------------------------------------------------------------------
+
+def cycle_average(time, signal, period, start, stop=None, points=32):
+    """Running mean of signal over one period, on a grid from start + period to stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 16:
+        raise MeasureError("trace too short or unequal to its time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) < 0):
+        raise MeasureError("garbled trace")
+    if not period > 0.0:
+        raise MeasureError("period must be positive")
+    stop = time[-1] if stop is None else stop
+    if start < time[0] or stop - start < 2.0 * period:
+        raise MeasureError("window shorter than two periods")
+    step = period / points
+    grid = start + step * np.arange(int(round((stop - start) / step)) + 1)
+    samples = np.interp(grid, time, signal)
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (samples[1:] + samples[:-1]) * step)))
+    return grid[points:], (integral[points:] - integral[:-points]) / period
+
+
+def overshoot_pct(peak, settled):
+    """Peak above its settled value, in percent of the settled value."""
+    if not (math.isfinite(peak) and math.isfinite(settled)) or settled <= 0.0:
+        raise MeasureError("settled value must be positive and finite")
+    return 100.0 * (peak / settled - 1.0)
 
 
 def worst(values, pick):

@@ -19,14 +19,18 @@ from whelm import measure, waveform
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 
-F_DRIVE = 1.895e9        # quad bench drive frequency
 MEASURE_CYCLES = 40      # whole cycles in each phasor
+
+
+# Figures are held until the whole bench has been measured, so a failure part
+# way through prints none.
+FIGURES = []
 
 
 def emit(name, value):
     if not math.isfinite(value):
         raise measure.MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
+    FIGURES.append((name, value))
 
 
 def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES):
@@ -47,30 +51,51 @@ def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES):
 
 
 # -----------------------------------------------------------------------------
-# Benches
+# Peak device voltages
 # -----------------------------------------------------------------------------
 
-def stress(traces):
-    """Peak terminal voltages of the pair and the varactors."""
-    tank_p, tank_n = traces["v(xdut.tank_p)"], traces["v(xdut.tank_n)"]
-    common = traces["v(xdut.xcore.tail)"]
-    vtune = traces["v(vtune)"]
+STRESS_NODES = TANK_NODES + ["v(xdut.xcore.tail)", "v(vtune)"]
+
+
+def stress(time, traces, start, stop):
+    """Peak terminal voltages of the pair and the varactors between start and stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise measure.MeasureError(f"no samples between {start:g} and {stop:g} s")
+    tank_p, tank_n = traces["v(xdut.tank_p)"][keep], traces["v(xdut.tank_n)"][keep]
+    common = traces["v(xdut.xcore.tail)"][keep]
+    vtune = traces["v(vtune)"][keep]
     # cross-coupling makes the pair's peak VGS and peak VDS the same node pair
     pair = max(np.max(tank_p - common), np.max(tank_n - common))
     return {
-        "vds_pair_max_v":      pair,
-        "vgs_pair_max_v":      pair,
-        "vgs_varactor_max_v":  max(np.max(tank_p - vtune), np.max(tank_n - vtune)),
+        "vds_pair":     pair,
+        "vgs_pair":     pair,
+        "vgs_varactor": max(np.max(tank_p - vtune), np.max(tank_n - vtune)),
     }
 
 
-STRESS_NODES = TANK_NODES + ["v(xdut.xcore.tail)", "v(vtune)"]
+def merge_peaks(peaks, new):
+    for name, value in new.items():
+        peaks[name] = max(peaks.get(name, value), value)
+
+
+def emit_peaks(settled, wake):
+    for name in settled:
+        emit(f"{name}_settled_max_v", settled[name])
+        emit(f"{name}_wake_max_v", wake[name])
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+SETTLED_WINDOW = 60e-9   # macro: measured tail of the run
 
 
 def macro(folder):
     time, traces = waveform.read(folder / "macro.raw", LO_NODES + STRESS_NODES + ["i(vdd)"])
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
-    start = time[-1] - 60e-9
+    start = time[-1] - SETTLED_WINDOW
     freq = measure.frequency(time, tank, start)
     emit("f_ghz", freq / 1e9)
     emit("tank_amp_v", abs(measure.phasor(time, tank, freq, cycles=MEASURE_CYCLES)))
@@ -78,72 +103,95 @@ def macro(folder):
         emit(name, value)
 
     # supply current over whole LO cycles
-    cycles = math.floor(60e-9 * freq)
+    cycles = math.floor(SETTLED_WINDOW * freq)
     grid = np.linspace(time[-1] - cycles / freq, time[-1], 64 * cycles + 1)
     emit("idd_ma", -np.mean(np.interp(grid, time, traces["i(vdd)"])) * 1e3)
 
-    for name, value in stress(traces).items():
-        emit(name, value)
+    emit_peaks(stress(time, traces, start, time[-1]), stress(time, traces, time[0], start))
+
+
+STARTUP_WINDOW = 40e-9   # start-up: settled tail of each run
 
 
 def startup(folder):
-    amplitudes, peaks = {}, {}
+    amplitudes, settled, wake = {}, {}, {}
     for raw in sorted(folder.glob("startup_*.raw")):
         time, traces = waveform.read(raw, LO_NODES + STRESS_NODES)
         i_diff = traces["v(lo_ip)"] - traces["v(lo_in)"]
-        freq = measure.frequency(time, i_diff, time[-1] - 30e-9)
+        start = time[-1] - STARTUP_WINDOW
+        freq = measure.frequency(time, i_diff, start)
         figures = lo_figures(time, traces, freq)
         amplitudes[raw.stem] = figures["lo_amp_v"]
-        print(f"{raw.stem}_f_ghz = {freq / 1e9:.6g}")
-        print(f"{raw.stem}_amp_v = {figures['lo_amp_v']:.6g}")
-        for name, value in stress(traces).items():
-            peaks[name] = max(peaks.get(name, value), value)
+        emit(f"{raw.stem}_f_ghz", freq / 1e9)
+        emit(f"{raw.stem}_amp_v", figures["lo_amp_v"])
+        merge_peaks(settled, stress(time, traces, start, time[-1]))
+        merge_peaks(wake, stress(time, traces, time[0], start))
     if len(amplitudes) != 4:
         raise measure.MeasureError(f"{len(amplitudes)} start-up runs found, 4 expected")
     _, lowest = measure.worst(amplitudes, "min")
     emit("min_amp_v", lowest)
-    for name, value in peaks.items():
-        emit(name, value)
+    emit_peaks(settled, wake)
 
 
-def quad(folder):
-    nodes = LO_NODES + ["v(xdut.drive_p)", "v(xdut.drive_n)"]
-    time, traces = waveform.read(folder / "quad.raw", nodes)
-    for name, value in lo_figures(time, traces, F_DRIVE, cycles=20).items():
-        emit(name, value)
-    follower = traces["v(xdut.drive_p)"] - traces["v(xdut.drive_n)"]
-    third = measure.harmonic_ratio(time, follower, F_DRIVE, 3, cycles=20)
-    emit("h3_filter_in_db", 20.0 * math.log10(third))
+WAKE_NODES = LO_NODES + STRESS_NODES + ["v(en)", "i(vdd)"]
+WAKES = ("cold", "low20", "low100")   # from power-down, after 20 ns low, after 100 ns low
+CHAINS = {"i": LO_NODES[0:2], "q": LO_NODES[2:4]}
+
+
+def last_rising_edge(time, enable):
+    edges = measure.rising_crossings(time, enable, 0.5 * np.max(enable))
+    if edges.size != 1:
+        raise measure.MeasureError(f"{edges.size} enable edges, 1 expected")
+    return edges[0]
+
+
+def settled_reference(folder):
+    """Final per-cycle frequency and amplitude of I and Q, supply current and peaks."""
+    time, traces = waveform.read(folder / "wake_settled.raw", WAKE_NODES)
+    if np.min(traces["v(en)"]) < 0.5 * np.max(traces["v(en)"]):
+        raise measure.MeasureError("en is not high throughout the settled run")
+    start = time[-1] - SETTLED_WINDOW
+    finals = {}
+    for name, (plus, minus) in CHAINS.items():
+        finals[name] = measure.final_values(time, traces[plus] - traces[minus], start)
+    freq = finals["i"][0]
+    cycles = math.floor(SETTLED_WINDOW * freq)
+    grid = np.linspace(time[-1] - cycles / freq, time[-1], 64 * cycles + 1)
+    idd = -np.mean(np.interp(grid, time, traces["i(vdd)"]))
+    return finals, idd, stress(time, traces, start, time[-1])
 
 
 def wake(folder):
-    time, traces = waveform.read(folder / "wake.raw", LO_NODES + ["v(en)"])
-    enable = measure.rising_crossings(time, traces["v(en)"], 0.5 * np.max(traces["v(en)"]))
-    if enable.size != 1:
-        raise measure.MeasureError(f"{enable.size} enable edges, 1 expected")
-    settle = {}
-    for name, (plus, minus) in {"i": LO_NODES[0:2], "q": LO_NODES[2:4]}.items():
-        diff = traces[plus] - traces[minus]
-        settle[name] = measure.settling_time(time, diff, enable[0])
-        emit(f"settle_{name}_ns", settle[name] * 1e9)
+    finals, idd_settled, settled_peaks = settled_reference(folder)
+    period = 1.0 / finals["i"][0]
+    emit("f_settled_ghz", finals["i"][0] / 1e9)
+    emit("idd_settled_ma", idd_settled * 1e3)
+
+    settle, overshoot, wake_peaks = {}, {}, {}
+    for run in WAKES:
+        time, traces = waveform.read(folder / f"wake_{run}.raw", WAKE_NODES)
+        enable = last_rising_edge(time, traces["v(en)"])
+        chain_settle = {}
+        for name, (plus, minus) in CHAINS.items():
+            diff = traces[plus] - traces[minus]
+            chain_settle[name] = measure.settling_time(time, diff, enable, final=finals[name])
+        _, settle[run] = measure.worst(chain_settle, "max")
+        emit(f"settle_{run}_ns", settle[run] * 1e9)
+
+        _, per_cycle = measure.cycle_average(time, -traces["i(vdd)"], period, enable)
+        overshoot[run] = measure.overshoot_pct(np.max(per_cycle), idd_settled)
+        emit(f"idd_peak_{run}_ma", np.max(per_cycle) * 1e3)
+        emit(f"idd_overshoot_{run}_pct", overshoot[run])
+        merge_peaks(wake_peaks, stress(time, traces, enable, time[-1]))
+
     _, slowest = measure.worst(settle, "max")
     emit("settle_ns", slowest * 1e9)
+    _, largest = measure.worst(overshoot, "max")
+    emit("idd_overshoot_pct", largest)
+    emit_peaks(settled_peaks, wake_peaks)
 
 
-PUSHING_STEP_MA = 0.2    # extra tail current of the second run in benches/pushing.sp
-
-
-def pushing(folder):
-    freqs = []
-    for index in (0, 1):
-        time, traces = waveform.read(folder / f"pushing_{index}.raw", TANK_NODES)
-        tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
-        freqs.append(measure.frequency(time, tank, time[-1] - 60e-9))
-    emit("f_ghz", freqs[0] / 1e9)
-    emit("pushing_mhz_ma", (freqs[1] - freqs[0]) / 1e6 / PUSHING_STEP_MA)
-
-
-BENCHES = {"macro": macro, "startup": startup, "quad": quad, "wake": wake, "pushing": pushing}
+BENCHES = {"macro": macro, "startup": startup, "wake": wake}
 
 
 def main(argv):
@@ -151,11 +199,14 @@ def main(argv):
         print(f"usage: python3 -m whelm.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    FIGURES.clear()
     try:
         BENCHES[argv[1]](folder)
     except (measure.MeasureError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for name, value in FIGURES:
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -25,10 +25,11 @@ MAX_RUNS = 4
 MARGIN = 10e6
 
 VTUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
-FIRST_HOLD = 50e-9       # enable, start-up and settling at 0.2 V
+FIRST_HOLD = 50e-9       # start-up from the operating point and settling at 0.2 V
 HOLD = 15e-9             # each later Vtune step
 WINDOW = 12e-9           # measured tail of every hold, over 20 cycles
 EDGE = 0.1e-9
+OFF_GRID = 5e-12         # keeps step corners off the 10 ps grid of the start-up noise
 STOP = FIRST_HOLD + HOLD * (len(VTUNE_STEPS) - 1)
 
 # command benches get no .spiceinit of their own, so write the project's
@@ -43,9 +44,9 @@ set ngbehavior=hsa
 def vtune_pwl():
     points = [(0.0, VTUNE_STEPS[0])]
     for k, value in enumerate(VTUNE_STEPS[1:]):
-        switch = FIRST_HOLD + HOLD * k
+        switch = FIRST_HOLD + HOLD * k + OFF_GRID
         points += [(switch, VTUNE_STEPS[k]), (switch + EDGE, value)]
-    return "pwl(" + " ".join(f"{t * 1e9:.4g}n {v:.3g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t * 1e12:.0f}p {v:.3g}" for t, v in points) + ")"
 
 
 def hold_ends():
@@ -79,7 +80,7 @@ def sweep(root, folder, code):
     deck.write_text(build_deck(root, root / "benches" / "tune.sp", code))
     with open(folder / f"tune_code{code}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=3600)
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed at code {code}")
     time, traces = waveform.read(folder / f"tune_code{code}.raw", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
@@ -131,7 +132,7 @@ def main():
         return 2
     try:
         code, freqs = search(root, folder)
-    except (measure.MeasureError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
+    except (measure.MeasureError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

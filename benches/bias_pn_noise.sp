@@ -1,4 +1,4 @@
-WHELM tail current noise at 1 MHz with the bias chain
+WHELM tail current noise at 1 MHz with the bias chain and its filter
 
 .include benches/fixture.spice
 
@@ -14,23 +14,26 @@ Ven     en      0       {vdd}
 * ============================================================================
 Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
 Xref    iref vbench iref_sink
+Cw_vbn_core vbn_core 0 20f
 
-* Both tank nodes share one 100 Ohm sense resistor, so the pair carries the
-* whole tail current in common mode and the sense voltage is the tail's noise.
+* Both tank nodes sit at vdd, where the coils hold them, so the pair carries the
+* whole tail current in common mode and the tail sees its operating VDS.
 Xcore   tank tank vbn_core 0 whelm_core
-Rsense  vsense  tank    100
-Vsense  vsense  0       dc {vdd - 0.25} ac 1
+Vsense  vdd     tank    dc 0
+Hsense  sense   0       Vsense 1
+
+* noise input
+Vin     input   0       dc 0 ac 1
 
 * ============================================================================
 * Run
 * ============================================================================
 .control
 op
-let tail_ma = -i(Vsense) * 1e3
+let tail_ma = i(Vsense) * 1e3
 print tail_ma
-noise v(tank) Vsense lin 1 1meg 1meg
+noise v(sense) Vin lin 1 1meg 1meg 1
 setplot noise1
-let tail_noise_pa = onoise_spectrum / 100 * 1e12
-print tail_noise_pa
+print all
 .endc
 .end

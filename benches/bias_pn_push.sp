@@ -1,4 +1,4 @@
-WHELM frequency pushing by the tail current
+WHELM frequency pushing by the tail current, from the operating point
 
 .include cells/whelm.spice
 .include benches/fixture.spice
@@ -6,6 +6,7 @@ WHELM frequency pushing by the tail current
 * ============================================================================
 * Operating point
 * ============================================================================
+* Vtune for 1.895 GHz at code 3 and tt
 .param vtune = 1.0
 .param code  = 3
 .param extra = 0
@@ -29,14 +30,14 @@ Xmix_q  lo_qp  lo_qn  vbench  mixer_pair
 Vtset   vtset   0       {vtune}
 Rtune   vtset   vtune   1k
 
-* band code and enable, CMOS levels through 1 kOhm
+* band code, and en high from the operating point so the tail bias is settled
 Vb0     b0set   0       {vdd * (code - 2 * floor(code / 2))}
 Vb1     b1set   0       {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vb2     b2set   0       {vdd * floor(code / 4)}
 Rb0     b0set   b0      1k
 Rb1     b1set   b1      1k
 Rb2     b2set   b2      1k
-Ven     enset   0       pwl(0 0 2n 0 2.1n {vdd})
+Ven     enset   0       {vdd}
 Ren     enset   en      1k
 
 * extra tail current, stepped by the run below
@@ -45,17 +46,21 @@ Iextra  xdut.xcore.tail 0 {extra}
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
+* Arm the filter bypass at the operating point, so the tail gate holds the diode
+* voltage while the oscillation builds; the run is measured after the release.
+.ic v(xdut.xbias.delay) = {vdd}
+
 * ============================================================================
 * Run
 * ============================================================================
 .control
 save v(xdut.tank_p) v(xdut.tank_n)
-tran 2p 150n 0 4p
-write pushing_0.raw v(xdut.tank_p) v(xdut.tank_n)
+tran 2p 250n 0 4p
+write bias_pn_push0.raw v(xdut.tank_p) v(xdut.tank_n)
 
 alterparam extra = 200u
 reset
-tran 2p 150n 0 4p
-write pushing_1.raw v(xdut.tank_p) v(xdut.tank_n)
+tran 2p 250n 0 4p
+write bias_pn_push1.raw v(xdut.tank_p) v(xdut.tank_n)
 .endc
 .end

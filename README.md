@@ -70,17 +70,19 @@ with every other part that is still open.
 
 ## 3. Set-up and use
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off
-command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure stands in `signoff/pending`, which is the
-state of this release. Python 3.11 with the packages of `requirements.txt` is
-needed for the measurements.
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT`, the sign-off command `signoff`, and a Python 3 with the venv
+module (Debian's python3-venv). Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-On a fresh machine, the main job (the macro bench at tt, printing frequency,
-I/Q phase, LO amplitude and image rejection) runs with
+The Makefile builds its own Python environment under `build/venv` from
+`requirements.txt` and runs every script from it, because a system Python may
+refuse pip installs (PEP 668). On a fresh machine the main job (the macro
+bench at tt, printing frequency, I/Q phase, LO amplitude and image rejection)
+runs with
 
 ```
-python3 -m pip install -r requirements.txt && make macro
+make macro
 ```
 
 and the measurement tests pass with
@@ -89,9 +91,11 @@ and the measurement tests pass with
 make test
 ```
 
-`bash .ci/run` installs the packages, runs the tests and then `signoff run` on
-every configuration in `signoff/`, and prints the pending list. `make bench
-BENCH=quad CORNER=ss_hot` runs one bench at one corner.
+`bash .ci/run` installs what is missing, runs the tests, draws the layout
+from source, runs `signoff run` on every configuration in `signoff/`, and
+prints the pending list. `make bench BENCH=quad CORNER=ss_hot` runs one bench
+at one corner, and `make layout` writes `build/layout/whelm_quad.mag` and
+`.gds`.
 
 Raw files are read with spicelib (1.6.4 was used), in its ngspice dialect. The
 measurements are in `whelm/`: frequency from interpolated zero crossings over

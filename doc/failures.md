@@ -32,6 +32,53 @@ adopted. The DFT phase at the filter output is unchanged (89.999 degrees), and
 the figure that counts is the phase after limiting, which the ``quad`` bench
 measures.
 
+1.5 Wire loads estimated ten times low. The schematic carried 3 fF on each
+filter node and 10 fF on each follower output. The extracted layout gives 62
+to 77 fF per stage node (44 to 58 fF of it to vss) and 104 fF on each
+follower output, on top of the 12 to 24 fF per resistor end that the
+res_high_po model itself holds. The full-length met2 tracks with their vss
+shields, the met5 capacitor stubs and the poly contact heads make up the
+difference, and two 5.73 um units (11.46 um) carry 31 % more model
+capacitance than one 10 um resistor of the same value. The filter output at
+tt fell from 0.143 V (schematic) to 0.079 V (extracted), 5.1 dB lower. This
+was accepted, because the limiter chains still limit (macro lo_amp_v 0.810 V
+at tt and 0.884 V at ss_hot on the extracted whelm_quad).
+
+1.6 Phase order alone did not give equal coupling. The first extraction, with
+units abutted in one guard ring per row and no shields, gave 41.3 dB at the
+filter outputs at tt against 79.1 dB for the schematic. In an A B C D D C B A
+row the neighbours are A-B, B-C, C-D and D-D, never D-A, so the lateral
+coupling between neighbouring units differs from phase to phase. Every
+resistor unit now has its own guard ring, with met1 vss shields at every unit
+boundary, met5 vss shields at every capacitor column boundary, met3 shields
+between active capacitor units, and the coupling capacitors under the
+resistor block. The filter bench then gives 64.4 dB at tt, 59.9 dB at ss_cold
+and 52.3 dB at ff_hot, and the four output-node capacitances lie within
+0.23 fF.
+
+1.7 A better filter read as a worse statistic. With the filter resistors
+changed to 5.73 um units, the replica-tank bench's phase sigma fell from
+0.078 to 0.060 degree, but mean minus three sigma of image rejection fell
+from 41.7 to 39.1 dB (tt, 30 samples, schematic). The nominal phase had moved
+closer to 90 degrees, and image rejection in dB spreads more the closer it
+is to ideal. No change was made. The phase and amplitude sigmas are compared
+as well as the dB statistic.
+
+1.8 Follower end dummies kept by LVS. A dummy finger with drain and source on
+the vdd strip and its gate at vss is not shorted on every terminal, so LVS
+counted one more nfet_01v8 in the layout. The two dummies are now listed in
+the schematic.
+
+1.9 Met4 over a MIM top plate. The generator draws the top plate as one
+contact under met4, so met4 drawn over it from the parent cell fails Magic's
+rule against contacts that partly overlap between cells. The script's met4
+only abuts the top plate's edge, and every via4 sits outside the unit.
+
+1.10 The extracted whelm_quad loads the tank more. At the macro bench's fixed
+Vtune the frequency moved from 1.8820 to 1.8718 GHz at tt (schematic against
+extracted). Together with 2.5 this moved code 3 off its centre, which 2.6
+restores.
+
 ## 2. whelm_core and whelm_tank
 
 2.1 Code 7 span short. With a varactor of W = 90 um code 7 spanned about
@@ -50,6 +97,36 @@ corrected a W = 100 um device moves from 423 to 101 fF.
 2.4 Trial decks run before they were written. A parallel batch started the
 odd-code decks while the generator was still writing them. The decks are now
 written first and run two at a time.
+
+2.5 Frequency moved down by the larger tail. The degenerated tail with three
+MIM tail capacitor units and its larger junctions put code 3 at Vtune 1.0 V at
+1.8776 GHz instead of 1.8936 GHz (tt, schematic).
+
+2.6 Code 3 off centre. With 2.5 and the extracted filter (1.10), code 3 at tt
+tuned 1.8136 to 1.9286 GHz and the tune bench needed a second code. The fixed
+tank capacitor was cut from 19.9 to 18.9 um a side, which gives 1.8392 to
+1.9581 GHz at code 3 and 1.895 GHz at Vtune 1.00 V (tt, extracted filter).
+
+2.7 Tail noise read low by its own bench. The first tail-noise bench held both
+tank nodes at vdd - 0.25 V behind 100 Ohm, so the tail sat at VDS 0.39 V,
+near triode, and read 46 pA/rtHz (tt). With the tank at vdd, where the coils
+hold it, the same L = 1 um tail gives 78 pA/rtHz, which is -117.6 dBc/Hz
+through -23.8 MHz/mA, not -122.3. The bias_pn noise deck now ties the tank
+nodes to vdd through a 0 V ammeter.
+
+2.8 Degeneration lost at 1 MHz. With 3.6 pF of MIM on the filtered node the
+tail gates followed their own sources through their 20 pF of Cgs, so the
+source degeneration hardly acted at 1 MHz (21.2 pA/rtHz against 17.6 pA/rtHz
+with the gate held by an ideal capacitor, tt). The filter capacitor must hold
+the gate against the source as well as against ground, so it was raised to
+21.6 pF of MIM.
+
+2.9 Tail noise budget missed at the tuning point. With 5.4 pF of filter MIM
+the tail gave 20.5 pA/rtHz, -129.2 dBc/Hz through the -24.0 MHz/mA of Vtune
+1.0 V, but -128.0 dBc/Hz through the -27.5 MHz/mA of the 1.895 GHz point
+(Vtune 1.12 V at that time, tt). Pushing grows with Vtune, and the budget
+had been checked at the old point. The filter MIM was raised to 21.6 pF
+(17.6 pA/rtHz, -129.3 dBc/Hz).
 
 ## 3. whelm_cml
 
@@ -83,6 +160,48 @@ kick on each PMOS gate line, and the slowest line (vbn_core) settles in 33 ns.
 because the reference sink delivers 47.6 uA and the bridge output loses 3.7 %
 at its low VDS. This stays open, inside 10 %.
 
+4.5 One-shot RC spread wider than its window. An RC delay into a plain CMOS
+inverter gave 82 to 160 ns over tt, ss_cold, ss_hot, ff_hot and ff at -40 C,
+a ratio of 1.95 against 190/120 = 1.58, because the RC itself spans 0.76 to
+1.28 of typical there. A PMOS-threshold detector compensated the process but
+grew with temperature (122 to 211 ns). The delay node now falls from vdd into
+a weak NMOS detector with a resistor load, so the pulse grows as
+ln(vdd / Vtrip) and the ff corners' higher supply offsets their low RC (152 to
+162 ns in the one-shot trial deck).
+
+4.6 Proportional kick released late. The first proportional kick left the
+mirror line 34 mV below its final value at ff_hot (vbn_sf 6 % above final),
+because the sense node charged slowly and the falling line coupled into it
+through the sense device's Cgd. Each kick now drives through 10 kOhm (5 kOhm
+on the core line) and is gone by a fifth of the final sense current, and no
+line goes more than 0.2 mV past its final value at ff at -40 C or at ss_hot.
+
+4.7 No headroom for a cascoded core output. With 0.3 V of degeneration the
+tail gate sits near 1.35 V at ss_hot, and the cascoded PMOS output of the core
+mirror had no room. The core output has no cascode (its reference leg keeps
+one), and its VSD is 0.27 V at ss_hot against a VDSAT of 0.20 V. Narrower tail
+units (160/4 um) drove it into triode, so the 240/4 um units stay.
+
+4.8 Tail current low at ss_cold. With a 1:2.5 bridge the tail ran 3.64 mA at
+ss_cold, because the reference sink delivers 47.7 uA there and the bridge
+output loses 4 % at its low VDS. The bridge PMOS is now 1:2.6, which gives
+3.76 mA at ss_cold, 4.04 mA at tt and 4.08 mA at ff_hot.
+
+4.9 Filter capacitor too slow to charge. 21.6 pF of filter MIM left the tail
+gate 14 mV short at 160 ns (ss_hot) from a 1 mA diode, with 20 mV across the
+first bypass switch while charging. The diode is now two tail units at 2 mA
+(1.3 mA more supply current at tt) and the bypass PMOS is 100 um wide.
+
+4.10 Settled reference moved by the oscillation onset. A settled run started
+with en high at the operating point read 0.5 % more supply current and about
+2 MHz lower frequency than the end of every wake at ss_hot. At the balanced
+operating point the tail node sits 0.2 V lower, and the step as the
+oscillation builds moved the filtered tail gate 15 mV, an offset that would
+take some 100 us to decay. In a real wake the oscillation builds while the
+bypass holds the gate, so the settled run, the pushing runs and the tune
+bench arm the bypass at the operating point with an initial condition on the
+one-shot's delay node.
+
 ## 5. Benches
 
 5.1 Tuning code with little room. The first code search stopped at the first
@@ -91,3 +210,16 @@ left at the low end and at ss_hot code 2 with 4.6 MHz at the high end. The
 search now takes one more code toward the tighter end when either end has
 less than 10 MHz, and keeps the code with the widest room (code 4 at ff_hot
 with 21 MHz, code 1 at ss_hot with 30 MHz).
+
+5.2 Oscillator start delayed past the tune bench's first hold. With the tail
+bias settling in 100 to 150 ns after en, the tune deck (en rising at 2 ns,
+first hold ending at 50 ns) had no oscillation in its first window. The tune
+deck now starts with en high at the operating point and the bypass armed
+(4.10), and the wake bench covers bias settling.
+
+5.3 Time step collapsed at source corners. The tune deck stopped at its first
+Vtune step at 50 ns with "timestep too small", and 4 of 120 mismatch runs of
+the quad bench stopped the same way. The corners of the Vtune and en PWL
+sources fell on the 10 ps sample grid of the trrandom start-up source, so two
+breakpoints lay about 1e-23 s apart. Every PWL corner now sits 5 ps off that
+grid.
