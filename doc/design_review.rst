@@ -42,16 +42,17 @@ release names that release.
      - serious
      - The model adds the 4/9 gamma gm_tail R term and takes the loop-filter
        term at the KVCO measured at the tuning point.
-     - Third release (model tests with a hand-computed case, phase_noise
-       row). Pending until then.
+     - Model tests with a hand-computed case and the phase_noise row, both
+       pending with the model.
    * - R3
      - A 1:80 mirror from the reference multiplies its device noise by 80,
        and a bias pole fast enough for wake-up leaves it unfiltered at 1 MHz.
      - serious
      - Every mirror stage of whelm_bias is at most 1:8, with long-L devices.
        A bypassed vbn_core filter is allowed if the total needs it.
-     - Third release (``.noise`` of bias and core in the model bench).
-       Mirror ratios are visible in the cell.
+     - ``bias_pn`` runs the tail-current ``.noise`` of whelm_bias and
+       whelm_core at 1 MHz and prints the bias chain's share
+       (bias_phase_noise row). Mirror ratios are visible in the cell.
    * - R4
      - The frequency plan used 1/sqrt(LC). The coil's 6.84 Ohm pulls the
        resonance 1.8 % lower, more than one code step, and small-signal
@@ -60,8 +61,8 @@ release names that release.
      - Full coil admittance and swing-averaged varactor capacitance in the
        model. The tank is sized on transistors, 2.27 pF per side, nominal
        code 3.
-     - ``macro`` prints ``f_ghz``. Third release (model_agreement row and a
-       lossy-LC model test).
+     - ``macro`` prints ``f_ghz``. The model_agreement row and a lossy-LC
+       model test are pending with the model.
    * - R5
      - Image rejection is taken as mean minus three sigma in dB over 30
        samples. Its long upper tail makes the statistic fall near 24 dB with
@@ -79,9 +80,9 @@ release names that release.
      - serious
      - The ``quad`` bench is driven from a replica tank of two coils and a
        fixed capacitance, fed by a trapezoidal current of the tail's value.
-     - ``quad`` prints ``h3_filter_in_db`` at the follower outputs (-38.2 dB
-       at tt). Its phase at tt (90.26 degrees, nominal sample) lies within
-       1 degree of the ``macro`` phase (89.30 degrees), schematic.
+     - Superseded by W2. ``quad`` now runs the whole macro and prints
+       ``h3_filter_in_db`` at the follower outputs. The replica drive stays
+       in the ``filter`` bench of the drawn block.
    * - R7
      - Pulling the PMOS gates to vdd and the iref pin to vss acts on one node
        and shorts vdd to vss in power-down. Pulling only the gates up leaves
@@ -114,17 +115,16 @@ release names that release.
      - Not changed. AC-coupling the varactors through a bias resistor that
        settles within the wake-up budget adds noise worth the phase-noise
        margin. The peak voltages are reported.
-     - ``macro`` and ``startup`` print the peak VGS and VDS of the pair and
-       the peak varactor VGS at every corner. At ff_hot ``startup`` reads
-       2.90 V varactor VGS and 2.48 V pair VDS (schematic).
+     - ``macro``, ``startup`` and ``wake`` print the settled and wake-up
+       peaks of the pair and varactors at every corner (W3, W6).
    * - R11
      - The first corners left out the least-gain case (ss, 1.62 V, 85 C) and
        the RC extremes with temperature (0.74 to 1.31 of typical).
      - serious
      - ss_hot is a locked corner. Loop gain and chain gain are sized there,
        and the filter stagger is fitted to RC 0.74 to 1.31.
-     - Every row runs at ss_hot in CI. The remaining crossings (ff at -40 C,
-       ff at 1.62 V, passives against transistors) run in the second release.
+     - Every row runs at ss_hot in CI. The five crossings run outside CI
+       with ``make crossings`` (verification notes, section 4).
    * - R12
      - The CPU budget was added wrongly, and a tune bench that restarts from
        enable for every point needs about 4.4 us of simulated time per
@@ -148,10 +148,11 @@ release names that release.
      - Once ``whelm_quad`` is drawn, the ``quad``, ``tune`` and ``macro``
        benches must use its netlist extracted in the same CI run, with
        parasitics and device mismatch, and must fail if it is missing.
-     - The case holds on the schematic. 10 fF added to the Q filter outputs
-       moved the ``quad`` bench at tt from 90.26 to 91.95 degrees and from
-       52.5 to 35.3 dB (nominal sample). Second release (layout), listed in
-       the pending file until then.
+     - ``signoff/whelm.toml`` gives whelm_quad its layout, so ``macro``,
+       ``tune``, ``quad``, ``startup``, ``wake`` and ``pd`` simulate the
+       netlist extracted in the same run, and a missing layout leaves every
+       row unmeasured. The ``filter`` bench prints each phase's extracted
+       output-node capacitance.
    * - R15
      - The phase-noise plan counts tail noise at 2f0 only. Reference-mirror
        noise at 1 MHz modulates the tail current and the amplitude, which
@@ -162,10 +163,157 @@ release names that release.
        with whelm_bias included, times the simulated frequency change per
        ampere of tail current. A bypassed vbn_core filter joins the design
        if the total needs it.
-     - The case holds, and is worse than estimated. At tt the
-       ``tail_noise`` bench gives 843 pA/rtHz at 1 MHz with whelm_bias
-       (``.noise``), and the ``pushing`` bench gives -23.8 MHz/mA, which
-       together come to about -97 dBc/Hz. A trial run with the tail gate
-       held by a noiseless source gave 45.6 pA/rtHz, so nearly all of it
-       is the bias chain. Third release (model and vbn_core filter), listed
-       in the pending file until then.
+     - The case holds and was worse than estimated (W4). The vbn_core
+       low-pass is now part of whelm_bias, and ``bias_pn`` holds the term
+       (bias_phase_noise row). Its use in the phase-noise estimate is
+       pending with the model.
+
+2. Review of the first release
+==============================
+
+The first release was rerun in a clean clone, at five crossing corners and
+with 30 mismatch samples of the whole macro. Its findings are in the
+following table, with the repair and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - On a fresh machine whose system Python refuses pip installs
+       (PEP 668), the set-up command stopped with
+       "externally-managed-environment", and ``make macro`` and
+       ``make test`` then failed for want of spicelib and pytest.
+     - serious
+     - The Makefile builds its own environment under ``build/venv`` and
+       runs every target from it. The README's two commands are
+       ``make macro`` and ``make test``, and ``.ci/run`` calls the same
+       targets after installing python3-venv where it is missing.
+     - Both commands in a clean clone with an empty HOME and
+       ``/usr/bin`` first on PATH (Python 3.13), and ``.ci/run`` in a
+       clean clone.
+   * - W2
+     - The replica-tank drive gave a nominal I/Q phase 0.2 to 1.8 degrees
+       away from the whole macro's at the same corner, and 41.7 dB where
+       the whole macro gave 39.2 dB (tt, 30 samples).
+     - serious
+     - ``quad`` runs the whole macro. The deck finds its band code and
+       Vtune for 1.895 GHz in a Vtune staircase with interpolation and a
+       code step, and the post script fails a final frequency more than
+       5 MHz off.
+     - ``quad`` prints ``f_ghz``, ``code`` and ``vtune_v`` in every sample
+       (image_rejection row, 30 samples at every corner). At tt the
+       nominal sample gives 89.47 degrees against 89.47 degrees from
+       ``macro`` (``signoff sim``, extracted whelm_quad).
+   * - W3
+     - The bias kick overshot at wake-up. The supply current peaked at
+       44 mA against 20.6 mA settled (tt), and the varactor VGS reached
+       3.13 V and the pair VDS 3.09 V at ff, -40 C, 1.98 V.
+     - serious
+     - Each kick drives through a resistor and releases as a sense copy of
+       its line current rises. ``wake`` takes its settled values from a
+       second transient started with en high at the operating point, and
+       also wakes after 20 ns and 100 ns low.
+     - ``wake`` prints ``idd_overshoot_pct`` (wake_overshoot row, at most
+       10 at every corner, 1.01 at tt), and ``macro``, ``startup`` and
+       ``wake`` print settled and wake-up peaks apart.
+   * - W4
+     - The bias chain put 843 pA/rtHz at 1 MHz on the tail, about
+       -97 dBc/Hz through pushing. The tail's own noise was later found to
+       be 78 pA/rtHz, not 46, once the tail sat at the oscillator's own
+       operating point.
+     - serious
+     - A 2 MOhm and 21.6 pF low-pass on vbn_core, bypassed after en rises
+       by a one-shot, and a tail of four 240/4 um units with 74 Ohm of
+       res_high_po degeneration.
+     - ``bias_pn`` (bias_phase_noise row, at most -126 dBc/Hz at tt,
+       ss_cold and ss_hot). At tt it gives -129.7 dBc/Hz, of which the
+       tail device is -129.9, the filter resistor -144.9 and the bias
+       chain -147.2.
+   * - W5
+     - Two empty files, case_0.sp and case_200u.sp, were committed at the
+       project root.
+     - minor
+     - Removed. The test fixture runs every case deck in its own temporary
+       folder.
+     - ``git status`` of a clean clone after ``make test`` shows no new
+       file.
+   * - W6
+     - The settled varactor VGS reaches about 2.36 V at 1.98 V and
+       Vtune = 0.2 V, above the 1.95 V to which the kit's nfet_01v8 models
+       are characterised.
+     - minor
+     - Not changed, because the topology holds the varactor gates at the
+       tank and their channel at Vtune. The figures are stated in the
+       verification notes, section 5.
+     - ``startup`` prints the settled and wake-up varactor VGS at every
+       corner.
+
+3. Review of the revised plan
+=============================
+
+The revised plan (bias low-pass and one-shot, kick, phase-noise budget,
+whole-macro quad bench, CPU budget, filter resistor units and layout) was
+read by one reviewer. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - One slope correction at a fixed code cannot reach 1.895 GHz within
+       5 MHz, because a code spans about 105 MHz while the centre moves up
+       to 4 % over the corners.
+     - serious
+     - A seven-step Vtune staircase in the first transient, interpolation,
+       a code step where 1.895 GHz lies outside the code, and up to two
+       corrections of the final run.
+     - ``quad`` prints ``f_ghz``, ``code`` and ``vtune_v`` for every
+       corner and sample, and fails beyond 5 MHz (tests in
+       ``tests/test_quadrature.py``).
+   * - P2
+     - The low-frequency split did not add up (-123.1 dBc/Hz, not -126).
+     - serious
+     - Budget as powers: bias chain at most -133, tail device at most
+       -129, filter resistor at most -133 dBc/Hz.
+     - ``bias_pn`` prints each of the three parts and their sum
+       (bias_phase_noise row). The phase_noise row is pending with the
+       model.
+   * - P3
+     - About 21 pF on vbn_core needs some 70 ns to settle, so a one-shot
+       sized for 50 ns leaves the tail 15 % low for tens of microseconds,
+       and a wake bench that reads its final values from the end of its
+       own run sees nothing.
+     - serious
+     - The one-shot is a MIM ramp charged by a copy of the reference
+       current into an NMOS detector, 121.6 to 174.7 ns over the locked
+       and crossing corners. ``wake`` reads its final values from a
+       second transient started with en high.
+     - ``wake`` at every corner (wakeup row), and at the five crossings
+       with ``make crossings``.
+   * - P4
+     - A plain RC one-shot discharges through its own resistor when en
+       falls, so a short power-down gives no pulse.
+     - serious
+     - The ramp is reset hard while en is low.
+     - ``wake`` also wakes after 20 ns and 100 ns low (``settle_low20_ns``
+       and ``settle_low100_ns``), in the wakeup row.
+   * - P5
+     - In an A B C D D C B A row the straps that join each resistor's
+       units differ between phases by up to 42 um, about 0.2 degree at the
+       last stage.
+     - minor
+     - Every phase's met2 track runs the full row, each unit has its own
+       guard ring, and vss shields sit at every unit and column boundary.
+     - The ``filter`` bench prints each phase's extracted output-node
+       capacitance (62.05, 61.82, 61.86 and 61.86 fF at stage 3).
