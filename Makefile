@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 # bench scripts that signoff starts as python3 find its packages.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test macro bench layout crossings crossings_mismatch signoff ci clean
+.PHONY: all test macro bench layout layout_plot crossings crossings_mismatch signoff ci clean
 
 all: test macro
 
@@ -47,6 +47,10 @@ bench: $(STAMP) layout
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/whelm_quad.tcl
+
+# picture of the layout for the documents, committed
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # -----------------------------------------------------------------------------
 # Crossing corners

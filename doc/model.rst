@@ -43,8 +43,9 @@ following table.
      - tail-current ``.noise`` at 1 MHz with whelm_bias included, times the
        frequency change per ampere of tail current from two transistor runs
 
-The last term must be present before the phase_noise row is judged. The
-mirror chain multiplies the reference device's noise current, and bias lines
-that settle within 50 ns pass 1 MHz unfiltered, so this path can alone come
-near -120 dBc/Hz. If the sum misses -118 dBc/Hz, a vbn_core filter that is
-bypassed for a fixed time after en rises becomes part of the design.
+The last term must be present before the phase_noise row is judged. Its
+inputs come from the ``bias_pn`` bench, which already holds the term on its
+own (bias_phase_noise row, at most -126 dBc/Hz). The vbn_core low-pass
+(2 MOhm and 21.6 pF, bypassed by a one-shot for about 120 to 175 ns after en
+rises) keeps the bias chain's share below -140 dBc/Hz, so the degenerated
+tail device is the largest part of this term.

@@ -9,62 +9,364 @@ WHELM verification
 1. Benches
 ==========
 
-Every bench is a plain ngspice deck in ``benches/`` except ``tune``, a command
-bench driven by ``whelm/tune.py``. Each oscillator bench starts from a seeded
-``trrandom`` current across the tank, never from an initial condition. Its
+Every bench is a plain ngspice deck in ``benches/`` except ``tune`` and
+``bias_pn``, which are command benches driven by ``whelm/tune.py`` and
+``whelm/bias_pn.py``. Each oscillator bench starts from a seeded ``trrandom``
+current across the tank, never from an initial condition on the tank. Its
 4.4 uA rms in 10 ps samples is the tank's own noise current at the core's
-operating point (19.7 pA/rtHz at 1.895 GHz from the ``start_noise`` bench at
-tt, ``.noise``) over the 50 GHz bandwidth of the samples. The
-mixer switch pairs, their 1 mA sinks and the 50 uA reference sink run from
-the bench supply ``Vbench``, so supply currents are those of the macro's vdd
-pin alone. Vtune always comes through 1 kOhm. The benches are listed in the
-following table.
+operating point (19.7 pA/rtHz at 1.895 GHz from ``start_noise`` at tt in the
+first release) over the 50 GHz bandwidth of the samples. Every corner of a
+PWL source sits 5 ps off the 10 ps grid of that source, because coinciding
+breakpoints collapse the time step. The mixer switch pairs, their 1 mA sinks
+and the 50 uA reference sink run from the bench supply ``Vbench``, so supply
+currents are those of the macro's vdd pin alone. Vtune always comes through
+1 kOhm, and en and the band code through 1 kOhm each.
+
+Benches that start with en high at the operating point (``tune``,
+``bias_pn``, the settled run of ``wake``) arm the vbn_core bypass with an
+initial condition on the one-shot's ``delay`` node. From the balanced
+operating point the tail node steps up as the oscillation builds, and
+without the bypass that step would move the filtered tail gate for some
+100 us. The benches of the whelm configuration are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Circuit
-     - Figures
+     - Figures (rows)
    * - macro
-     - whole macro, code 3, Vtune 1.0 V, 150 ns from enable
-     - f_ghz, iq_phase_deg, lo_amp_v, irr_db, idd_ma, tank_amp_v, peak
+     - whole macro, code 3, Vtune 1.0 V, 200 ns from en
+     - f_ghz, iq_phase_deg (function_typical), lo_amp_v (function_corners),
+       idd_ma (supply_current), irr_db, tank_amp_v, settled and wake-up peak
        voltages
    * - startup
-     - whole macro, Vtune 0.2 and 1.6 V at codes 0 and 7, 100 ns each
-     - min_amp_v, peak voltages
+     - whole macro, Vtune 0.2 and 1.6 V at codes 0 and 7, 150 ns from en each
+     - min_amp_v (startup), settled and wake-up peak voltages
    * - tune
-     - whole macro, one transient per band code with Vtune stepped from 0.2
-       to 1.6 V in 0.1 V steps
-     - f_low_ghz, f_high_ghz, kvco_mhz_v, code
+     - whole macro from its operating point, one transient per band code with
+       Vtune stepped from 0.2 to 1.6 V in 0.1 V steps
+     - f_low_ghz (tuning_low), f_high_ghz (tuning_high), kvco_mhz_v (kvco),
+       code
    * - quad
-     - whelm_quad, whelm_bias and both limiter chains into the mixer pairs,
-       driven from a replica tank, 30 samples
-     - irr_db, iq_phase_deg, lo_amp_v, h3_filter_in_db
+     - whole macro from its operating point, code and Vtune found in the deck
+       for 1.895 GHz within 5 MHz, 30 samples
+     - irr_db (image_rejection and its stretch row), iq_phase_deg, f_ghz,
+       code, vtune_v, h3_filter_in_db
    * - wake
-     - whole macro, code 3, Vtune 1.0 V, en rising at 5 ns, 260 ns
-     - settle_ns
+     - whole macro, code 3, Vtune 1.0 V, a settled run from the operating
+       point and three wakes (from power-down, after 20 ns and 100 ns low)
+     - settle_ns (wakeup), idd_overshoot_pct (wake_overshoot), settled and
+       wake-up peak voltages
    * - pd
-     - whole macro, en low, code 7, reference sink on
-     - idd_ua
+     - whole macro, en low, code 7, Vtune 0.2 V, reference sink on
+     - idd_ua (powerdown_current)
+   * - bias_pn
+     - tail-current ``.noise`` at 1 MHz of whelm_bias, whelm_core and the
+       reference sink, and two pushing transients of the whole macro
+     - lf_pn_dbc (bias_phase_noise), the tail device, filter resistor and
+       bias chain parts, pushing_mhz_ma
+   * - loop_gain
+     - whole macro at its balanced operating point, code 7, Vtune 0.2 V,
+       differential tank admittance by ``.ac``
+     - loop_gain (core_loop_gain)
    * - start_noise
-     - whelm_bias, whelm_core, whelm_tank and the coils at their operating
-       point, ``.noise`` at 1.895 GHz
+     - whelm_bias, whelm_core, whelm_tank and the coils, ``.noise`` at
+       1.895 GHz
      - noise_pa, start_noise_ua (no row)
-   * - tail_noise
-     - whelm_bias and whelm_core, tank nodes on one sense resistor,
-       ``.noise`` at 1 MHz
-     - tail_ma, tail_noise_pa (no row yet)
-   * - pushing
-     - whole macro at code 3, run twice with 0.2 mA added to the tail
-     - pushing_mhz_ma (no row yet)
+
+The rows wake_overshoot (at most 10 % at every corner), bias_phase_noise (at
+most -126 dBc/Hz at tt, ss_cold and ss_hot) and core_loop_gain (at least 3
+at ss_hot) are the project's own, in ``signoff/whelm.toml``. The others are
+the specification's locked rows.
 
 2. Extracted filter
 ===================
 
-The specification holds tuning, KVCO and image rejection on the extracted
-filter. Once ``whelm_quad`` is drawn, the ``quad``, ``tune`` and ``macro``
-benches behind the locked rows must include its netlist extracted in the
-same CI run, with parasitics and device mismatch, and must fail when that
-netlist is missing. Until then these rows are judged on the schematic
-filter, and the pending list says so.
+whelm_quad is drawn by ``layout/whelm_quad.tcl`` (``make layout``), which
+writes ``build/layout/whelm_quad.gds``. ``signoff/whelm.toml`` gives the cell
+that layout with ``parasitics = "c"``, so ``macro``, ``startup``, ``tune``,
+``quad``, ``wake``, ``pd``, ``bias_pn`` and ``loop_gain`` simulate the
+netlist that Magic extracts in the same run, and every row stays unmeasured
+when the layout is missing. Every other block is simulated as its schematic,
+with estimated wire loads.
+
+The drawn block has its own configuration, ``signoff/whelm_quad.toml``, of
+kind analog. It holds DRC in Magic's full rules and in KLayout's deck, LVS
+in Magic and netgen, the extraction, and the ``filter`` bench. That bench
+drives the extracted whelm_quad from a replica tank (two coils, a fixed
+capacitance and a trapezoidal 4 mA current), loads each output pair with the
+first limiter stage of its chain, biases it from whelm_bias, and prints
+``irr_db`` at the filter outputs (filter_image_rejection row, at least 30 dB
+at tt, ss_cold and ff_hot) with each phase's output-node capacitance read
+from the extracted netlist. The layout fault
+``tests/faults/filter_row_order.patch`` types one phase wrong in the row
+order of the script, and LVS catches it.
+
+3. Mismatch
+===========
+
+The ``quad`` bench runs the whole macro in each of its 30 fixed-seed samples,
+so every sample carries the mismatch of the oscillator, bias, followers,
+filter and limiters. The kit's device models take their mismatch from the
+sample's seed, and res_high_po and cap_mim_m3_1 carry mismatch terms too. A
+run keeps its mismatch across ``alterparam`` and ``reset``, so the staircase,
+the code step and the final transient see the same sample. At tt, 30 samples
+gave a frequency at code 3 and Vtune 1.0 V spread with a sigma of 1.6 MHz, a
+chosen Vtune sigma of 16.5 mV and a phase sigma of 0.067 degree (``signoff
+sim`` of ``quad`` with 30 samples, extracted whelm_quad, before the fixed tank
+capacitor was reduced).
+
+The statistics of the ``signoff run`` in CI are listed in the following table
+(extracted whelm_quad). Every sample of every corner landed at code 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean phase (deg)
+     - Phase sigma (deg)
+     - Image rejection, mean (dB)
+     - Sigma (dB)
+     - Mean minus three sigma (dB)
+     - Worst sample (dB)
+   * - tt
+     - 89.46
+     - 0.061
+     - 45.60
+     - 1.72
+     - 40.43
+     - 40.74
+   * - ss_cold
+     - 89.53
+     - 0.084
+     - 46.22
+     - 2.42
+     - 38.95
+     - 39.94
+   * - ss_hot
+     - 90.04
+     - 0.066
+     - 56.46
+     - 7.68
+     - 33.42
+     - 42.95
+   * - ff_hot
+     - 90.04
+     - 0.045
+     - 56.88
+     - 8.81
+     - 30.44
+     - 41.91
+
+Where the mean phase lies within a few hundredths of a degree of 90, the
+image rejection of each sample is set by its random error alone and spreads
+widely in dB, so mean minus three sigma falls well below the worst sample.
+The row is met at ff_hot with 0.44 dB to spare on that statistic, while every
+sample there exceeds 41.9 dB. The systematic error is largest at ss_cold
+(0.47 degree), where the third harmonic at the follower outputs is highest
+(-28.4 dB).
+
+4. Crossing corners
+===================
+
+Each bench that holds a locked row was run once outside CI at the five
+crossings that the specification's ranges allow, with ``make crossings``
+(``signoff sim crossings/whelm_crossings.toml BENCH --corner ...``, nominal
+sample, extracted whelm_quad) on the released cells. The corners are kept in
+``crossings/whelm_crossings.toml``, which includes ``signoff/whelm.toml`` and
+lies outside ``signoff/`` so that CI does not run it. The corners are defined
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res and cap
+   * - ss_cold_high_vdd
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - ff_hot_low_vdd
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - ff_cold_rc_high
+     - ff
+     - 1.98
+     - -40
+     - high
+   * - ss_hot_rc_low
+     - ss
+     - 1.62
+     - 85
+     - low
+
+Every locked row was met at every crossing. The figures are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_vdd
+     - ff_hot_low_vdd
+     - ff_cold
+     - ff_cold_rc_high
+     - ss_hot_rc_low
+   * - macro I/Q phase (deg)
+     - 89.85
+     - 90.04
+     - 89.11
+     - 89.93
+     - 89.64
+   * - macro LO amplitude (V)
+     - 0.939
+     - 0.592
+     - 0.719
+     - 0.942
+     - 0.652
+   * - macro supply current (mA)
+     - 22.99
+     - 22.18
+     - 23.36
+     - 23.23
+     - 21.90
+   * - startup smallest LO amplitude (V)
+     - 0.933
+     - 0.588
+     - 0.716
+     - 0.936
+     - 0.654
+   * - tune band code
+     - 2
+     - 4
+     - 5
+     - 2
+     - 5
+   * - tune f at Vtune 0.2 V (GHz)
+     - 1.8259
+     - 1.8552
+     - 1.8496
+     - 1.8246
+     - 1.8425
+   * - tune f at Vtune 1.6 V (GHz)
+     - 1.9408
+     - 1.9793
+     - 1.9629
+     - 1.9349
+     - 1.9653
+   * - tune largest KVCO (MHz/V)
+     - 141.6
+     - 151.9
+     - 144.4
+     - 142.4
+     - 145.7
+   * - wake settling (ns)
+     - 102.5
+     - 99.0
+     - 87.8
+     - 100.2
+     - 103.9
+   * - wake supply overshoot (%)
+     - 0.79
+     - 1.11
+     - 1.06
+     - 0.98
+     - 0.93
+   * - pd current (uA)
+     - 0.0005
+     - 0.123
+     - 0.0009
+     - 0.0009
+     - 0.0069
+   * - quad I/Q phase, nominal (deg)
+     - 89.46
+     - 90.08
+     - 89.08
+     - 89.37
+     - 89.71
+   * - quad image rejection, nominal (dB)
+     - 46.47
+     - 61.04
+     - 41.86
+     - 45.10
+     - 51.64
+   * - quad Vtune at code 3 (V)
+     - 1.389
+     - 0.600
+     - 0.689
+     - 1.452
+     - 0.534
+
+The quad bench ran 30 samples at the lowest and highest RC of the crossings
+(``make crossings_mismatch``), where the crossings configuration holds its
+own row image_rejection_crossings (at least 30 dB, mean minus three sigma).
+It gave 38.11 dB at ff_cold and 39.05 dB at ss_cold_high_vdd.
+
+The first crossing run found one block that stopped working. At
+ss_hot_rc_low the RC one-shot of whelm_bias ended 75 ns after en, before
+vbn_core had settled, and the 2 MOhm filter then held the tail 6 % low, so
+the macro ran 21 MHz high and the wake bench found no settled window. The
+one-shot is now a MIM ramp charged by a copy of the reference current into an
+NMOS detector, whose pulse (121.6 to 174.7 ns over the nine corners, trial
+deck of bias, core and reference sink) depends on neither the resistor
+corner nor the supply. The case stays in the crossings configuration, where
+the locked wakeup row holds it whenever ``make crossings`` runs.
+
+5. Device stress
+================
+
+The varactor gates sit at the tank, which swings about vdd, while their
+channel sits at Vtune. In steady state the varactor VGS therefore reaches
+vdd plus the tank swing minus Vtune, about 2.37 V at 1.98 V and
+Vtune = 0.2 V. This is above the 1.95 V to which the kit's nfet_01v8 models
+are characterised, and the topology cannot avoid it. Wake-up adds nothing,
+because the kick releases without overshoot. The peaks from the ``startup``
+bench (Vtune 0.2 and 1.6 V, codes 0 and 7) are listed in the following
+table. The pair's VDS equals its VGS, because the pair is cross-coupled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Varactor VGS, settled (V)
+     - Varactor VGS, wake-up (V)
+     - Pair VDS, settled (V)
+     - Pair VDS, wake-up (V)
+   * - tt
+     - 2.173
+     - 2.169
+     - 1.302
+     - 1.295
+   * - ff_hot
+     - 2.363
+     - 2.362
+     - 1.314
+     - 1.311
+   * - ss_cold_high_vdd
+     - 2.368
+     - 2.361
+     - 1.331
+     - 1.319
+   * - ff_cold
+     - 2.368
+     - 2.366
+     - 1.322
+     - 1.320
+
+The tt row comes from ``signoff sim`` at tt and the ff_hot row from
+``signoff run`` in CI, both with the extracted whelm_quad. The first release,
+whose kick overshot, reached 3.13 V of varactor VGS and 3.09 V of pair VDS at
+ff, -40 C, 1.98 V.

@@ -11,15 +11,23 @@ cross-coupled NMOS LC oscillator drives two source followers, a three-stage RC
 polyphase filter whose poles are staggered at 2.50, 1.89 and 1.34 GHz, and two
 CML limiter chains that deliver I and Q to the gates of the mixer switch pairs.
 The staggered filter holds the I/Q phase over the RC spread of the res and cap
-corners and temperature, so image rejection needs no trim.
+corners and temperature, so image rejection needs no trim. The followers and
+filter (`whelm_quad`) are drawn common-centroid in Magic from the kit's
+generators, and every bench simulates their extracted netlist. The tail's
+bias line runs through a 2 MOhm, 21.6 pF low-pass that a one-shot bypasses
+for 120 to 175 ns after enable, so the bias chain's noise stays off the tail
+without slowing the wake-up.
+
+![whelm_quad layout](doc/whelm_quad_layout.png)
 
 ## 1. Block diagram
 
 The signal path and the bias lines are shown below.
 
 ```
- iref ──► whelm_bias ──vbn_core──► whelm_core (pair, tail, tail cap) ◄──► tank_p / tank_n ◄── whelm_coil x2 (to vdd)
-  en  ──►    │                                      ▲
+ iref ──► whelm_bias ──vbn_core──► whelm_core (pair, degenerated tail, tail cap) ◄──► tank_p / tank_n ◄── whelm_coil x2 (to vdd)
+  en  ──►    │  (vbn_core low-pass,                 ▲
+             │   one-shot bypass)                   │
              │                                      └── whelm_tank (varactors, 3-bit bank) ◄── vtune, b0 b1 b2
              ├──vbn_sf───► whelm_quad (followers, 3-stage polyphase filter) ◄── tank_p / tank_n
              │                  │ i_p i_n q_p q_n (AC-coupled, rebiased at vcm)
@@ -42,31 +50,52 @@ following table.
 
 ## 2. Results
 
-Every figure below comes from `signoff sim signoff/whelm.toml BENCH --corner C`
-on the schematic, with junction areas and estimated wire loads. No block is
-drawn yet, so no figure comes from an extracted layout, and the model is not
-built. The quad figure is mean minus three sigma of 30 fixed-seed mismatch
-samples. Tuning is given at the band code that the tune bench chose.
+Every figure below comes from `signoff run signoff/whelm.toml` in one run of
+`.ci/run` on a clean clone, with whelm_quad extracted from its layout in the
+same run and every other block simulated as its schematic with junction areas
+and estimated wire loads. The quad figure is mean minus three sigma of 30
+fixed-seed mismatch samples of the whole macro. Tuning is given at the band
+code that the tune bench chose. The model is not built, so no figure comes
+from it.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| LO frequency at code 3, Vtune 1.0 V (GHz) | | 1.8936 | 1.8841 | 1.8555 | 1.9013 |
-| I/Q phase, macro (deg) | 87 to 93 at tt | 89.30 | 89.05 | 89.68 | 90.01 |
-| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.844 | 0.879 | 0.933 | 0.753 |
-| Tank amplitude (V peak diff.) | | 1.115 | 1.074 | 1.059 | 1.123 |
-| Supply current (mA) | <= 40 at tt | 20.57 | 19.15 | 19.60 | 21.54 |
-| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.841 | 0.876 | 0.930 | 0.751 |
-| Band code used for tuning | | 3 | 2 | 1 | 4 |
-| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.837 | 1.823 | 1.829 | 1.849 |
-| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.957 | 1.945 | 1.950 | 1.962 |
-| Largest KVCO (MHz/V) | <= 250 | 149.7 | 159.3 | 146.2 | 151.5 |
-| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 41.71 | 42.64 | 42.98 | 41.50 |
-| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 40.2 | 38.4 | 43.3 | 41.7 |
-| Power-down current (uA) | <= 5 at ff_hot | | | | 0.206 |
+| LO frequency at code 3, Vtune 1.0 V (GHz) | | 1.8949 | 1.8852 | 1.8609 | 1.9051 |
+| I/Q phase, macro (deg) | 87 to 93 at tt | 89.47 | 89.67 | 90.17 | 90.05 |
+| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.812 | 0.857 | 0.883 | 0.674 |
+| Tank amplitude (V peak diff.) | | 1.187 | 1.155 | 1.123 | 1.191 |
+| Supply current (mA) | <= 40 at tt | 22.67 | 21.09 | 21.50 | 23.74 |
+| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.811 | 0.847 | 0.878 | 0.672 |
+| Band code used for tuning | | 3 | 2 | 2 | 4 |
+| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.839 | 1.826 | 1.814 | 1.853 |
+| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.958 | 1.948 | 1.932 | 1.963 |
+| Largest KVCO (MHz/V) | <= 250 | 143.9 | 152.7 | 142.1 | 144.9 |
+| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.43 | 38.95 | 33.42 | 30.44 |
+| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 102.1 | 132.6 | 111.6 | 86.0 |
+| Supply overshoot at wake-up (%) | <= 10 | 1.01 | 0.74 | 0.93 | 1.44 |
+| Power-down current (uA) | <= 5 at ff_hot | | | | 0.240 |
+| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 | -129.7 | -132.9 | -133.3 | |
+| Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.11 | |
+
+At ss_hot and ff_hot the image-rejection statistic is set by the spread of
+very good samples. The nominal phase there lies within 0.05 degree of 90, so
+each sample's image rejection in dB is large and widely spread (42 to 86 dB
+at ff_hot, sigma 8.8 dB), and mean minus three sigma falls to 30.4 dB while
+the worst of the 30 samples gives 41.9 dB. The stretch row (36 dB) is
+missed at those two corners for the same reason.
+
+The drawn block's own configuration, `signoff/whelm_quad.toml`, ended SIGNOFF
+PASS in the same run. Its figures are listed in the following table.
+
+| Figure | Row limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Image rejection at the filter outputs (dB) | >= 30 | 64.37 | 59.90 | 52.31 |
+| DRC (Magic and KLayout), LVS | clean, matched | pass | | |
+| Area (um2) | | 40,509 | | |
 
 Phase noise and the model's agreement with the transistors are not yet
 judged, because the model is not built. Both rows stand in `signoff/pending`
-with every other part that is still open.
+with the model, its planted fault and the datasheet.
 
 ## 3. Set-up and use
 
@@ -95,7 +124,9 @@ make test
 from source, runs `signoff run` on every configuration in `signoff/`, and
 prints the pending list. `make bench BENCH=quad CORNER=ss_hot` runs one bench
 at one corner, and `make layout` writes `build/layout/whelm_quad.mag` and
-`.gds`.
+`.gds` (`make layout_plot` redraws `doc/whelm_quad_layout.png` from it).
+`make crossings` and `make crossings_mismatch` run the benches at the five
+crossing corners of `crossings/whelm_crossings.toml`, outside CI.
 
 Raw files are read with spicelib (1.6.4 was used), in its ngspice dialect. The
 measurements are in `whelm/`: frequency from interpolated zero crossings over
@@ -105,24 +136,26 @@ sequence), and settling time.
 
 ## 4. Run time
 
-Every bench runs one ngspice thread. The core-seconds of each bench at tt were
+Every bench runs one ngspice thread. The core-seconds of each bench were
 taken from `/usr/bin/time` around `signoff sim signoff/whelm.toml BENCH
---corner tt` and are listed in the following table.
+--corner tt --samples 0 -j 1` (pd at ff_hot, filter from
+`signoff/whelm_quad.toml`), with eight such runs side by side, and are listed
+in the following table.
 
-| Bench | Core-seconds at tt | Runs per sign-off |
+| Bench | Core-seconds | Runs per sign-off |
 |---|---|---|
-| macro | 17.7 | 4 corners, and once more for the planted fault |
-| startup | 44.1 | 4 corners |
-| tune | 31.0 (one band code) | 4 corners, one to four codes each |
-| quad | 158.1 (30 samples) | 4 corners |
-| wake | 33.3 | 4 corners |
-| pd | 28.4 | ff_hot |
-| start_noise | 1.5 | none, no row uses it |
-| tail_noise | 1.6 | none, no row uses it |
-| pushing | 35.8 | none, no row uses it |
+| macro | 61.2 | 4 corners, and once more for the planted fault |
+| startup | 155.0 | 4 corners |
+| tune | 90.0 (one band code) | 4 corners, one to three codes each |
+| quad | 41.9 (one sample) | 30 samples at 4 corners |
+| wake | 346.2 | 4 corners |
+| pd | 104.3 | ff_hot |
+| bias_pn | 152.9 | tt, ss_cold, ss_hot |
+| loop_gain | 3.1 | ss_hot |
+| start_noise | 1.2 | 4 corners, no row uses it |
+| filter | 19.9 (extraction included) | tt, ss_cold, ff_hot |
 
-With up to three band codes at the slow corners the whole sign-off comes to
-about 1,330 core-seconds. On 8 cores it is bounded by the longest single run
-(a three-code tune, about 90 s) and is estimated at under 5 minutes of wall
-time, against a budget of 25 minutes. The benches without a row are run by
-hand with `make bench BENCH=NAME`.
+The quad bench dominates, at about 5,000 of some 9,000 core-seconds. The
+whole of `.ci/run` took 23 minutes 41 seconds of wall time on 8 cores, against a budget of
+25 minutes. The benches without a row are run by hand with `make bench
+BENCH=NAME`.

@@ -202,6 +202,32 @@ bypass holds the gate, so the settled run, the pushing runs and the tune
 bench arm the bypass at the operating point with an initial condition on the
 one-shot's delay node.
 
+4.11 RC one-shot short at a crossing. The one-shot of 4.5 ended 75 ns after
+en at ss, 1.62 V, 85 C with res and cap low, while vbn_core needs about
+114 ns there, and the 2 MOhm filter then held the tail 6 % low. The macro ran
+21 MHz high and the wake bench found no settled window. The same cell gave
+237 ns at ss, -40 C, 1.98 V and 297 ns at ff, -40 C, 1.98 V with res and cap
+high. Its supply term had been fitted to the locked corners, where a high
+supply always comes with a low RC. Taking the pulse each corner needs as its
+0.5 % tail settling plus 8 ns, a pulse of k RC needs k of at least 0.403 at
+ss_hot_rc_low and at most 0.369 at ss_hot to end by 190 ns, and these two
+corners differ only in the passives, so no RC delay fits. The one-shot is now
+a 1.8 pF MIM ramp charged by a 14 uA copy of the mirror line into an NMOS
+detector near its zero temperature coefficient, a pulse of C Vgs / I with no
+resistor or supply in it (121.6 to 174.7 ns over the nine corners).
+
+4.12 Detector choices for the ramp. A PMOS detector on a falling ramp needs
+1.1 to 1.5 V of VSG, so at 1.62 V the ramp had to fall into the sink's triode
+region before it tripped (ss_cold). A common-gate NMOS detector sensing the
+ramp against vdd grew with supply through its body effect (246 ns at
+ss, -40 C, 1.98 V against 234 ns at ss_cold). The detector is now an NMOS with
+its source at vss on a rising ramp.
+
+4.13 Ramp arming through the old node. The benches arm the bypass with an
+initial condition of vdd on ``delay``, while a rising ramp is armed at 0 V.
+The node named ``delay`` is now the ramp's reset, high while en is low, so
+the same initial condition arms the new one-shot.
+
 ## 5. Benches
 
 5.1 Tuning code with little room. The first code search stopped at the first
@@ -223,3 +249,31 @@ the quad bench stopped the same way. The corners of the Vtune and en PWL
 sources fell on the 10 ps sample grid of the trrandom start-up source, so two
 breakpoints lay about 1e-23 s apart. Every PWL corner now sits 5 ps off that
 grid.
+
+5.4 Coarse Vtune staircase in the quad bench. The tuning curve at one code is
+S-shaped (about 15 MHz/V below 0.5 V, 150 MHz/V near 1.0 V and under 20 MHz/V
+near 1.6 V at ss_hot), so linear interpolation between five steps 0.35 V
+apart left up to 5.2 MHz of error. The staircase has seven steps placed closer
+where the curve bends, and the final run is corrected up to twice by false
+position when it lands more than 2.5 MHz off.
+
+5.5 First staircase step read during start-up. The start-up time from the
+operating point depends on the first noise samples, so a fixed window read
+the first step 2.4 MHz low in one ff_hot sample. The first hold is 22 ns and
+its window opens 4 ns after the tank first reaches 0.5 V differential.
+
+5.6 Extracted filter slowed the quad bench. The extracted whelm_quad splits
+every finger into its own device and adds about 150 capacitors, so the quad
+deck took 48.7 core-seconds at tt against 31.1 on the schematic. Seven
+staircase steps, 15 ns holds after the first and a 32 ns final run bring it
+to about 42 core-seconds. A step limit on the staircase alone was slower
+(84 core-seconds).
+
+5.7 Systematic phase error above budget before re-centring. With code 3
+running near Vtune 1.2 V at tt and code 2 at the slow corners, the quad
+bench's nominal phase lagged 90 degrees by 1.17 (tt) to 1.86 degrees
+(ss_cold), above the 1.0 degree budget, and the error followed the third
+harmonic at the follower outputs. With code 3 re-centred (2.6) every corner
+runs at code 3, and the mean phase error of 30 samples is 0.54 degree at tt
+and 0.47 degree at ss_cold in CI. No low-pass was added to the follower
+divider.
