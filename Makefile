@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 # bench scripts that signoff starts as python3 find its packages.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test macro bench layout layout_plot crossings crossings_mismatch signoff ci clean
+.PHONY: all test macro bench layout layout_plot plots records crossings crossings_mismatch signoff ci clean
 
 all: test macro
 
@@ -53,13 +53,27 @@ layout_plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # -----------------------------------------------------------------------------
+# Datasheet plots and model records
+# -----------------------------------------------------------------------------
+# Both read a sign-off run folder, by default that of `make signoff`, and
+# write committed files under doc/.
+RUN ?= build/signoff/whelm
+
+plots: $(STAMP)
+	$(VENV)/bin/python -m whelm.plots $(RUN) doc/plots
+
+# model tuning curves at every code and corner, phase noise from 10 kHz to 10 MHz
+records: $(STAMP)
+	$(VENV)/bin/python -m whelm.records $(RUN) doc/model_records.rst
+
+# -----------------------------------------------------------------------------
 # Crossing corners
 # -----------------------------------------------------------------------------
 # Run once before the corners count as closed, never in CI. Each bench runs at
 # every crossing, one bench at a time, into its own folder.
 CROSSINGS        := crossings/whelm_crossings.toml
 CROSSING_CORNERS := ss_cold_high_vdd,ff_hot_low_vdd,ff_cold,ff_cold_rc_high,ss_hot_rc_low
-CROSSING_BENCHES := macro startup tune wake pd quad
+CROSSING_BENCHES := macro startup tune wake pd quad model loop_gain
 CROSSING_JOBS    ?= 3
 
 crossings: $(STAMP) layout

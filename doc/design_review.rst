@@ -42,15 +42,16 @@ release names that release.
      - serious
      - The model adds the 4/9 gamma gm_tail R term and takes the loop-filter
        term at the KVCO measured at the tuning point.
-     - Model tests with a hand-computed case and the phase_noise row, both
-       pending with the model.
+     - ``model`` prints the tail term at 2f0 and the loop-filter term at
+       the transistor KVCO of the tuning point (phase_noise row), and
+       ``tests/test_model.py`` checks both relations on hand-computed cases.
    * - R3
      - A 1:80 mirror from the reference multiplies its device noise by 80,
        and a bias pole fast enough for wake-up leaves it unfiltered at 1 MHz.
      - serious
      - Every mirror stage of whelm_bias is at most 1:8, with long-L devices.
        A bypassed vbn_core filter is allowed if the total needs it.
-     - ``bias_pn`` runs the tail-current ``.noise`` of whelm_bias and
+     - ``model`` runs the tail-current ``.noise`` of whelm_bias and
        whelm_core at 1 MHz and prints the bias chain's share
        (bias_phase_noise row). Mirror ratios are visible in the cell.
    * - R4
@@ -61,8 +62,10 @@ release names that release.
      - Full coil admittance and swing-averaged varactor capacitance in the
        model. The tank is sized on transistors, 2.27 pF per side, nominal
        code 3.
-     - ``macro`` prints ``f_ghz``. The model_agreement row and a lossy-LC
-       model test are pending with the model.
+     - ``macro`` prints ``f_ghz``. ``model`` holds the model within 0.5 %
+       of its own macro run at every corner (model_agreement row), and
+       ``tests/test_model.py`` fails a resonance without the (Rs/L)^2
+       term.
    * - R5
      - Image rejection is taken as mean minus three sigma in dB over 30
        samples. Its long upper tail makes the statistic fall near 24 dB with
@@ -164,9 +167,9 @@ release names that release.
        ampere of tail current. A bypassed vbn_core filter joins the design
        if the total needs it.
      - The case holds and was worse than estimated (W4). The vbn_core
-       low-pass is now part of whelm_bias, and ``bias_pn`` holds the term
-       (bias_phase_noise row). Its use in the phase-noise estimate is
-       pending with the model.
+       low-pass is now part of whelm_bias, and ``model`` holds the term
+       (bias_phase_noise row) and adds it to the estimate (phase_noise
+       row).
 
 2. Review of the first release
 ==============================
@@ -231,7 +234,7 @@ following table, with the repair and the test or run that covers each.
      - A 2 MOhm and 21.6 pF low-pass on vbn_core, bypassed after en rises
        by a one-shot, and a tail of four 240/4 um units with 74 Ohm of
        res_high_po degeneration.
-     - ``bias_pn`` (bias_phase_noise row, at most -126 dBc/Hz at tt,
+     - ``model`` (bias_phase_noise row, at most -126 dBc/Hz at tt,
        ss_cold and ss_hot). At tt it gives -129.7 dBc/Hz, of which the
        tail device is -129.9, the filter resistor -144.9 and the bias
        chain -147.2.
@@ -286,9 +289,9 @@ read by one reviewer. Its findings are listed in the following table.
      - serious
      - Budget as powers: bias chain at most -133, tail device at most
        -129, filter resistor at most -133 dBc/Hz.
-     - ``bias_pn`` prints each of the three parts and their sum
-       (bias_phase_noise row). The phase_noise row is pending with the
-       model.
+     - ``model`` prints each of the three parts and their sum
+       (bias_phase_noise row), and adds the sum to the estimate
+       (phase_noise row).
    * - P3
      - About 21 pF on vbn_core needs some 70 ns to settle, so a one-shot
        sized for 50 ns leaves the tail 15 % low for tens of microseconds,

@@ -10,8 +10,8 @@ WHELM verification
 ==========
 
 Every bench is a plain ngspice deck in ``benches/`` except ``tune`` and
-``bias_pn``, which are command benches driven by ``whelm/tune.py`` and
-``whelm/bias_pn.py``. Each oscillator bench starts from a seeded ``trrandom``
+``model``, which are command benches driven by ``whelm/tune.py`` and
+``whelm/model_bench.py``. Each oscillator bench starts from a seeded ``trrandom``
 current across the tank, never from an initial condition on the tank. Its
 4.4 uA rms in 10 ps samples is the tank's own noise current at the core's
 operating point (19.7 pA/rtHz at 1.895 GHz from ``start_noise`` at tt in the
@@ -23,7 +23,7 @@ currents are those of the macro's vdd pin alone. Vtune always comes through
 1 kOhm, and en and the band code through 1 kOhm each.
 
 Benches that start with en high at the operating point (``tune``,
-``bias_pn``, the settled run of ``wake``) arm the vbn_core bypass with an
+``model``, the settled run of ``wake``) arm the vbn_core bypass with an
 initial condition on the one-shot's ``delay`` node. From the balanced
 operating point the tail node steps up as the oscillation builds, and
 without the bypass that step would move the filtered tail gate for some
@@ -62,11 +62,15 @@ table.
    * - pd
      - whole macro, en low, code 7, Vtune 0.2 V, reference sink on
      - idd_ua (powerdown_current)
-   * - bias_pn
-     - tail-current ``.noise`` at 1 MHz of whelm_bias, whelm_core and the
-       reference sink, and two pushing transients of the whole macro
-     - lf_pn_dbc (bias_phase_noise), the tail device, filter resistor and
-       bias chain parts, pushing_mhz_ma
+   * - model
+     - whole macro at code 3 and Vtune 1.0 V from its operating point, with
+       Vtune steps and extra tail current, then the block simulations of
+       the model (coil, tank cell, core, followers, ``.noise`` of the pair
+       and of the tail current) driven by its tank waveform
+     - pn_1mhz_dbc (phase_noise and its stretch row), f_mid_err_pct
+       (model_agreement), lf_pn_dbc (bias_phase_noise), the four noise
+       terms and their parts, noise factors, model and transistor
+       frequencies, KVCO
    * - loop_gain
      - whole macro at its balanced operating point, code 7, Vtune 0.2 V,
        differential tank admittance by ``.ac``
@@ -81,13 +85,22 @@ most -126 dBc/Hz at tt, ss_cold and ss_hot) and core_loop_gain (at least 3
 at ss_hot) are the project's own, in ``signoff/whelm.toml``. The others are
 the specification's locked rows.
 
+Two circuit faults are planted as patches that signoff applies to a copy.
+``tests/faults/crossed_q_chain.patch`` crosses the inputs of the first Q
+limiter, which turns Q to lead I, and the function_typical row catches it.
+``tests/faults/tail_cap_source.patch`` connects the tail capacitor to the
+degeneration node in place of the tail node. The tail's noise at 2f0 then
+reaches the pair unshunted, the model's tail term rises from -126.5 to
+-119.6 dBc/Hz at tt and the estimate to -117.3 dBc/Hz, and the phase_noise
+row catches it.
+
 2. Extracted filter
 ===================
 
 whelm_quad is drawn by ``layout/whelm_quad.tcl`` (``make layout``), which
 writes ``build/layout/whelm_quad.gds``. ``signoff/whelm.toml`` gives the cell
 that layout with ``parasitics = "c"``, so ``macro``, ``startup``, ``tune``,
-``quad``, ``wake``, ``pd``, ``bias_pn`` and ``loop_gain`` simulate the
+``quad``, ``wake``, ``pd``, ``model`` and ``loop_gain`` simulate the
 netlist that Magic extracts in the same run, and every row stays unmeasured
 when the layout is missing. Every other block is simulated as its schematic,
 with estimated wire loads.
@@ -309,6 +322,36 @@ following table.
      - 0.689
      - 1.452
      - 0.534
+   * - model phase noise at 1 MHz (dBc/Hz)
+     - -122.31
+     - -119.32
+     - -120.20
+     - -121.42
+     - -119.88
+   * - model mid-tune frequency error (%)
+     - 0.183
+     - 0.063
+     - 0.023
+     - 0.161
+     - 0.033
+   * - model tail noise through pushing (dBc/Hz)
+     - -135.20
+     - -126.83
+     - -127.66
+     - -131.86
+     - -127.83
+   * - loop_gain, code 7, Vtune 0.2 V
+     - 3.82
+     - 3.05
+     - 4.11
+     - 3.78
+     - 3.51
+
+The model and loop_gain benches were added to ``make crossings`` later and
+were run at the crossings on the same cells (``signoff sim
+crossings/whelm_crossings.toml model`` and ``loop_gain``). The core's loop
+gain at ff_hot_low_vdd (3.05) sits as close to 3 as at ss_hot (3.11), which
+is the only corner where the core_loop_gain row holds it.
 
 The quad bench ran 30 samples at the lowest and highest RC of the crossings
 (``make crossings_mismatch``), where the crossings configuration holds its

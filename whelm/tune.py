@@ -10,13 +10,12 @@ toward the side that misses or has the least room.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from whelm import measure, waveform
+from whelm import deck, measure, waveform
 
 F_LOW_LIMIT = 1.87e9
 F_HIGH_LIMIT = 1.92e9
@@ -32,14 +31,6 @@ EDGE = 0.1e-9
 OFF_GRID = 5e-12         # keeps step corners off the 10 ps grid of the start-up noise
 STOP = FIRST_HOLD + HOLD * (len(VTUNE_STEPS) - 1)
 
-# command benches get no .spiceinit of their own, so write the project's
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 
 def vtune_pwl():
     points = [(0.0, VTUNE_STEPS[0])]
@@ -54,35 +45,18 @@ def hold_ends():
 
 
 def build_deck(root, template, code):
-    lines = template.read_text().splitlines()
-    deck = [lines[0],
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
-    for line in lines[1:]:
-        if line.startswith(".include "):
-            line = f".include {root / line.split()[1]}"
-        elif line.startswith(".param code"):
-            line = f".param code  = {code}"
-        elif line.startswith("Vtset"):
-            line = f"Vtset   vtset   0       {vtune_pwl()}"
-        elif line.startswith("tran "):
-            line = f"tran 2p {STOP * 1e9:.4g}n 0 4p"
-        elif line.startswith("write "):
-            line = line.replace("tune.raw", f"tune_code{code}.raw")
-        deck.append(line)
-    return "\n".join(deck) + "\n"
+    write = next(line for line in Path(template).read_text().splitlines() if line.startswith("write "))
+    return deck.build(root, template, {
+        ".param code": f".param code  = {code}",
+        "Vtset":       f"Vtset   vtset   0       {vtune_pwl()}",
+        "tran ":       f"tran 2p {STOP * 1e9:.4g}n 0 4p",
+        "write ":      write.replace("tune.raw", f"tune_code{code}.raw"),
+    })
 
 
 def sweep(root, folder, code):
     """Frequencies at every Vtune step of one band code."""
-    deck = folder / f"tune_code{code}.sp"
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck.write_text(build_deck(root, root / "benches" / "tune.sp", code))
-    with open(folder / f"tune_code{code}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed at code {code}")
+    deck.simulate(folder, f"tune_code{code}", build_deck(root, root / "benches" / "tune.sp", code))
     time, traces = waveform.read(folder / f"tune_code{code}.raw", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
     return np.array([measure.frequency(time, tank, end - WINDOW, end) for end in hold_ends()])

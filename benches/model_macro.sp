@@ -1,4 +1,4 @@
-WHELM frequency pushing by the tail current, from the operating point
+WHELM macro at the tuning point, with Vtune and tail-current steps
 
 .include cells/whelm.spice
 .include benches/fixture.spice
@@ -9,7 +9,17 @@ WHELM frequency pushing by the tail current, from the operating point
 * Vtune for 1.895 GHz at code 3 and tt
 .param vtune = 1.0
 .param code  = 3
-.param extra = 0
+
+* The run holds the tuning point until settle, then steps Vtune by -step and
+* +step for hold each, which gives the KVCO there. Vtune then returns, and
+* push is added to the tail current for push_hold, which gives the pushing.
+* The step corners sit 5 ps off the 10 ps grid of the noise source.
+.param settle    = 250n
+.param step      = 50m
+.param hold      = 15n
+.param push      = 200u
+.param push_hold = 20n
+.csparam stop = {settle + 2 * hold + push_hold}
 
 * ============================================================================
 * Supplies
@@ -27,7 +37,9 @@ Xmix_i  lo_ip  lo_in  vbench  mixer_pair
 Xmix_q  lo_qp  lo_qn  vbench  mixer_pair
 
 * loop-filter resistance
-Vtset   vtset   0       {vtune}
+Vtset   vtset   0       pwl(0 {vtune} {settle + 5p} {vtune} {settle + 105p} {vtune - step}
++                               {settle + hold + 5p} {vtune - step} {settle + hold + 105p} {vtune + step}
++                               {settle + 2 * hold + 5p} {vtune + step} {settle + 2 * hold + 105p} {vtune})
 Rtune   vtset   vtune   1k
 
 * band code, and en high from the operating point so the tail bias is settled
@@ -40,8 +52,8 @@ Rb2     b2set   b2      1k
 Ven     enset   0       {vdd}
 Ren     enset   en      1k
 
-* extra tail current, stepped by the run below
-Iextra  xdut.xcore.tail 0 {extra}
+* extra tail current
+Iextra  xdut.xcore.tail 0 pwl(0 0 {settle + 2 * hold + 5p} 0 {settle + 2 * hold + 105p} {push})
 
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
@@ -54,13 +66,8 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * Run
 * ============================================================================
 .control
-save v(xdut.tank_p) v(xdut.tank_n)
-tran 2p 250n 0 4p
-write bias_pn_push0.raw v(xdut.tank_p) v(xdut.tank_n)
-
-alterparam extra = 200u
-reset
-tran 2p 250n 0 4p
-write bias_pn_push1.raw v(xdut.tank_p) v(xdut.tank_n)
+save v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+tran 2p $&stop 0 4p
+write model_macro.raw v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 .endc
 .end

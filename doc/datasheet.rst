@@ -1,0 +1,646 @@
+.. ===========================================================================
+.. datasheet.rst  WHELM quadrature LO macro datasheet
+.. ===========================================================================
+
+===============
+WHELM datasheet
+===============
+
+1. Design
+=========
+
+WHELM is a quadrature LO hard macro on SKY130 with 1.8 V devices, for a
+supply of 1.62 to 1.98 V and a temperature range of -40 to 85 C. It is the
+high-side LO (1.895 GHz) of the second conversion of a cable tuner, which
+mixes the 1.85 GHz first IF down to 45 MHz. A cross-coupled NMOS LC
+oscillator drives two source followers, a three-stage RC polyphase filter and
+two CML limiter chains, which deliver I and Q to the gates of the mixer
+switch pairs.
+
+The filter's poles are staggered at 2.50, 1.89 and 1.34 GHz. The I/Q phase
+therefore holds over the RC spread of the resistor and capacitor corners and
+temperature, and image rejection needs no trim. The tail's bias line runs
+through a 2 MOhm, 21.6 pF low-pass that keeps the bias chain's noise off the
+tail. A one-shot bypasses the low-pass for 120 to 175 ns after en rises to
+keep the filter from slowing the wake-up. The followers and filter (whelm_quad)
+are drawn common-centroid in Magic from the PDK's generators.
+
+The signal path and the bias lines are shown below.
+
+::
+
+    iref --> whelm_bias --vbn_core--> whelm_core (pair, degenerated tail, tail cap) <--> tank_p / tank_n <-- whelm_coil x2 (to vdd)
+     en  -->    |  (vbn_core low-pass,                 ^
+                |   one-shot bypass)                   |
+                |                                      +-- whelm_tank (varactors, 3-bit bank) <-- vtune, b0 b1 b2
+                +--vbn_sf---> whelm_quad (followers, 3-stage polyphase filter) <-- tank_p / tank_n
+                |                  | i_p i_n q_p q_n (AC-coupled, rebiased at vcm)
+                +--vbn_cml, vcm--> whelm_cml x3 (I) --> lo_ip lo_in --> mixer switch pair
+                                   whelm_cml x3 (Q) --> lo_qp lo_qn --> mixer switch pair
+
+2. Pins
+=======
+
+The top cell is ``whelm``. Its pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - in
+     - 50 uA sunk from the pin
+   * - en
+     - in
+     - enable, active high, CMOS levels
+   * - vtune
+     - in
+     - 0.2 to 1.6 V, through the loop filter's 1 kOhm
+   * - b0, b1, b2
+     - in
+     - band code, binary (a higher code lowers the frequency)
+   * - lo_ip, lo_in
+     - out
+     - I, differential CML, into one mixer switch pair
+   * - lo_qp, lo_qn
+     - out
+     - Q, differential CML, lagging I by 90 degrees
+
+3. Electrical characteristics
+=============================
+
+Every figure below was measured on transistors with whelm_quad extracted
+from its layout in the same run, every other block simulated as its
+schematic with junction areas and estimated wire loads ("extracted" in the
+tables), or comes from the Python model ("model"). The runs that made them
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - CI
+     - ``signoff run signoff/whelm.toml``, as ``.ci/run`` runs it
+   * - CI, drawn block
+     - ``signoff run signoff/whelm_quad.toml``, as ``.ci/run`` runs it
+   * - records
+     - ``make plots`` and ``make records``, from the output folder of the CI
+       run
+   * - crossings
+     - ``make crossings``, nominal sample at the five crossing corners
+   * - crossings mismatch
+     - ``make crossings_mismatch``, 30 samples at ff_cold and
+       ss_cold_high_vdd
+
+The corners of the CI run are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following
+the process direction. Typical is tt, and minimum and maximum are taken over
+the four corners or over the corners named in the limit. The
+characteristics are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 15 7 9 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - LO frequency, code 3, Vtune 1.0 V
+     - 1.8609
+     - 1.8949
+     - 1.9051
+     -
+     - GHz
+     - extracted
+     - CI
+   * - I/Q phase at the mixer-switch gates
+     - 89.47
+     - 89.47
+     - 90.17
+     - 87 to 93 at tt
+     - deg
+     - extracted
+     - CI
+   * - LO amplitude, smaller of I and Q, peak differential
+     - 0.674
+     - 0.812
+     - 0.883
+     - at least 0.4
+     - V
+     - extracted
+     - CI
+   * - Tank amplitude, peak differential
+     - 1.123
+     - 1.187
+     - 1.191
+     -
+     - V
+     - extracted
+     - CI
+   * - Supply current, enabled
+     - 21.09
+     - 22.67
+     - 23.74
+     - at most 40 at tt
+     - mA
+     - extracted
+     - CI
+   * - Start-up, smallest LO amplitude at codes 0 and 7, Vtune 0.2 and 1.6 V
+     - 0.672
+     - 0.811
+     - 0.878
+     - at least 0.4
+     - V
+     - extracted
+     - CI
+   * - Frequency at Vtune 0.2 V, chosen band code
+     - 1.814
+     - 1.839
+     - 1.853
+     - at most 1.87
+     - GHz
+     - extracted
+     - CI
+   * - Frequency at Vtune 1.6 V, chosen band code
+     - 1.932
+     - 1.958
+     - 1.963
+     - at least 1.92
+     - GHz
+     - extracted
+     - CI
+   * - Largest KVCO, 0.2 to 1.6 V
+     - 142.1
+     - 143.9
+     - 152.7
+     - at most 250
+     - MHz/V
+     - extracted
+     - CI
+   * - Image rejection, mean minus three sigma of 30 samples
+     - 30.44
+     - 40.43
+     - 40.43
+     - at least 30 (stretch 36)
+     - dB
+     - extracted
+     - CI
+   * - Image rejection at the filter outputs, tt, ss_cold and ff_hot
+     - 52.31
+     - 64.37
+     - 64.37
+     - at least 30
+     - dB
+     - extracted
+     - CI, drawn block
+   * - Wake-up to 0.1 % of frequency and 90 % of amplitude
+     - 86.0
+     - 102.1
+     - 132.6
+     - at most 200
+     - ns
+     - extracted
+     - CI
+   * - Supply overshoot at wake-up
+     - 0.74
+     - 1.01
+     - 1.44
+     - at most 10
+     - %
+     - extracted
+     - CI
+   * - Power-down current, ff_hot
+     -
+     -
+     - 0.240
+     - at most 5 at ff_hot
+     - uA
+     - extracted
+     - CI
+   * - Low-frequency tail noise through pushing, 1 MHz, tt, ss_cold and ss_hot
+     - -133.3
+     - -129.7
+     - -129.7
+     - at most -126
+     - dBc/Hz
+     - model
+     - CI
+   * - Core loop gain, code 7, Vtune 0.2 V, ss_hot
+     - 3.11
+     -
+     -
+     - at least 3 at ss_hot
+     -
+     - extracted
+     - CI
+   * - Phase noise at 1 MHz, tt, ss_cold and ss_hot
+     - -122.06
+     - -120.66
+     - -120.66
+     - at most -118 (stretch -123)
+     - dBc/Hz
+     - model
+     - CI
+   * - Model mid-tune frequency error against its macro run
+     - 0.025
+     - 0.042
+     - 0.132
+     - at most 0.5
+     - %
+     - model
+     - CI
+   * - KVCO at the tuning point, code 3, Vtune 1.0 V
+     - 125.8
+     - 143.1
+     - 143.1
+     -
+     - MHz/V
+     - extracted
+     - CI
+   * - Frequency pushing by the tail current, code 3, Vtune 1.0 V
+     - -25.79
+     - -25.67
+     - -18.86
+     -
+     - MHz/mA
+     - extracted
+     - CI
+
+The limits of the supply current, power-down current, I/Q phase, loop gain
+and tail noise rows hold at the corners named. Every other limit holds at
+every corner.
+
+4. Tuning
+=========
+
+The tank tunes over 1.87 to 1.92 GHz with Vtune from 0.2 to 1.6 V at one band
+code. The tune bench starts the whole macro from its operating point once
+per band code and steps Vtune through the 1 kOhm in 0.1 V steps. Its search
+starts at code 3 and moves one code at a time toward the side that misses or
+has less room. The code it chose at each corner is listed in the following
+table (extracted, CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band code
+     - f at 0.2 V (GHz)
+     - f at 1.6 V (GHz)
+     - Largest KVCO (MHz/V)
+   * - tt
+     - 3
+     - 1.839
+     - 1.958
+     - 143.9
+   * - ss_cold
+     - 2
+     - 1.826
+     - 1.948
+     - 152.7
+   * - ss_hot
+     - 2
+     - 1.814
+     - 1.932
+     - 142.1
+   * - ff_hot
+     - 4
+     - 1.853
+     - 1.963
+     - 144.9
+
+The model's frequency against Vtune at every band code at tt is shown below,
+with the tune bench's two transistor points at the chosen code.
+
+.. image:: plots/tuning_codes_tt.png
+
+The model curve of the chosen code at each corner is shown below, with the
+tune bench's points at 0.2 and 1.6 V.
+
+.. image:: plots/tuning_corners.png
+
+The model meets the transistors at the tuning point (0.025 to 0.132 %) but
+spans a wider range, because it holds the swing and harmonics of the tuning
+point at every Vtune while the real amplitude grows by some 10 % from 0.2 to
+1.6 V. Its ends lie 0.68 to 0.82 % below the transistor frequency at 0.2 V
+and 0.60 to 0.81 % above it at 1.6 V at the chosen codes, and its KVCO at the
+tuning point is 155 to 178 MHz/V against 126 to 143 MHz/V on transistors.
+The model's curves therefore show which codes cover the range but do not
+replace the tune bench. The full curves at every code and corner are in
+"WHELM model records", section 1, written by ``make records`` from the same
+run.
+
+At the five crossing corners the chosen codes run from 2 to 5 and every
+corner covers the range (WHELM verification, section 4).
+
+5. Quadrature
+=============
+
+Image rejection is measured on the whole macro in the quad bench. The deck
+finds the band code and Vtune for 1.895 GHz within 5 MHz, and the post
+script reads the I and Q phasors at the mixer-switch gates over 40 cycles.
+Each of the 30 fixed-seed samples carries the mismatch of the oscillator,
+bias, followers, filter and limiters. The statistics at each corner are
+listed in the following table (extracted, CI). Every sample of every corner
+landed at code 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean phase (deg)
+     - Phase sigma (deg)
+     - Mean (dB)
+     - Sigma (dB)
+     - Mean minus three sigma (dB)
+     - Worst sample (dB)
+   * - tt
+     - 89.46
+     - 0.061
+     - 45.60
+     - 1.72
+     - 40.43
+     - 40.74
+   * - ss_cold
+     - 89.53
+     - 0.084
+     - 46.22
+     - 2.42
+     - 38.95
+     - 39.94
+   * - ss_hot
+     - 90.04
+     - 0.066
+     - 56.46
+     - 7.68
+     - 33.42
+     - 42.95
+   * - ff_hot
+     - 90.04
+     - 0.045
+     - 56.88
+     - 8.81
+     - 30.44
+     - 41.91
+
+Where the mean phase lies within a few hundredths of a degree of 90, each
+sample's image rejection is set by its random error alone and spreads widely
+in dB. Mean minus three sigma then falls far below the worst sample, which is
+why the ss_hot and ff_hot figures miss the 36 dB stretch while every sample
+there exceeds 41.9 dB. At the crossings with the lowest and highest RC the
+statistic is 38.11 dB (ff_cold) and 39.05 dB (ss_cold_high_vdd), from the
+crossings mismatch run.
+
+The samples at each corner are shown below, with mean minus three sigma and
+the 30 dB and 36 dB lines.
+
+.. image:: plots/quad_irr.png
+
+6. Phase noise
+==============
+
+Phase noise is the model's Leeson estimate, a ``.noise``-based figure. ngspice
+has no periodic noise analysis, so no figure in this section is a noise
+simulation of the oscillating circuit. The estimate adds four terms, each
+built as described in "WHELM model", section 4, and listed with the source of
+its parameters in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source of its parameters
+   * - tank and pair, noise factor 1 + 4 gamma I R_side / (pi V0)
+     - tank loss from the block simulations, swing and tail current of the
+       macro run, gamma of a pair device from ``.noise`` at the balanced
+       point
+   * - tail noise commutated at 2f0, (4/9) gamma gm_tail R_side
+     - tail-current ``.noise`` at 2f0 where it enters the pair
+   * - loop-filter resistance, 1 kOhm through KVCO
+     - KVCO of the macro run at the tuning point
+   * - tail-current noise through pushing
+     - tail-current ``.noise`` with whelm_bias and the vbn_core low-pass,
+       times the pushing of the macro run
+
+The estimate at 1 MHz offset is listed in the following table (model, CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - tank and pair (dBc/Hz)
+     - -124.50
+     - -125.45
+     - -123.17
+     - -123.66
+   * - tail at 2f0 (dBc/Hz)
+     - -126.45
+     - -128.04
+     - -130.11
+     - -125.28
+   * - loop filter (dBc/Hz)
+     - -127.70
+     - -128.89
+     - -127.28
+     - -128.06
+   * - tail current through pushing (dBc/Hz)
+     - -129.70
+     - -132.90
+     - -133.30
+     - -128.47
+   * - total (dBc/Hz)
+     - -120.66
+     - -122.06
+     - -120.90
+     - -119.89
+   * - noise factor of tank and pair
+     - 2.18
+     - 2.15
+     - 2.28
+     - 2.20
+   * - noise factor of the tail at 2f0
+     - 1.39
+     - 1.19
+     - 0.46
+     - 1.51
+   * - raw ratio at the balanced point
+     - 9.21
+     - 9.90
+     - 8.61
+     - 8.52
+   * - gamma of a pair device
+     - 1.43
+     - 1.48
+     - 1.60
+     - 1.38
+   * - loaded Q
+     - 4.96
+     - 4.93
+     - 4.82
+     - 4.99
+   * - differential tank amplitude (V)
+     - 1.188
+     - 1.156
+     - 1.123
+     - 1.191
+
+The limit is -118 dBc/Hz at tt, ss_cold and ss_hot, and it is met with
+2.7 dB to spare at the worst of them (tt). ff_hot is printed but not held. The
+stretch goal of -123 dBc/Hz is missed at every corner, because the tank and
+pair term alone sits at -123.2 to -125.5 dBc/Hz with a noise factor near 2.2,
+and the pair contributes gamma to it, which no sizing of the pair removes.
+The raw ratio of the core's noise at its balanced point to the tank's own
+(8.5 to 9.9) would give some 6 dB more in the tank and pair term. It is printed beside the weighted factor
+and is not used, because the pair is balanced only near the zero crossings.
+
+The estimate from 10 kHz to 10 MHz is shown below at tt and ss_hot. Below
+about 300 kHz the tail-current term takes over with the flicker noise of the
+tail device and of the bias chain, and it reaches -52 dBc/Hz at 10 kHz (tt).
+The specification sets no limit below 1 MHz. The curve at tt, ss_cold and
+ss_hot is tabulated in "WHELM model records", section 2.
+
+.. image:: plots/phase_noise_tt.png
+
+.. image:: plots/phase_noise_ss_hot.png
+
+7. Wake-up and power-down
+=========================
+
+Wake-up is timed from the rising edge of en until the frequency stays within
+0.1 % and the I and Q amplitudes above 90 % of their settled values. The
+settled values come from a separate run started with en high at the
+operating point. The wake bench runs at code 3 and Vtune 1.0 V, and wakes
+the macro from a held power-down and after 20 ns and 100 ns low. The slowest
+of the three is reported. It is at most 132.6 ns (ss_cold, extracted, CI)
+and at most 103.9 ns over the crossings (extracted, crossings). The supply current per LO cycle
+rises to its settled value with at most 1.44 % overshoot.
+
+The wake from power-down at tt is shown below.
+
+.. image:: plots/wake_tt.png
+
+With en low the bias gates are pulled to vdd, every tail is clamped and the
+reference leg is opened. The power-down current is 0.240 uA at ff_hot, code 7
+and Vtune 0.2 V with the reference sink on (extracted, CI).
+
+8. Device stress
+================
+
+The varactor gates sit at the tank, which swings about vdd, while their
+channel sits at Vtune. The varactor VGS therefore reaches vdd plus the tank
+swing minus Vtune. This is above the 1.95 V to which the PDK's nfet_01v8 models are
+characterised, and the topology cannot avoid it. The pair's VDS equals its
+VGS, because the pair is cross-coupled. The peaks from the start-up bench
+(codes 0 and 7, Vtune 0.2 and 1.6 V) are listed in the following table
+(WHELM verification, section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Varactor VGS, settled (V)
+     - Varactor VGS, wake-up (V)
+     - Pair VDS, settled (V)
+     - Pair VDS, wake-up (V)
+     - Run
+   * - tt
+     - 2.173
+     - 2.169
+     - 1.302
+     - 1.295
+     - ``signoff sim``, tt
+   * - ff_hot
+     - 2.363
+     - 2.362
+     - 1.314
+     - 1.311
+     - CI
+   * - ss_cold_high_vdd
+     - 2.368
+     - 2.361
+     - 1.331
+     - 1.319
+     - crossings
+   * - ff_cold
+     - 2.368
+     - 2.366
+     - 1.322
+     - 1.320
+     - crossings
+
+Every row is extracted. Wake-up adds nothing to the settled peaks, because
+the bias kick releases without overshoot.
+
+9. Layout
+=========
+
+whelm_quad (the followers and the polyphase filter) is drawn common-centroid
+in Magic from the PDK's generators and measures 40,509 um2. It has zero
+errors in Magic's full rules and in KLayout's deck, and its extracted netlist
+matches the schematic in netgen (CI, drawn block). Every resistor is drawn
+in units with their own guard rings, and each phase's met2 track runs the
+full row. The extracted output-node capacitances of the four phases at the
+last stage lie within 61.82 to 62.05 fF (filter bench). The oscillator core, tank, bias
+and limiters are not drawn, and the coil is a lumped model outside the
+drawn cell.
+
+.. image:: whelm_quad_layout.png
+
+10. Not verified
+================
+
+The following table lists what was not run or not modelled, and what each
+gap leaves open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Status
+   * - model and loop_gain at the crossing corners
+     - Run once outside CI (WHELM verification, section 4). Phase noise is
+       at most -119.32 dBc/Hz and the model's error at most 0.183 % there.
+       The loop gain at ff_hot_low_vdd is 3.05, held by no row.
+   * - One-shot pulse under mismatch
+     - Not run. The 121.6 to 174.7 ns pulse comes from a trial deck of bias,
+       core and reference sink at the nominal sample only.
+   * - Start-up noise seed
+     - The 4.4 uA rms seed current of every oscillator bench was sized from
+       ``start_noise`` at tt in the first release. For the present core the
+       bench gives 4.48 uA at tt and 4.11 to 4.83 uA over the four corners
+       (``signoff sim`` of ``start_noise``, schematic). The seed was left at
+       4.4 uA, and no row judges ``start_noise``.
+   * - Filter bypass in the quad bench
+     - The quad bench starts with en high at the operating point and does
+       not arm the vbn_core bypass, so vbn_core sits 2.6 mV above its
+       settled value while it measures. The I/Q phase moves by 0.02 degree
+       or less.
+   * - Model tuning curves
+     - The model holds the swing of the tuning point at every code and
+       Vtune, so its curves miss the transistors by up to 0.82 % at the ends
+       of the range (section 4). Only the mid-tune frequency is held.
+   * - Flicker noise near the carrier
+     - The upconversion of the pair's flicker noise is not modelled. Below
+       1 MHz the estimate holds only the tail-current term's flicker noise.
+   * - Periodic noise
+     - ngspice has no periodic noise analysis. Phase noise is a ``.noise``
+       based estimate from the model.
+   * - Coil
+     - The 3 nH coil (Q of 5.22) is a lumped model. No inductance is
+       extracted, and the coil is not drawn.

@@ -1,0 +1,247 @@
+# =============================================================================
+# test_model.py  model relations and bench input, known answers and bad input
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from whelm import measure, model, model_bench, waveform
+
+
+# -----------------------------------------------------------------------------
+# Tank frequency
+# -----------------------------------------------------------------------------
+
+def test_lossy_resonance_hand_computed():
+    # by hand: 1/(3n x 2.27p) = 1.468429e20, (6.84 / 3n)^2 = 5.1984e18,
+    # w^2 = 1.416445e20, f = 1.894174 GHz
+    assert model.lossy_resonance(3e-9, 6.84, 2.27e-12) == pytest.approx(1.894174e9, rel=2e-6)
+    # 1/sqrt(LC) alone would read 1.928620 GHz, 1.8 % high
+    assert model.lossy_resonance(3e-9, 0.0, 2.27e-12) == pytest.approx(1.928620e9, rel=2e-6)
+
+
+def test_resonance_without_solution_fails():
+    # Rs / L above 1 / sqrt(LC)
+    with pytest.raises(model.ModelError):
+        model.lossy_resonance(3e-9, 100.0, 2.27e-12)
+
+
+def test_tank_frequency_with_branch():
+    coil = (3e-9, 6.84, 0.41e-12)
+    # no branch: the coil's self-capacitance joins C
+    assert model.tank_frequency(coil, 1.86e-12) == pytest.approx(1.894174e9, rel=2e-6)
+    # a loss-free branch adds its whole C
+    assert model.tank_frequency(coil, 1.76e-12, (0.0, 0.1e-12)) == pytest.approx(1.894174e9, rel=2e-6)
+    # a switch resistance hides part of it, so the frequency rises
+    assert model.tank_frequency(coil, 1.76e-12, (300.0, 0.1e-12)) > 1.8942e9
+
+
+def test_series_branch_round_trip():
+    omega = 2 * math.pi * 1.895e9
+    admittance = model.branch_admittance(omega, 38.0, 60e-15)
+    resistance, capacitance = model.series_branch(admittance, omega)
+    assert resistance == pytest.approx(38.0, rel=1e-9)
+    assert capacitance == pytest.approx(60e-15, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.series_branch(admittance.conjugate(), omega)
+
+
+def test_coil_from_its_admittance():
+    inductance, resistance, capacitance = 3e-9, 6.84, 0.41e-12
+    points = [(f, model.coil_admittance(2 * math.pi * f, inductance, resistance, capacitance))
+              for f in (1e6, 1.895e9)]
+    recovered = model.coil_from_admittance(*points[0], *points[1])
+    assert recovered == pytest.approx((inductance, resistance, capacitance), rel=1e-6)
+
+
+def test_loaded_q_of_plain_tank():
+    # by hand: an ideal coil with 2.27 pF and 2.5 mS gives Q = w C / G = 10.81 at 1.894 GHz
+    frequency = 1 / (2 * math.pi * math.sqrt(3e-9 * 2.27e-12))
+    q, loss = model.loaded_q((3e-9, 0.0, 0.0), 2.27e-12, 2.5e-3, frequency)
+    assert loss == pytest.approx(2.5e-3, rel=1e-9)
+    assert q == pytest.approx(2 * math.pi * frequency * 2.27e-12 / 2.5e-3, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Large-signal capacitance
+# -----------------------------------------------------------------------------
+
+def test_large_signal_capacitance_of_quadratic_cv():
+    # C(v) = C0 + a (v - V0)^2 under V0 + A cos: C_eff = C0 + a A^2 / 4 = 1.025 pF
+    volts = np.linspace(0.8, 2.8, 41)
+    farads = 1e-12 + 0.4e-12 * (volts - 1.8) ** 2
+    phasors = [1.8, 0.5, 0, 0]
+    assert model.large_signal_capacitance(volts, farads, phasors).real == pytest.approx(1.025e-12, rel=1e-6)
+    # a slope alone averages out
+    farads = 1e-12 + 0.3e-12 * (volts - 1.8)
+    assert model.large_signal_capacitance(volts, farads, phasors).real == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_swing_outside_the_grid_fails():
+    volts = np.linspace(0.8, 2.8, 41)
+    with pytest.raises(model.ModelError):
+        model.large_signal_capacitance(volts, np.full(41, 1e-12), [1.8, 1.2])
+    with pytest.raises(model.ModelError):
+        model.swing_average(volts, np.full(41, 1e-4), [1.8, 1.2])
+
+
+# -----------------------------------------------------------------------------
+# Image rejection
+# -----------------------------------------------------------------------------
+
+def test_image_rejection_from_known_errors():
+    # by hand: 1 degree alone gives (2 + 2 sin 91) / (2 - 2 sin 91) = 13131, 41.18 dB
+    assert model.image_rejection_db(1.0, 0.0) == pytest.approx(41.18, abs=0.01)
+    assert model.image_rejection_db(-1.0, 0.0) == pytest.approx(41.18, abs=0.01)
+    # 2 % of amplitude alone: 4.0804 / 0.0004 = 40.09 dB, and 3.9204 / 0.0004 = 39.91 dB
+    assert model.image_rejection_db(0.0, 0.02) == pytest.approx(40.09, abs=0.01)
+    assert model.image_rejection_db(0.0, -0.02) == pytest.approx(39.91, abs=0.01)
+    # the swapped sequence is negative
+    assert model.image_rejection_db(180.0, 0.0) == -math.inf
+    assert model.image_rejection_db(179.0, 0.0) == pytest.approx(-41.18, abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Phase noise
+# -----------------------------------------------------------------------------
+
+def test_leeson_hand_computed():
+    # by hand at 27 C: 4kT = 1.65761e-20, x 2 x 340 / 1.11^2 = 9.14839e-18,
+    # (1.895e9 / (2 x 4.6 x 1e6))^2 = 42427.04, product 3.88139e-13, -124.11 dBc/Hz
+    base = model.leeson_dbc(2.0, 340.0, 1.11, 1.895e9, 4.6, 1e6, 27.0)
+    assert base == pytest.approx(-124.11, abs=0.01)
+    # half the Q is 6 dB, twice the noise factor 3 dB, twice the swing -6 dB
+    assert model.leeson_dbc(2.0, 340.0, 1.11, 1.895e9, 2.3, 1e6, 27.0) - base == pytest.approx(6.02, abs=0.01)
+    assert model.leeson_dbc(4.0, 340.0, 1.11, 1.895e9, 4.6, 1e6, 27.0) - base == pytest.approx(3.01, abs=0.01)
+    assert model.leeson_dbc(2.0, 340.0, 2.22, 1.895e9, 4.6, 1e6, 27.0) - base == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.leeson_dbc(2.0, 340.0, 0.0, 1.895e9, 4.6, 1e6, 27.0)
+
+
+def test_pair_noise_factor_is_gamma_when_current_limited():
+    # V0 = (2 / pi) I R across the differential tank, so 2 gamma I R / (pi V0) = gamma
+    amplitude = 2 / math.pi * 4e-3 * 340.0
+    assert model.pair_noise_factor(1.3, 4e-3, 340.0, amplitude) == pytest.approx(1.3, rel=1e-9)
+    # a larger swing for the same current lowers it
+    assert model.pair_noise_factor(1.3, 4e-3, 340.0, 2 * amplitude) == pytest.approx(0.65, rel=1e-9)
+
+
+def test_tail_noise_factor_hand_computed():
+    # gamma gm = 10 mS: (4/9) x 10m x 340 / 2 = 0.7556
+    density = math.sqrt(model.thermal(27.0) * 10e-3)
+    assert model.tail_noise_factor(density, 340.0, 27.0) == pytest.approx(0.75556, rel=1e-4)
+
+
+def test_gamma_and_balanced_ratio():
+    density = math.sqrt(model.thermal(27.0) * 1.4 * 30e-3)
+    assert model.noise_gamma(density, 30e-3, 27.0) == pytest.approx(1.4, rel=1e-9)
+    # the core at three times the tank's own density gives a ratio of 10
+    tank = math.sqrt(model.thermal(27.0) / 340.0)
+    assert model.balanced_noise_ratio(3 * tank, 340.0, 27.0) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_loop_filter_hand_computed():
+    # by hand: (150 MHz/V)^2 x 4kT x 1 kOhm = 0.37296 Hz^2/Hz, over 2e12: -127.29 dBc/Hz
+    assert model.loop_filter_dbc(150e6, 1e6, 27.0) == pytest.approx(-127.29, abs=0.01)
+    assert model.loop_filter_dbc(300e6, 1e6, 27.0) - model.loop_filter_dbc(150e6, 1e6, 27.0) == \
+        pytest.approx(6.02, abs=0.01)
+
+
+def test_pushing_hand_computed():
+    # by hand: 23.8e9 Hz/A x 843e-12 A/rtHz = 20.063 Hz/rtHz, squared 402.54, over 2e12 Hz^2
+    assert model.pushing_dbc(-23.8e9, 843e-12, 1e6) == pytest.approx(-96.96, abs=0.01)
+    assert model.pushing_dbc(23.8e9, 843e-12, 1e6) == pytest.approx(-96.96, abs=0.01)
+    # twice the density is four times the power; twice the offset a quarter
+    assert model.pushing_dbc(-23.8e9, 2 * 843e-12, 1e6) == pytest.approx(-96.96 + 6.02, abs=0.01)
+    assert model.pushing_dbc(-23.8e9, 843e-12, 2e6) == pytest.approx(-96.96 - 6.02, abs=0.01)
+    for density, pushing in ((0.0, -23.8e9), (843e-12, 0.0)):
+        with pytest.raises(model.ModelError):
+            model.pushing_dbc(pushing, density, 1e6)
+
+
+def test_power_sum():
+    # two equal terms add 3.01 dB
+    assert model.power_sum_dbc([-125.0, -125.0]) == pytest.approx(-121.99, abs=0.01)
+    assert model.power_sum_dbc([-120.0, -140.0]) == pytest.approx(-119.957, abs=0.001)
+
+
+# -----------------------------------------------------------------------------
+# Bench input
+# -----------------------------------------------------------------------------
+
+def test_harmonics_of_known_waveform():
+    frequency = 1.9e9
+    time = np.arange(0, 30 / frequency, 1e-12)
+    signal = (1.78 + 0.6 * np.cos(2 * np.pi * frequency * time + 0.3)
+              + 0.04 * np.cos(4 * np.pi * frequency * time + 1.0))
+    phasors = model_bench.harmonics(time, signal, frequency)
+    assert phasors[0].real == pytest.approx(1.78, abs=1e-4)
+    assert abs(phasors[1]) == pytest.approx(0.6, rel=1e-4)
+    assert abs(phasors[2]) == pytest.approx(0.04, rel=1e-3)
+    assert np.angle(phasors[2]) - 2 * np.angle(phasors[1]) == pytest.approx(1.0 - 0.6, abs=1e-3)
+    assert abs(phasors[3]) < 1e-5
+
+
+def test_top_wiring_and_parameters():
+    # the top cell puts 20 fF of estimated wiring on each tank node
+    assert model_bench.top_wiring(ROOT / "cells" / "whelm.spice") == pytest.approx(20e-15)
+    assert model_bench.deck_parameter(ROOT / "benches" / "model_macro.sp", "settle") == pytest.approx(250e-9)
+    with pytest.raises(measure.MeasureError):
+        model_bench.deck_parameter(ROOT / "benches" / "model_macro.sp", "absent")
+
+
+def test_tank_cell_output(tmp_path):
+    rows = model_bench.tank_cell(CASES / "model_tank.txt")
+    volts, farads, siemens = rows[0]
+    assert farads[np.argmin(abs(volts - 1.8))] == pytest.approx(1192.52e-15)
+    assert volts[0] == pytest.approx(0.8)
+    assert siemens[0] == pytest.approx(78.6378e-6)
+    volts, farads, _ = rows[3]
+    assert farads[np.argmin(abs(volts - 1.8))] == pytest.approx(1381.4e-15)
+    # a code left out of the output fails
+    partial = tmp_path / "model_tank.txt"
+    partial.write_text("".join(line for line in (CASES / "model_tank.txt").open()
+                               if not line.startswith("tank 7 ")))
+    with pytest.raises(measure.MeasureError):
+        model_bench.tank_cell(partial)
+
+
+def test_staircase_holds_each_step():
+    # 12 cycles of 1.895 GHz are 6332.5 ps; the first step edge starts there
+    pwl = model_bench.staircase([0.2, 0.3, 0.4])
+    assert pwl.startswith("pwl(0.0p 0.2 6332.5p 0.2 6432.5p 0.3 12664.9p 0.3 12764.9p 0.4")
+
+
+def test_garbled_and_missing_output_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_bench.tank_cell(CASES / "model_tank_garbled.txt")
+    # a solver note that splits a row
+    split = tmp_path / "split.txt"
+    split.write_text((CASES / "model_tank.txt").read_text().replace(
+        "tank 1 1 0.8 ", "tank 1 Note: Starting dynamic gmin stepping\n1 0.8 ", 1))
+    with pytest.raises(measure.MeasureError):
+        model_bench.tank_cell(split)
+    with pytest.raises(measure.MeasureError):
+        model_bench.tank_cell(tmp_path / "model_tank.txt")
+    with pytest.raises(measure.MeasureError):
+        model_bench.coil(tmp_path / "model_coil.txt")
+    with pytest.raises(measure.MeasureError):
+        model_bench.spectrum(tmp_path / "model_pair_core.txt")
+    with pytest.raises(waveform.WaveformError):
+        model_bench.tank_waveform(CASES / "garbled_raw.txt", 250e-9)
+    with pytest.raises(waveform.WaveformError):
+        model_bench.varactor_admittance(tmp_path / "model_varactor.raw")
+    with pytest.raises(waveform.WaveformError):
+        model_bench.load_admittance(tmp_path / "model_load.raw")
+
+
+def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_cells.spice"))
+    assert model_bench.main() != 0
+    assert "=" not in capsys.readouterr().out
+    assert not (tmp_path / "model.json").exists()

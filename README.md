@@ -16,7 +16,10 @@ filter (`whelm_quad`) are drawn common-centroid in Magic from the kit's
 generators, and every bench simulates their extracted netlist. The tail's
 bias line runs through a 2 MOhm, 21.6 pF low-pass that a one-shot bypasses
 for 120 to 175 ns after enable, so the bias chain's noise stays off the tail
-without slowing the wake-up.
+without slowing the wake-up. A Python model (`whelm/model.py`) gives the
+frequency against Vtune and band code, image rejection from I/Q error and
+the phase noise at 1 MHz, from block simulations at each corner. The
+datasheet is `doc/datasheet.rst`.
 
 ![whelm_quad layout](doc/whelm_quad_layout.png)
 
@@ -50,13 +53,15 @@ following table.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/whelm.toml` in one run of
-`.ci/run` on a clean clone, with whelm_quad extracted from its layout in the
-same run and every other block simulated as its schematic with junction areas
-and estimated wire loads. The quad figure is mean minus three sigma of 30
-fixed-seed mismatch samples of the whole macro. Tuning is given at the band
-code that the tune bench chose. The model is not built, so no figure comes
-from it.
+The datasheet (`doc/datasheet.rst`) holds every figure with its limit,
+source and run. The main figures are repeated below. They come from `signoff
+run signoff/whelm.toml`, as `.ci/run` runs it, with whelm_quad extracted from
+its layout in the same run and every other block simulated as its schematic
+with junction areas and estimated wire loads. The quad figure is mean minus
+three sigma of 30 fixed-seed mismatch samples of the whole macro. Tuning is
+given at the band code that the tune bench chose. The phase noise and the
+model's error come from the model, whose inputs are block simulations and a
+transistor run of the macro at the same corner.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -74,7 +79,9 @@ from it.
 | Wake-up to 0.1 % and 90 % (ns) | <= 200 | 102.1 | 132.6 | 111.6 | 86.0 |
 | Supply overshoot at wake-up (%) | <= 10 | 1.01 | 0.74 | 0.93 | 1.44 |
 | Power-down current (uA) | <= 5 at ff_hot | | | | 0.240 |
-| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 | -129.7 | -132.9 | -133.3 | |
+| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -120.66 | -122.06 | -120.90 | -119.89 |
+| Model mid-tune frequency error (%) | <= 0.5 | 0.042 | 0.102 | 0.132 | 0.025 |
+| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -129.7 | -132.9 | -133.3 | -128.5 |
 | Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.11 | |
 
 At ss_hot and ff_hot the image-rejection statistic is set by the spread of
@@ -93,9 +100,9 @@ PASS in the same run. Its figures are listed in the following table.
 | DRC (Magic and KLayout), LVS | clean, matched | pass | | |
 | Area (um2) | | 40,509 | | |
 
-Phase noise and the model's agreement with the transistors are not yet
-judged, because the model is not built. Both rows stand in `signoff/pending`
-with the model, its planted fault and the datasheet.
+Phase noise is held at tt, ss_cold and ss_hot (ff_hot is printed). The
+stretch row of -123 dBc/Hz is missed at every corner, because the tank and
+pair term alone lies between -123.2 and -125.5 dBc/Hz.
 
 ## 3. Set-up and use
 
@@ -126,7 +133,11 @@ prints the pending list. `make bench BENCH=quad CORNER=ss_hot` runs one bench
 at one corner, and `make layout` writes `build/layout/whelm_quad.mag` and
 `.gds` (`make layout_plot` redraws `doc/whelm_quad_layout.png` from it).
 `make crossings` and `make crossings_mismatch` run the benches at the five
-crossing corners of `crossings/whelm_crossings.toml`, outside CI.
+crossing corners of `crossings/whelm_crossings.toml`, outside CI. After `make
+signoff`, `make plots` redraws the datasheet's PNGs in `doc/plots/` and `make
+records` writes the model's full tuning curves and phase noise against
+offset to `doc/model_records.rst`, both from `build/signoff/whelm` (or from
+`RUN=FOLDER`).
 
 Raw files are read with spicelib (1.6.4 was used), in its ngspice dialect. The
 measurements are in `whelm/`: frequency from interpolated zero crossings over
@@ -140,7 +151,9 @@ Every bench runs one ngspice thread. The core-seconds of each bench were
 taken from `/usr/bin/time` around `signoff sim signoff/whelm.toml BENCH
 --corner tt --samples 0 -j 1` (pd at ff_hot, filter from
 `signoff/whelm_quad.toml`), with eight such runs side by side, and are listed
-in the following table.
+in the following table. The model bench's figure is the time from its header
+to its `model.json` in each corner's run folder, from `signoff sim ... model`
+runs with three to six ngspice runs side by side.
 
 | Bench | Core-seconds | Runs per sign-off |
 |---|---|---|
@@ -150,7 +163,7 @@ in the following table.
 | quad | 41.9 (one sample) | 30 samples at 4 corners |
 | wake | 346.2 | 4 corners |
 | pd | 104.3 | ff_hot |
-| bias_pn | 152.9 | tt, ss_cold, ss_hot |
+| model | 118 to 140 (block simulations and model included) | 4 corners, and at tt, ss_cold and ss_hot once more for its planted fault |
 | loop_gain | 3.1 | ss_hot |
 | start_noise | 1.2 | 4 corners, no row uses it |
 | filter | 19.9 (extraction included) | tt, ss_cold, ff_hot |

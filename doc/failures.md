@@ -277,3 +277,45 @@ harmonic at the follower outputs. With code 3 re-centred (2.6) every corner
 runs at code 3, and the mean phase error of 30 samples is 0.54 degree at tt
 and 0.47 degree at ss_cold in CI. No low-pass was added to the follower
 divider.
+
+## 6. Model
+
+6.1 Pure-sine swing put the model 1.4 % low. With every block driven by a
+sine of the measured amplitude, the tank capacitance came out 65 fF per side
+high and the mid-tune frequency 1.869 GHz against 1.8948 GHz on transistors
+(tt). A whole-macro deck driven by the same sine showed the same excess, so
+the fault lay in the drive, not in the blocks. The tank carries 42 mV of
+second harmonic in common mode and 13 mV of third, which lower the core's
+capacitance by about 45 fF. The blocks are now driven by the simulated
+waveform, DC and five harmonics on each side.
+
+6.2 Quasi-static sweep of the core and followers. Small-signal AC at
+quasi-static tank voltages gave the core a negative capacitance near its
+balanced point and 6.9 pF where a pair device sits in triode with the tail
+capacitor behind it, and left the AC-coupled followers at their bias point.
+The tail node cannot follow a quasi-static sweep at f0. The core and
+followers are driven in a transient instead.
+
+6.3 Varactor capacitance without the loop-filter resistance. The swing
+average of the quasi-static C-V matched a driven tank cell with Vtune held
+ideal (1338.1 fF against 1338.2 fF at 1.0 V), but the macro feeds Vtune
+through 1 kOhm, and the even harmonics bounce the vtune node by 77 mV at 2f0.
+That removes 11.6 fF at 1.0 V, and the model stayed 0.29 % low at tt and
+0.39 % at ss_cold against the 0.5 % row. The varactor and fixed part of the
+tank cell now come from a driven run with Vtune stepped through its 1 kOhm,
+and the C-V serves the band bank alone. The tt error fell to 0.04 %.
+
+6.4 Model KVCO above the transistors. With the swing and harmonics of the
+tuning point held at every Vtune, the model's slope at 1.0 V is 178 MHz/V
+against 143 MHz/V on transistors (tt), because the real amplitude grows from
+0.569 V to 0.624 V across the range and the core's capacitance follows it.
+The loop-filter term now uses the transistor KVCO at the tuning point, from
+two 50 mV steps at the end of the model bench's macro run, and the model's
+own slope is printed beside it.
+
+6.5 A planted fault that nothing caught. The 12 MIM units of the vbn_core
+low-pass were first moved to the diode side of the 2 MOhm string as the
+model's fault. The four tail gates bring about 21 pF of their own to
+vbn_core, so the filter still worked and the phase noise hardly moved. The
+planted fault is the tail capacitor moved to the degeneration node, which
+gives -117.2 dBc/Hz at tt against -118.
