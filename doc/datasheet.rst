@@ -344,6 +344,32 @@ run.
 At the five crossing corners the chosen codes run from 2 to 5 and every
 corner covers the range (WHELM verification, section 4).
 
+The varactor gates sit at the tank, whose common mode is vdd, so the supply
+moves the frequency as Vtune does with the opposite sign. The macro bench at
+tt, code 3 and Vtune 1.0 V gives the frequencies listed in the following
+table (extracted, ``signoff sim signoff/whelm.toml macro --corner tt --at
+vdd=1.62,1.98`` and the CI run at 1.80 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd (V)
+     - Frequency (GHz)
+     - Supply current (mA)
+   * - 1.62
+     - 1.9172
+     - 21.73
+   * - 1.80
+     - 1.8949
+     - 22.67
+   * - 1.98
+     - 1.8746
+     - 23.41
+
+The supply pushing is therefore about -118 MHz/V (-124 MHz/V below 1.8 V and
+-113 MHz/V above), close to the KVCO at the tuning point, and noise on vdd
+enters the phase noise as noise on Vtune would.
+
 5. Quadrature
 =============
 
@@ -635,6 +661,9 @@ gap leaves open.
      - The model holds the swing of the tuning point at every code and
        Vtune, so its curves miss the transistors by up to 0.82 % at the ends
        of the range (section 4). Only the mid-tune frequency is held.
+   * - Supply noise
+     - The phase-noise estimate takes vdd as noiseless. Supply noise reaches
+       the frequency through the supply pushing of section 4.
    * - Flicker noise near the carrier
      - The upconversion of the pair's flicker noise is not modelled. Below
        1 MHz the estimate holds only the tail-current term's flicker noise.

@@ -61,7 +61,9 @@ with junction areas and estimated wire loads. The quad figure is mean minus
 three sigma of 30 fixed-seed mismatch samples of the whole macro. Tuning is
 given at the band code that the tune bench chose. The phase noise and the
 model's error come from the model, whose inputs are block simulations and a
-transistor run of the macro at the same corner.
+transistor run of the macro at the same corner. The run ended SIGNOFF PASS,
+with every row of `signoff/pending` cleared and both planted circuit faults
+caught.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -168,7 +170,7 @@ runs with three to six ngspice runs side by side.
 | start_noise | 1.2 | 4 corners, no row uses it |
 | filter | 19.9 (extraction included) | tt, ss_cold, ff_hot |
 
-The quad bench dominates, at about 5,000 of some 9,000 core-seconds. The
-whole of `.ci/run` took 23 minutes 41 seconds of wall time on 8 cores, against a budget of
-25 minutes. The benches without a row are run by hand with `make bench
+The quad bench dominates, at about 5,000 of some 9,500 core-seconds. The
+whole of `.ci/run` took 23 minutes 58 seconds of wall time on 8 cores
+(clean clone, empty HOME), against a budget of 25 minutes. The benches without a row are run by hand with `make bench
 BENCH=NAME`.
