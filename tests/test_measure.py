@@ -279,3 +279,62 @@ def test_missing_trace_fails(simulate):
 def test_bench_script_fails_without_raw(tmp_path, capsys):
     assert post.main(["post", "macro", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# Bypass release
+# -----------------------------------------------------------------------------
+
+def bypass_pulse(rise, fall, supply=1.8, edge=0.2e-9):
+    time = np.arange(0, 300e-9, 0.05e-9)
+    up = np.clip((time - rise) / edge, 0.0, 1.0)
+    down = np.clip((time - fall) / edge, 0.0, 1.0)
+    return time, supply * (up - down)
+
+
+def test_release_time_known_edge():
+    # falls from 1.8 V over 0.2 ns from 150 ns, so half supply at 150.1 ns
+    time, bypass = bypass_pulse(2e-9, 150e-9)
+    assert measure.release_time(time, bypass, 0.0, 1.8) == pytest.approx(150.1e-9, abs=1e-12)
+    # a pulse at 1.62 V is judged against its own half supply
+    time, bypass = bypass_pulse(2e-9, 120e-9, supply=1.62)
+    assert measure.release_time(time, bypass, 0.0, 1.62) == pytest.approx(120.1e-9, abs=1e-12)
+
+
+def test_release_time_takes_the_pulse_after_start():
+    # two pulses, as in a wake after a short power-down; the second ends at 180 ns
+    time, first = bypass_pulse(0.0, 5e-9)
+    _, second = bypass_pulse(25e-9, 180e-9)
+    bypass = first + second
+    assert measure.release_time(time, bypass, 0.0, 1.8) == pytest.approx(5.1e-9, abs=1e-12)
+    assert measure.release_time(time, bypass, 20e-9, 1.8) == pytest.approx(180.1e-9, abs=1e-12)
+
+
+def test_release_time_rising_edge_is_not_a_release():
+    # a bypass that only rises has no release, and swapping the edge must not pass
+    time = np.arange(0, 100e-9, 0.05e-9)
+    bypass = 1.8 * np.clip((time - 50e-9) / 0.2e-9, 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time, bypass, 0.0, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time, np.zeros_like(time), 0.0, 1.8)
+
+
+def test_release_time_rejects_garbled_input():
+    time, bypass = bypass_pulse(2e-9, 150e-9)
+    broken = bypass.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time, broken, 0.0, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time[:10], bypass[:10], 0.0, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time, bypass, 0.0, 0.0)
+
+
+def test_window_before_release_fails():
+    assert measure.check_after_release(150e-9, 160e-9, 5e-9) == 160e-9
+    with pytest.raises(measure.MeasureError):
+        measure.check_after_release(150e-9, 152e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_after_release(175e-9, 140e-9)

@@ -168,6 +168,47 @@ def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycle
 
 
 # -----------------------------------------------------------------------------
+# Bias one-shot
+# -----------------------------------------------------------------------------
+
+def release_time(time, bypass, start, supply):
+    """Time at which the vbn_core bypass falls through half supply, after start.
+
+    The bypass must be high at start or rise after it, and must fall before
+    the trace ends, or the run holds no release to measure from.
+    """
+    time = np.asarray(time, dtype=float)
+    bypass = np.asarray(bypass, dtype=float)
+    if time.size != bypass.size or time.size < 16:
+        raise MeasureError("bypass trace too short or unequal to its time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bypass))) or np.any(np.diff(time) < 0):
+        raise MeasureError("garbled bypass trace")
+    if not supply > 0.0:
+        raise MeasureError("supply must be positive")
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no bypass samples after {start:g} s")
+    time, bypass = time[keep], bypass[keep]
+
+    level = 0.5 * supply
+    high = np.nonzero(bypass >= level)[0]
+    if high.size == 0:
+        raise MeasureError(f"bypass never high after {start:g} s")
+    falls = rising_crossings(time[high[0]:], -bypass[high[0]:], -level)
+    if falls.size == 0:
+        raise MeasureError("bypass still high at the end of the run")
+    return falls[0]
+
+
+def check_after_release(release, opening, guard=0.0):
+    """Fail unless a window opening at opening starts guard or more after release."""
+    if not opening >= release + guard:
+        raise MeasureError(f"window opens at {opening * 1e9:.1f} ns, before the bypass release "
+                           f"at {release * 1e9:.1f} ns plus {guard * 1e9:.1f} ns")
+    return opening
+
+
+# -----------------------------------------------------------------------------
 # Supply current
 # -----------------------------------------------------------------------------
 
