@@ -13,6 +13,10 @@ STAMP  := $(VENV)/.installed
 # bench scripts that signoff starts as python3 find its packages.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# numpy's OpenBLAS otherwise starts a spinning thread per core in every bench
+# script, which costs about 0.8 core-seconds a run
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all test macro bench layout layout_plot plots records crossings crossings_mismatch signoff ci clean
 
 all: test macro

@@ -39,15 +39,17 @@ Ven     enset   0       0
 Ren     enset   en      1k
 
 * tank noise left in so a spurious start would show
-* tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
-Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
+* Same density as the 4.4 uA rms in 10 ps of the other benches (19.7 pA/rtHz
+* from start_noise at tt), in 250 ps samples. A sample period of 2.5 times the
+* 100 ps maximum step keeps ngspice from cutting its step at every sample.
+Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 250p 0 0.88u 0)
 
 * ============================================================================
 * Run
 * ============================================================================
 .control
 save vdd#branch
-tran 100p 200n
+tran 100p 200n 0 100p
 meas tran idd_avg avg vdd#branch from=100n to=200n
 let idd_ua = -idd_avg * 1e6
 print idd_ua
