@@ -18,7 +18,7 @@ WHELM wake-up from enable, after a short power-down, and settled
 * the three wakes.
 .param en_start = 1
 .param en_mid   = 1
-* times sit 5 ps off the 10 ps grid of the noise source
+* times sit 5 ps off the 20 ps grid of the noise source
 .param t_mid    = 5.005n
 .param t_end    = 6.005n
 
@@ -52,50 +52,84 @@ Ven     enset   0       pwl(0 {vdd * en_start} {t_mid} {vdd * en_start} {t_mid +
 +                           {t_end} {vdd * en_mid} {t_end + 0.1n} {vdd})
 Ren     enset   en      1k
 
-* tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
-Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
+* tank noise start, 19.7 pA/rtHz from start_noise at tt
+* The samples are 2.5 steps long, which is the one ratio that keeps the 8 ps
+* step whole, and 3.11 uA rms in 20 ps keeps the density of 4.4 uA in 10 ps.
+Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 
-* Arm the filter bypass at the operating point. From the balanced point the tail
-* node steps up by about 0.2 V as the oscillation builds, and without the bypass
-* this step moves the filtered tail gate by about 15 mV (ss_hot) for some 100 us.
-.ic v(xdut.xbias.delay) = {vdd}
+* One-shot state at the operating point. The wakes after a short power-down arm
+* the filter bypass there (armed = 1), as the other benches that start with en
+* high do. From the balanced point the tail node steps up by about 0.2 V as the
+* oscillation builds, and without the bypass this step moves the filtered tail
+* gate by about 15 mV (ss_hot) for some 100 us.
+*
+* The settled run starts its ramp at 0.75 V instead, so the one-shot holds the
+* bypass for only 26 to 41 ns, through the growth of the oscillation, and the
+* final values are read just after its release. They match those of a fully
+* armed run within 0.15 ns of wake-up time. An unarmed run reads the wake-up
+* up to 7 ns late (ss_hot), because its vbn_core keeps the tail step.
+.param armed      = 1
+.param ramp_start = 0
+.ic v(xdut.xbias.delay) = {vdd * armed} v(xdut.xbias.ramp) = {ramp_start}
 
 * ============================================================================
 * Run
 * ============================================================================
-* Each wake lasts 280 ns from its rising edge, which covers the bypass one-shot
-* at its slowest corner (at most 190 ns) and the settling after its release. The
-* settled run is measured after its own bypass has released.
+* Every run ends a fixed stretch after its own one-shot releases vbn_core, so
+* the cycles that the measurement reads follow the release.
+.csparam half_vdd        = {vdd / 2}
+.csparam stretch         = 13n
+.csparam settled_stretch = 15.5n
+
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
-save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
 
 * settled reference, en high at the operating point
-alterparam en_start = 1
-alterparam en_mid = 1
+alterparam armed = 0
+alterparam ramp_start = 0.75
 reset
-tran 2p 250n 0 4p
-write wake_settled.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+stop when v(xdut.xbias.bypass) < $&half_vdd
+tran 2p 100n 0 8p
+let run_end = time[length(time) - 1] + settled_stretch
+delete all
+stop when time > $&run_end
+resume
+delete all
+write wake_settled.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
 
-* wake from a power-down held since the operating point
-alterparam en_start = 0
-alterparam en_mid = 1
-reset
-tran 2p 285n 0 4p
-write wake_cold.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+* wakes from power-down, after 20 ns low and after 100 ns low
+set names  = ( cold    low20    low100 )
+set starts = ( 0       1        1 )
+set mids   = ( 1       0        0 )
+set t_ends = ( 6.005n  25.005n  105.005n )
 
-* wake after 20 ns low
-alterparam en_start = 1
-alterparam en_mid = 0
-alterparam t_end = 25.005n
-reset
-tran 2p 305n 0 4p
-write wake_low20.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+alterparam armed = 1
+alterparam ramp_start = 0
+foreach run 1 2 3
+  alterparam en_start = $starts[$run]
+  alterparam en_mid = $mids[$run]
+  alterparam t_end = $t_ends[$run]
+  reset
 
-* wake after 100 ns low
-alterparam t_end = 105.005n
-reset
-tran 2p 385n 0 4p
-write wake_low100.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+  * en rises, the one-shot fires and releases
+  stop when time > $t_ends[$run]
+  tran 2p 400n 0 8p
+  delete all
+  stop when v(xdut.xbias.bypass) > $&half_vdd
+  resume
+  delete all
+  stop when v(xdut.xbias.bypass) < $&half_vdd
+  resume
+
+  * settled stretch
+  let run_end = time[length(time) - 1] + stretch
+  delete all
+  stop when time > $&run_end
+  resume
+  delete all
+
+  write wake_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+end
 .endc
 .end

@@ -221,6 +221,16 @@ def test_wake_bench_figures(simulate, tmp_path, capsys):
     assert figure["settle_low100_ns"] == pytest.approx(18.42, abs=0.7)
     assert figure["settle_ns"] == pytest.approx(27.63, abs=0.7)
 
+    # releases 60, 70 and 80 ns after each edge; the settled window is the last
+    # 21 periods of each run (11.08 ns), from 120, 145 and 220 ns
+    assert figure["release_cold_ns"] == pytest.approx(60.0, abs=1e-3)
+    assert figure["release_low20_ns"] == pytest.approx(70.0, abs=1e-3)
+    assert figure["release_low100_ns"] == pytest.approx(80.0, abs=1e-3)
+    assert figure["window_cold_ns"] == pytest.approx(120 - 11.082 - 5.05, abs=0.01)
+    assert figure["window_low100_ns"] == pytest.approx(220 - 11.082 - 105.05, abs=0.01)
+    assert figure["release_settled_ns"] == pytest.approx(100.05, abs=1e-3)
+    assert figure["window_settled_ns"] == pytest.approx(136.0, abs=1e-3)
+
     # bumps of 1, 2 and 3 mA on 20 mA settled; the worst is the last run
     assert figure["idd_settled_ma"] == pytest.approx(20.0, rel=2e-3)
     assert figure["idd_overshoot_cold_pct"] == pytest.approx(5.0, abs=0.2)
@@ -246,6 +256,127 @@ def test_wake_bench_fails_on_a_garbled_run(simulate, tmp_path, capsys):
     folder = wake_folder(simulate, tmp_path)
     (folder / "wake_low20.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
     assert post.main(["post", "wake", str(folder)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_wake_bench_fails_when_the_release_falls_in_the_settled_cycles(simulate, tmp_path, capsys):
+    folder = wake_folder(simulate, tmp_path)
+    simulate("wake_late").rename(folder / "wake_cold.raw")
+    assert post.main(["post", "wake", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "before the bypass release" in captured.err
+
+
+def bypass_traces(release, stop=60e-9):
+    # high from the start, falling over 0.1 ns from release
+    time = np.arange(0, stop, 0.05e-9)
+    bypass = np.interp(time, [0.0, release, release + 0.1e-9, 1.0], [1.8, 1.8, 0.0, 0.0])
+    return time, {"v(xdut.xbias.bypass)": bypass, "v(vdd)": np.full_like(time, 1.8)}
+
+
+def test_tail_window_follows_the_release():
+    # released at 30.05 ns; the last 15 ns of a 60 ns run open at 45 ns
+    time, traces = bypass_traces(30e-9)
+    released, opening = post.tail_window(time, traces, 15e-9)
+    assert released == pytest.approx(30.05e-9, abs=1e-12)
+    assert opening == pytest.approx(time[-1] - 15e-9)
+    # released inside the window, never released, or never armed fails
+    for release in (50e-9, 80e-9):
+        time, traces = bypass_traces(release)
+        with pytest.raises(measure.MeasureError):
+            post.tail_window(time, traces, 15e-9)
+    traces["v(xdut.xbias.bypass)"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        post.tail_window(time, traces, 15e-9)
+
+
+def test_release_needs_a_steady_supply():
+    time, traces = bypass_traces(30e-9)
+    traces["v(vdd)"] = np.linspace(1.62, 1.8, time.size)
+    with pytest.raises(measure.MeasureError):
+        post.release(time, traces)
+
+
+# -----------------------------------------------------------------------------
+# Macro and start-up benches, end to end
+# -----------------------------------------------------------------------------
+
+def printed_figures(capsys):
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return {name: float(value) for name, value in printed.items()}
+
+
+def test_macro_bench_measures_after_the_release(simulate, tmp_path, capsys):
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    simulate("macro_known").rename(folder / "macro.raw")
+    assert post.main(["post", "macro", str(folder)]) == 0
+    figure = printed_figures(capsys)
+
+    # release at 40.05 ns, window the last 11.5 ns of a 56 ns run
+    assert figure["release_ns"] == pytest.approx(40.05, abs=1e-3)
+    assert figure["window_ns"] == pytest.approx(44.5, abs=1e-3)
+    assert figure["f_ghz"] == pytest.approx(1.895, rel=1e-5)
+
+    # the values after the release, not the 80 degrees and 0.3 V before it
+    assert figure["iq_phase_deg"] == pytest.approx(88.0, abs=0.01)
+    assert figure["lo_amp_v"] == pytest.approx(0.38, rel=1e-3)
+    assert figure["i_amp_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figure["tank_amp_v"] == pytest.approx(1.1, rel=1e-3)
+    assert figure["idd_ma"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_macro_bench_fails_when_the_window_opens_before_the_release(simulate, tmp_path, capsys):
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    simulate("macro_late").rename(folder / "macro.raw")
+    assert post.main(["post", "macro", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "before the bypass release" in captured.err
+
+
+def startup_folder(simulate, tmp_path):
+    simulate("startup_runs")
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    for raw in tmp_path.glob("startup_*.raw"):
+        raw.rename(folder / raw.name)
+    return folder
+
+
+def test_startup_bench_measures_after_each_release(simulate, tmp_path, capsys):
+    folder = startup_folder(simulate, tmp_path)
+    assert post.main(["post", "startup", str(folder)]) == 0
+    figure = printed_figures(capsys)
+
+    # each amplitude is read after its own release, where it is half its earlier value
+    assert figure["startup_c0_v02_amp_v"] == pytest.approx(0.40, rel=1e-3)
+    assert figure["startup_c7_v02_amp_v"] == pytest.approx(0.36, rel=1e-3)
+    assert figure["startup_c7_v02_f_ghz"] == pytest.approx(1.70, rel=1e-5)
+    assert figure["min_amp_v"] == pytest.approx(0.36, rel=1e-3)
+
+    # the latest release is the second run's, and its window is the last 12.5 ns
+    assert figure["startup_c0_v16_release_ns"] == pytest.approx(44.05, abs=1e-3)
+    assert figure["startup_c7_v16_release_ns"] == pytest.approx(40.05, abs=1e-3)
+    assert figure["release_ns"] == pytest.approx(44.05, abs=1e-3)
+    assert figure["window_ns"] == pytest.approx(47.5, abs=1e-3)
+
+
+def test_startup_bench_fails_on_a_late_release(simulate, tmp_path, capsys):
+    folder = startup_folder(simulate, tmp_path)
+    simulate("macro_late").rename(folder / "startup_c7_v16.raw")
+    assert post.main(["post", "startup", str(folder)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_startup_bench_fails_on_a_missing_or_garbled_run(simulate, tmp_path, capsys):
+    folder = startup_folder(simulate, tmp_path)
+    (folder / "startup_c0_v16.raw").unlink()
+    assert post.main(["post", "startup", str(folder)]) == 1
+    (folder / "startup_c0_v16.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    assert post.main(["post", "startup", str(folder)]) == 1
     assert "=" not in capsys.readouterr().out
 
 

@@ -4,7 +4,8 @@
 """Run as `python3 -m whelm.post BENCH [FOLDER]` after a bench deck.
 
 FOLDER defaults to $SIGNOFF_DIR.  Every figure is printed as `name = number`;
-any missing file, trace or oscillation ends with a non-zero exit and no figure.
+any missing file, trace or oscillation, or a window that opens before the bias
+one-shot has released vbn_core, ends with a non-zero exit and no figure.
 """
 
 import math
@@ -21,6 +22,15 @@ TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 
 MEASURE_CYCLES = 40      # whole cycles in each phasor
 
+# The phasor grid must be much finer than the simulator's time points. At 64
+# points a cycle it beats with the 66 points of an 8 ps step at 1.895 GHz and
+# moves the I/Q phase by up to 0.06 degree from window to window.
+PHASOR_POINTS = 256
+
+# vbn_core bypass of the bias one-shot, and the supply it is judged against
+RELEASE_NODES = ["v(xdut.xbias.bypass)", "v(vdd)"]
+RELEASE_GUARD = 1e-9     # window opens this long after the release or later
+
 
 # Figures are held until the whole bench has been measured, so a failure part
 # way through prints none.
@@ -33,12 +43,12 @@ def emit(name, value):
     FIGURES.append((name, value))
 
 
-def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES):
+def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES, points=64):
     """I and Q phasors at the mixer-switch gates, from their differential voltages."""
     i_diff = traces["v(lo_ip)"] - traces["v(lo_in)"]
     q_diff = traces["v(lo_qp)"] - traces["v(lo_qn)"]
-    i_phasor = measure.phasor(time, i_diff, freq, stop, cycles)
-    q_phasor = measure.phasor(time, q_diff, freq, stop, cycles)
+    i_phasor = measure.phasor(time, i_diff, freq, stop, cycles, points)
+    q_phasor = measure.phasor(time, q_diff, freq, stop, cycles, points)
     lag, ratio = measure.iq_error(i_phasor, q_phasor)
     return {
         "i_amp_v":      abs(i_phasor),
@@ -86,56 +96,96 @@ def emit_peaks(settled, wake):
 
 
 # -----------------------------------------------------------------------------
+# Bias one-shot
+# -----------------------------------------------------------------------------
+
+def supply(traces):
+    vdd = traces["v(vdd)"]
+    if np.ptp(vdd) > 1e-3 * np.max(np.abs(vdd)):
+        raise measure.MeasureError("supply is not constant through the run")
+    return float(np.mean(vdd))
+
+
+def release(time, traces, start=0.0):
+    """Release of the vbn_core bypass after start, from the run's own bypass node."""
+    return measure.release_time(time, traces["v(xdut.xbias.bypass)"], start, supply(traces))
+
+
+def tail_window(time, traces, length, start=0.0):
+    """(release, opening) of the last length of the run, which must open after the release."""
+    released = release(time, traces, start)
+    opening = time[-1] - length
+    measure.check_after_release(released, opening, RELEASE_GUARD)
+    return released, opening
+
+
+# -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
 
-SETTLED_WINDOW = 60e-9   # macro: measured tail of the run
+# Windows hold at least 21 crossings at the lowest frequency of each bench
+# (1.86 GHz for macro, 1.70 GHz for start-up at code 7 and Vtune 0.2 V).
+MACRO_WINDOW = 11.5e-9
 
 
 def macro(folder):
-    time, traces = waveform.read(folder / "macro.raw", LO_NODES + STRESS_NODES + ["i(vdd)"])
+    nodes = LO_NODES + STRESS_NODES + RELEASE_NODES + ["i(vdd)"]
+    time, traces = waveform.read(folder / "macro.raw", nodes)
+    released, start = tail_window(time, traces, MACRO_WINDOW)
+    emit("release_ns", released * 1e9)
+    emit("window_ns", start * 1e9)
+
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
-    start = time[-1] - SETTLED_WINDOW
     freq = measure.frequency(time, tank, start)
+    cycles = math.floor(MACRO_WINDOW * freq)
     emit("f_ghz", freq / 1e9)
-    emit("tank_amp_v", abs(measure.phasor(time, tank, freq, cycles=MEASURE_CYCLES)))
-    for name, value in lo_figures(time, traces, freq).items():
+    emit("tank_amp_v", abs(measure.phasor(time, tank, freq, cycles=cycles, points=PHASOR_POINTS)))
+    for name, value in lo_figures(time, traces, freq, cycles=cycles, points=PHASOR_POINTS).items():
         emit(name, value)
 
     # supply current over whole LO cycles
-    cycles = math.floor(SETTLED_WINDOW * freq)
     grid = np.linspace(time[-1] - cycles / freq, time[-1], 64 * cycles + 1)
     emit("idd_ma", -np.mean(np.interp(grid, time, traces["i(vdd)"])) * 1e3)
 
     emit_peaks(stress(time, traces, start, time[-1]), stress(time, traces, time[0], start))
 
 
-STARTUP_WINDOW = 40e-9   # start-up: settled tail of each run
+STARTUP_WINDOW = 12.5e-9
 
 
 def startup(folder):
-    amplitudes, settled, wake = {}, {}, {}
+    amplitudes, releases, openings, settled, wake = {}, {}, {}, {}, {}
     for raw in sorted(folder.glob("startup_*.raw")):
-        time, traces = waveform.read(raw, LO_NODES + STRESS_NODES)
+        time, traces = waveform.read(raw, LO_NODES + STRESS_NODES + RELEASE_NODES)
+        releases[raw.stem], start = tail_window(time, traces, STARTUP_WINDOW)
+        openings[raw.stem] = start
         i_diff = traces["v(lo_ip)"] - traces["v(lo_in)"]
-        start = time[-1] - STARTUP_WINDOW
         freq = measure.frequency(time, i_diff, start)
-        figures = lo_figures(time, traces, freq)
+        cycles = math.floor(STARTUP_WINDOW * freq)
+        figures = lo_figures(time, traces, freq, cycles=cycles, points=PHASOR_POINTS)
         amplitudes[raw.stem] = figures["lo_amp_v"]
+        emit(f"{raw.stem}_release_ns", releases[raw.stem] * 1e9)
         emit(f"{raw.stem}_f_ghz", freq / 1e9)
         emit(f"{raw.stem}_amp_v", figures["lo_amp_v"])
         merge_peaks(settled, stress(time, traces, start, time[-1]))
         merge_peaks(wake, stress(time, traces, time[0], start))
     if len(amplitudes) != 4:
         raise measure.MeasureError(f"{len(amplitudes)} start-up runs found, 4 expected")
+    _, latest = measure.worst(releases, "max")
+    emit("release_ns", latest * 1e9)
+    _, latest = measure.worst(openings, "max")
+    emit("window_ns", latest * 1e9)
     _, lowest = measure.worst(amplitudes, "min")
     emit("min_amp_v", lowest)
     emit_peaks(settled, wake)
 
 
-WAKE_NODES = LO_NODES + STRESS_NODES + ["v(en)", "i(vdd)"]
+WAKE_NODES = LO_NODES + STRESS_NODES + RELEASE_NODES + ["v(en)", "i(vdd)"]
 WAKES = ("cold", "low20", "low100")   # from power-down, after 20 ns low, after 100 ns low
 CHAINS = {"i": LO_NODES[0:2], "q": LO_NODES[2:4]}
+
+SETTLED_WINDOW = 14e-9   # wake: 24 cycles of the settled run and more
+FINAL_CYCLES = 20        # wake: cycles at the end of each run that must stay settled
 
 
 def last_rising_edge(time, enable):
@@ -145,15 +195,20 @@ def last_rising_edge(time, enable):
     return edges[0]
 
 
-def settled_reference(folder):
-    """Final per-cycle frequency and amplitude of I and Q, supply current and peaks."""
+def settled_run(folder):
+    """(time, traces, release, window opening) of the settled reference run."""
     time, traces = waveform.read(folder / "wake_settled.raw", WAKE_NODES)
     if np.min(traces["v(en)"]) < 0.5 * np.max(traces["v(en)"]):
         raise measure.MeasureError("en is not high throughout the settled run")
-    start = time[-1] - SETTLED_WINDOW
+    released, start = tail_window(time, traces, SETTLED_WINDOW)
+    return time, traces, released, start
+
+
+def settled_values(time, traces, start):
     finals = {}
     for name, (plus, minus) in CHAINS.items():
-        finals[name] = measure.final_values(time, traces[plus] - traces[minus], start)
+        finals[name] = measure.final_values(time, traces[plus] - traces[minus], start,
+                                            final_cycles=FINAL_CYCLES)
     freq = finals["i"][0]
     cycles = math.floor(SETTLED_WINDOW * freq)
     grid = np.linspace(time[-1] - cycles / freq, time[-1], 64 * cycles + 1)
@@ -161,9 +216,18 @@ def settled_reference(folder):
     return finals, idd, stress(time, traces, start, time[-1])
 
 
+def settled_reference(folder):
+    """Final per-cycle frequency and amplitude of I and Q, supply current and peaks."""
+    time, traces, _, start = settled_run(folder)
+    return settled_values(time, traces, start)
+
+
 def wake(folder):
-    finals, idd_settled, settled_peaks = settled_reference(folder)
+    time, traces, released, start = settled_run(folder)
+    finals, idd_settled, settled_peaks = settled_values(time, traces, start)
     period = 1.0 / finals["i"][0]
+    emit("release_settled_ns", released * 1e9)
+    emit("window_settled_ns", start * 1e9)
     emit("f_settled_ghz", finals["i"][0] / 1e9)
     emit("idd_settled_ma", idd_settled * 1e3)
 
@@ -171,10 +235,19 @@ def wake(folder):
     for run in WAKES:
         time, traces = waveform.read(folder / f"wake_{run}.raw", WAKE_NODES)
         enable = last_rising_edge(time, traces["v(en)"])
+
+        # the settled cycles at the end of the run must follow the release
+        released = release(time, traces, enable)
+        opening = time[-1] - (FINAL_CYCLES + 1) * period
+        measure.check_after_release(released, opening, RELEASE_GUARD)
+        emit(f"release_{run}_ns", (released - enable) * 1e9)
+        emit(f"window_{run}_ns", (opening - enable) * 1e9)
+
         chain_settle = {}
         for name, (plus, minus) in CHAINS.items():
             diff = traces[plus] - traces[minus]
-            chain_settle[name] = measure.settling_time(time, diff, enable, final=finals[name])
+            chain_settle[name] = measure.settling_time(time, diff, enable, final=finals[name],
+                                                       final_cycles=FINAL_CYCLES)
         _, settle[run] = measure.worst(chain_settle, "max")
         emit(f"settle_{run}_ns", settle[run] * 1e9)
 

@@ -10,6 +10,8 @@ Wake from power-down, amplitude tau 10 ns, 1 mA bump
 
 Ven  en  0 pwl(0 0 5n 0 5.1n 1.8)
 Vdd  vdd 0 1.8
+* bypass on after the enable edge, released 60 ns after it
+Vbyp xdut.xbias.bypass 0 pwl(0 0 5.5n 0 5.6n 1.8 65n 1.8 65.1n 0)
 Bload vdd 0 I = 20m * (1 - exp(-max(time - t_en, 0) / 2n)) + bump * (time > t_en + 20n) * (time < t_en + 40n) + 2m * (time > t_en) * sin(4 * pi * f_lo * time)
 
 Bip  lo_ip 0 V = 1.4 + 0.25 * (1 - exp(-max(time - t_en, 0) / tau)) * sin(2 * pi * f_lo * time)
@@ -26,6 +28,6 @@ Vtune vtune 0 1.0
 .control
 set num_threads=1
 tran 2p 120n
-write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
 .endc
 .end

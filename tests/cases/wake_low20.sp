@@ -10,6 +10,8 @@ Wake after 20 ns low, amplitude tau 12 ns, 2 mA bump
 
 Ven  en  0 pwl(0 1.8 5n 1.8 5.1n 0 25n 0 25.1n 1.8)
 Vdd  vdd 0 1.8
+* bypass armed at the start, off while en is low, released 70 ns after the edge
+Vbyp xdut.xbias.bypass 0 pwl(0 1.8 5.1n 1.8 5.2n 0 25.5n 0 25.6n 1.8 95n 1.8 95.1n 0)
 Bload vdd 0 I = 20m * (1 - exp(-max(time - t_en, 0) / 2n)) + bump * (time > t_en + 20n) * (time < t_en + 40n) + 2m * (time > t_en) * sin(4 * pi * f_lo * time)
 
 Bip  lo_ip 0 V = 1.4 + 0.25 * (1 - exp(-max(time - t_en, 0) / tau)) * sin(2 * pi * f_lo * time)
@@ -26,6 +28,6 @@ Vtune vtune 0 1.0
 .control
 set num_threads=1
 tran 2p 145n
-write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune)
+write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
 .endc
 .end
