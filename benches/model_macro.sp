@@ -13,12 +13,14 @@ WHELM macro at the tuning point, with Vtune and tail-current steps
 * The run holds the tuning point until settle, then steps Vtune by -step and
 * +step for hold each, which gives the KVCO there. Vtune then returns, and
 * push is added to the tail current for push_hold, which gives the pushing.
-* The step corners sit 5 ps off the 10 ps grid of the noise source.
-.param settle    = 250n
+* The first window opens at 10.5 ns, once the oscillation has built up. Each
+* hold is 2 ns of settling and a 12 ns window, and the push needs 3 ns. The
+* step corners sit 5 ps off the 10 ps grid of the noise source.
+.param settle    = 22.5n
 .param step      = 50m
-.param hold      = 15n
+.param hold      = 14n
 .param push      = 200u
-.param push_hold = 20n
+.param push_hold = 15n
 .csparam stop = {settle + 2 * hold + push_hold}
 
 * ============================================================================
@@ -58,16 +60,18 @@ Iextra  xdut.xcore.tail 0 pwl(0 0 {settle + 2 * hold + 5p} 0 {settle + 2 * hold 
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
-* Arm the filter bypass at the operating point, so the tail gate holds the diode
-* voltage while the oscillation builds; the run is measured after the release.
-.ic v(xdut.xbias.delay) = {vdd}
+* No initial condition arms the one-shot, which has run out at the operating
+* point, so the bypass stays off and the tail gate sits behind its filter. The
+* build-up lifts that gate by a few mV (8 mV at ss_hot), which moves the
+* figures by less than a tenth of their margins from an armed run read after
+* its release.
 
 * ============================================================================
 * Run
 * ============================================================================
 .control
-save v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+save v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.xbias.bypass)
 tran 2p $&stop 0 4p
-write model_macro.raw v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+write model_macro.raw v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.xbias.bypass)
 .endc
 .end

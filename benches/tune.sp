@@ -41,17 +41,59 @@ Ren     enset   en      1k
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
-* Start with en high at the operating point and the filter bypass armed, so
-* the tail gate holds while the oscillation builds. Waking from power-down
+* Start with en high at the operating point, where the one-shot has run out
+* and the bypass stays off. The build-up lifts the filtered tail gate by a few
+* mV (8 mV at ss_hot), which moves the figures by less than a tenth of their
+* margins from an armed run read after its release. Waking from power-down
 * would spend the first hold on bias settling, which the wake bench covers.
-.ic v(xdut.xbias.delay) = {vdd}
+
+* ============================================================================
+* Probe
+* ============================================================================
+* The run pauses after the 0.2 V and 1.6 V holds, and goes on down the
+* staircase only when both ends clear the band edges by the search margin or
+* when the driver asks for the whole sweep. The windows open 12 ns before the
+* end of each hold.
+.param low_open    = 10.5n
+.param high_open   = 25.5n
+.param low_ceiling = 1.86g
+.param high_floor  = 1.93g
+.param complete    = 0
+.csparam low_open = {low_open} high_open = {high_open}
+.csparam low_ceiling = {low_ceiling} high_floor = {high_floor} complete = {complete}
 
 * ============================================================================
 * Run
 * ============================================================================
 .control
-save v(xdut.tank_p) v(xdut.tank_n)
-tran 2p 260n 0 4p
-write tune.raw v(xdut.tank_p) v(xdut.tank_n)
+save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xbias.bypass)
+stop when time > 37.5n
+tran 2p 219.5n 0 4p
+
+* end frequencies over 20 cycles, zero when a measure fails
+let low_first  = 0
+let low_last   = 0
+let high_first = 0
+let high_last  = 0
+meas tran low_first  when v(xdut.tank_p)=v(xdut.tank_n) rise=1  td=$&low_open
+meas tran low_last   when v(xdut.tank_p)=v(xdut.tank_n) rise=21 td=$&low_open
+meas tran high_first when v(xdut.tank_p)=v(xdut.tank_n) rise=1  td=$&high_open
+meas tran high_last  when v(xdut.tank_p)=v(xdut.tank_n) rise=21 td=$&high_open
+let f_low  = 0
+let f_high = 0
+if low_last gt low_first
+  let f_low = 20 / (low_last - low_first)
+end
+if high_last gt high_first
+  let f_high = 20 / (high_last - high_first)
+end
+
+* rest of the staircase
+let covered = (f_low gt 0) and (f_high gt 0) and (f_low le low_ceiling) and (f_high ge high_floor)
+if complete or covered
+  delete all
+  resume
+end
+write tune.raw v(xdut.tank_p) v(xdut.tank_n) v(xdut.xbias.bypass)
 .endc
 .end

@@ -187,7 +187,7 @@ def test_harmonics_of_known_waveform():
 def test_top_wiring_and_parameters():
     # the top cell puts 20 fF of estimated wiring on each tank node
     assert model_bench.top_wiring(ROOT / "cells" / "whelm.spice") == pytest.approx(20e-15)
-    assert model_bench.deck_parameter(ROOT / "benches" / "model_macro.sp", "settle") == pytest.approx(250e-9)
+    assert model_bench.deck_parameter(ROOT / "benches" / "model_macro.sp", "settle") == pytest.approx(22.5e-9)
     with pytest.raises(measure.MeasureError):
         model_bench.deck_parameter(ROOT / "benches" / "model_macro.sp", "absent")
 
@@ -235,6 +235,42 @@ def test_garbled_and_missing_output_fail(tmp_path):
         model_bench.varactor_admittance(tmp_path / "model_varactor.raw")
     with pytest.raises(waveform.WaveformError):
         model_bench.load_admittance(tmp_path / "model_load.raw")
+
+
+def test_unarmed_run_keeps_the_bypass_off(simulate, tmp_path):
+    # the glitch reaches 0.85 V, under half of 1.8 V and over half of 1.62 V
+    run = simulate("model_bypass")
+    model_bench.check_unarmed(run, 1.8)
+    with pytest.raises(measure.MeasureError, match="20.0 ns"):
+        model_bench.check_unarmed(run, 1.62)
+    with pytest.raises(waveform.WaveformError):
+        model_bench.check_unarmed(tmp_path / "model_macro.raw", 1.8)
+    with pytest.raises(waveform.WaveformError):
+        model_bench.check_unarmed(CASES / "garbled_raw.txt", 1.8)
+
+
+def test_check_unarmed_known_traces():
+    time = np.arange(0, 60e-9, 0.05e-9)
+    measure.check_unarmed(time, np.zeros_like(time), 1.8)
+    # an armed start: the bypass is high from t = 0 and falls at 12 ns
+    armed = 1.8 * np.clip((12e-9 - time) / 0.2e-9, 0.0, 1.0)
+    with pytest.raises(measure.MeasureError, match="0.0 ns"):
+        measure.check_unarmed(time, armed, 1.8)
+    # a one-shot that fires in mid-run, from 30 ns
+    late = 1.8 * np.clip((time - 30e-9) / 0.2e-9, 0.0, 1.0)
+    with pytest.raises(measure.MeasureError, match="30.1 ns"):
+        measure.check_unarmed(time, late, 1.8)
+
+
+def test_check_unarmed_rejects_garbled_input():
+    time = np.arange(0, 60e-9, 0.05e-9)
+    low = np.zeros_like(time)
+    broken = low.copy()
+    broken[100] = np.nan
+    for args in ((time, broken, 1.8), (time[:10], low[:10], 1.8), (time, low[:-1], 1.8),
+                 (time[::-1], low, 1.8), (time, low, 0.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.check_unarmed(*args)
 
 
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):

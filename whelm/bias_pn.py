@@ -15,7 +15,7 @@ from pathlib import Path
 
 from whelm import measure, waveform
 
-WINDOW = 60e-9           # measured end of the settled run before the step
+WINDOW = 12e-9           # measured end of the settled run before the step
 STEADY_SHARE = 0.05      # allowed frequency drift within the window, share of the step
 HALF_CYCLES = 8          # least cycles in each half of a window
 

@@ -246,3 +246,22 @@ def worst(values, pick):
     choose = min if pick == "min" else max
     name = choose(values, key=lambda key: values[key])
     return name, values[name]
+
+
+# -----------------------------------------------------------------------------
+# Unarmed start
+# -----------------------------------------------------------------------------
+
+def check_unarmed(time, bypass, supply):
+    """Fail if the vbn_core bypass reaches half supply anywhere in a run that must start unarmed."""
+    time = np.asarray(time, dtype=float)
+    bypass = np.asarray(bypass, dtype=float)
+    if time.size != bypass.size or time.size < 16:
+        raise MeasureError("bypass trace too short or unequal to its time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bypass))) or np.any(np.diff(time) < 0):
+        raise MeasureError("garbled bypass trace")
+    if not supply > 0.0:
+        raise MeasureError("supply must be positive")
+    high = np.nonzero(bypass >= 0.5 * supply)[0]
+    if high.size:
+        raise MeasureError(f"bypass conducts at {time[high[0]] * 1e9:.1f} ns in an unarmed run")

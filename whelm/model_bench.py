@@ -36,6 +36,7 @@ TUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
 
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
+BYPASS = "v(xdut.xbias.bypass)"
 TAIL_PARTS = ("tail_device", "filter_res", "bias_chain")
 
 # -----------------------------------------------------------------------------
@@ -93,6 +94,12 @@ def iq_error(path, frequency, stop):
     quadrature = measure.phasor(time, traces["v(lo_qp)"] - traces["v(lo_qn)"], frequency, stop)
     lag, ratio = measure.iq_error(in_phase, quadrature)
     return lag - 90.0, ratio - 1.0
+
+
+def check_unarmed(path, supply):
+    """Fail unless the vbn_core bypass stays off over the whole macro run."""
+    time, traces = waveform.read(path, [BYPASS])
+    measure.check_unarmed(time, traces[BYPASS], supply)
 
 
 def tuning_slope(path, settle, hold, step):
@@ -351,6 +358,7 @@ def gather(root, folder):
                                            for name in ("settle", "hold", "step", "push", "push_hold"))
     deck.simulate(folder, "model_macro", deck.build(root, macro))
     run = folder / "model_macro.raw"
+    check_unarmed(run, float(required(os.environ, "SIGNOFF_VDD", "the environment")))
     f_transistor, positive, negative = tank_waveform(run, settle)
     _, pushing = bias_pn.pushing(run, push, settle, settle + 2 * hold + push_hold, STEP_WINDOW)
     errors = iq_error(run, f_transistor, settle)

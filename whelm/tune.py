@@ -3,10 +3,13 @@
 # =============================================================================
 """Run as `python3 -m whelm.tune` from the project root, as a command bench.
 
-Each band code is one transient of benches/tune.sp in which Vtune is stepped
-through the 1 kOhm from 0.2 to 1.6 V, so the oscillator starts only once per
-code.  The search starts at the nominal code and moves one code at a time
-toward the side that misses or has the least room.
+Each band code is one transient of benches/tune.sp in which Vtune is held at
+0.2 V, jumps to 1.6 V and then steps down through the 1 kOhm to 0.3 V, so
+the oscillator starts only once per code.  The deck pauses after the two
+ends and goes on only for a code that covers the band with room, which
+spares the staircase of a code that the search leaves.  The search starts at
+the nominal code and moves one code at a time toward the side that misses or
+has the least room.
 """
 
 import os
@@ -24,42 +27,94 @@ MAX_RUNS = 4
 MARGIN = 10e6
 
 VTUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
-FIRST_HOLD = 50e-9       # start-up from the operating point and settling at 0.2 V
-HOLD = 15e-9             # each later Vtune step
+FIRST_HOLD = 22.5e-9     # start-up from the operating point and the 0.2 V window
+JUMP_HOLD = 15e-9        # 1.6 V after the jump from 0.2 V
+HOLD = 14e-9             # each later 0.1 V step down
 WINDOW = 12e-9           # measured tail of every hold, over 20 cycles
 EDGE = 0.1e-9
 OFF_GRID = 5e-12         # keeps step corners off the 10 ps grid of the start-up noise
-STOP = FIRST_HOLD + HOLD * (len(VTUNE_STEPS) - 1)
+
+TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
+BYPASS = "v(xdut.xbias.bypass)"
+
+# run order: both ends first, then down the staircase
+ORDER = [0, len(VTUNE_STEPS) - 1] + list(range(len(VTUNE_STEPS) - 2, 0, -1))
+HOLDS = [FIRST_HOLD, JUMP_HOLD] + [HOLD] * (len(VTUNE_STEPS) - 2)
+PROBE_END = FIRST_HOLD + JUMP_HOLD
+STOP = sum(HOLDS)
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def hold_ends():
+    """End of every hold, in run order."""
+    return list(np.cumsum(HOLDS))
 
 
 def vtune_pwl():
-    points = [(0.0, VTUNE_STEPS[0])]
-    for k, value in enumerate(VTUNE_STEPS[1:]):
-        switch = FIRST_HOLD + HOLD * k + OFF_GRID
-        points += [(switch, VTUNE_STEPS[k]), (switch + EDGE, value)]
+    levels = [VTUNE_STEPS[index] for index in ORDER]
+    points = [(0.0, levels[0])]
+    for previous, value, end in zip(levels, levels[1:], hold_ends()):
+        switch = end + OFF_GRID
+        points += [(switch, previous), (switch + EDGE, value)]
     return "pwl(" + " ".join(f"{t * 1e12:.0f}p {v:.3g}" for t, v in points) + ")"
 
 
-def hold_ends():
-    return [FIRST_HOLD + HOLD * k for k in range(len(VTUNE_STEPS))]
-
-
-def build_deck(root, template, code):
+def build_deck(root, template, code, complete=False):
     write = next(line for line in Path(template).read_text().splitlines() if line.startswith("write "))
     return deck.build(root, template, {
-        ".param code": f".param code  = {code}",
-        "Vtset":       f"Vtset   vtset   0       {vtune_pwl()}",
-        "tran ":       f"tran 2p {STOP * 1e9:.4g}n 0 4p",
-        "write ":      write.replace("tune.raw", f"tune_code{code}.raw"),
+        ".param code":        f".param code  = {code}",
+        "Vtset":              f"Vtset   vtset   0       {vtune_pwl()}",
+        ".param low_open":    f".param low_open    = {(FIRST_HOLD - WINDOW) * 1e9:.4g}n",
+        ".param high_open":   f".param high_open   = {(PROBE_END - WINDOW) * 1e9:.4g}n",
+        ".param low_ceiling": f".param low_ceiling = {(F_LOW_LIMIT - MARGIN) / 1e9:.6g}g",
+        ".param high_floor":  f".param high_floor  = {(F_HIGH_LIMIT + MARGIN) / 1e9:.6g}g",
+        ".param complete":    f".param complete    = {int(complete)}",
+        "stop when":          f"stop when time > {PROBE_END * 1e9:.4g}n",
+        "tran ":              f"tran 2p {STOP * 1e9:.4g}n 0 4p",
+        "write ":             write.replace("tune.raw", f"tune_code{code}.raw"),
     })
 
 
-def sweep(root, folder, code):
-    """Frequencies at every Vtune step of one band code."""
-    deck.simulate(folder, f"tune_code{code}", build_deck(root, root / "benches" / "tune.sp", code))
-    time, traces = waveform.read(folder / f"tune_code{code}.raw", ["v(xdut.tank_p)", "v(xdut.tank_n)"])
+# -----------------------------------------------------------------------------
+# Sweep and search
+# -----------------------------------------------------------------------------
+
+def supply():
+    if "SIGNOFF_VDD" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_VDD must be set")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def sweep_frequencies(time, tank, bypass, vdd, complete=False):
+    """Frequencies in Vtune order from one run's traces.
+
+    A run that paused after the probe gives the 0.2 V and 1.6 V frequencies
+    alone.  A run that went on must reach the end of the staircase.  The
+    bypass must stay off throughout, because the run starts unarmed.
+    """
+    measure.check_unarmed(time, bypass, vdd)
+
+    paused = time[-1] < PROBE_END + HOLD
+    if complete and paused:
+        raise measure.MeasureError("run stopped after the probe")
+    if not paused and time[-1] < STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns")
+    count = 2 if paused else len(ORDER)
+    measured = {ORDER[k]: measure.frequency(time, tank, end - WINDOW, end)
+                for k, end in enumerate(hold_ends()[:count])}
+    return np.array([measured[index] for index in sorted(measured)])
+
+
+def sweep(root, folder, code, complete=False):
+    """Frequencies of one band code, at every Vtune or at both ends alone."""
+    name = f"tune_code{code}"
+    deck.simulate(folder, name, build_deck(root, root / "benches" / "tune.sp", code, complete))
+    time, traces = waveform.read(folder / f"{name}.raw", TANK_NODES + [BYPASS])
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
-    return np.array([measure.frequency(time, tank, end - WINDOW, end) for end in hold_ends()])
+    return sweep_frequencies(time, tank, traces[BYPASS], supply(), complete)
 
 
 def margins(freqs):
@@ -98,6 +153,17 @@ def search(root, folder):
     return max(results.items(), key=lambda item: min(margins(item[1])))
 
 
+def choose(root, folder):
+    """Chosen code and its frequencies at every Vtune.
+
+    A code chosen from its ends alone is run again down the whole staircase.
+    """
+    code, freqs = search(root, folder)
+    if len(freqs) != len(VTUNE_STEPS):
+        freqs = sweep(root, folder, code, complete=True)
+    return code, freqs
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -105,7 +171,7 @@ def main():
         print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        code, freqs = search(root, folder)
+        code, freqs = choose(root, folder)
     except (measure.MeasureError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
