@@ -1,4 +1,4 @@
-WHELM quadrature at 1.895 GHz, band code and Vtune found in the deck
+WHELM quadrature at 1.895 GHz, band code and Vtune found in one transient
 
 .include cells/whelm.spice
 .include benches/fixture.spice
@@ -6,16 +6,8 @@ WHELM quadrature at 1.895 GHz, band code and Vtune found in the deck
 * ============================================================================
 * Operating point
 * ============================================================================
-* The search starts at the nominal code. The final run sets every step to
-* the Vtune it found.
-.param code   = 3
-.param vstep1 = 0.2
-.param vstep2 = 0.5
-.param vstep3 = 0.75
-.param vstep4 = 1.0
-.param vstep5 = 1.2
-.param vstep6 = 1.4
-.param vstep7 = 1.6
+.param code  = 3
+.param vtune = 1.0
 
 * ============================================================================
 * Supplies
@@ -32,23 +24,16 @@ Xref    iref   vbench         iref_sink
 Xmix_i  lo_ip  lo_in  vbench  mixer_pair
 Xmix_q  lo_qp  lo_qn  vbench  mixer_pair
 
-* loop-filter resistance, Vtune staircase
-* Holds of 22 ns, then 15 ns. The control block measures the last 12 ns of
-* each, so keep its step ends equal to these. Keep every corner 5 ps off the
-* 10 ps grid of the noise source, because nearly coincident breakpoints can
-* collapse the time step.
-Vtset   vtset   0       pwl(0 {vstep1}
-+                           22.005n {vstep1}  22.105n {vstep2}  37.005n {vstep2}  37.105n {vstep3}
-+                           52.005n {vstep3}  52.105n {vstep4}  67.005n {vstep4}  67.105n {vstep5}
-+                           82.005n {vstep5}  82.105n {vstep6}  97.005n {vstep6}  97.105n {vstep7})
+* loop-filter resistance, moved by the search
+Vtset   vtset   0       dc {vtune}
 Rtune   vtset   vtune   1k
 
 * band code and enable, CMOS levels through 1 kOhm
 * Enable is high from the operating point, so every run starts with the bias
 * settled and the wake-up stays with the wake bench.
-Vb0     b0set   0       {vdd * (code - 2 * floor(code / 2))}
-Vb1     b1set   0       {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vb2     b2set   0       {vdd * floor(code / 4)}
+Vb0     b0set   0       dc {vdd * (code - 2 * floor(code / 2))}
+Vb1     b1set   0       dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vb2     b2set   0       dc {vdd * floor(code / 4)}
 Rb0     b0set   b0      1k
 Rb1     b1set   b1      1k
 Rb2     b2set   b2      1k
@@ -61,248 +46,272 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * ============================================================================
 * Run
 * ============================================================================
-* Vectors do not survive reset, so the search state is carried in shell
-* variables. $& prints six digits, so frequencies are carried in MHz.
+* One transient holds the search at each band code. It pauses every
+* nanosecond and moves Vtset by alter, so the sample starts and grows once.
+* A new band code starts a new transient from its own operating point,
+* because a bank node that turns off settles through its holder for tens of
+* nanoseconds.
 .control
-set target  = 1895
-set code    = 3
-set bottom  = 0
-set top     = 6
-set stairs  = 0
-set found   = 0
-set failed  = 0
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n)
+save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n)
+
+* ----------------------------------------------------------------------------
+* Search settings
+* ----------------------------------------------------------------------------
+* Frequencies are carried in MHz. A resume after the transient has reached
+* its end starts it again, so every pause must lie before finish.
+let target    = 1895
+let tolerance = 0.5
+let settle    = 0.1
+let guess     = 120
+let cycles    = 10
+let poll      = 1n
+let limit     = 70n
+let finish    = 80n
+let supply    = @vdd[dc]
+
+* Vectors do not survive reset, so what a new band code carries over is
+* kept in shell variables.
+let start_code = floor((@vb0[dc] + 2 * @vb1[dc] + 4 * @vb2[dc]) / supply + 0.5)
+set code    = "$&start_code"
+set nominal = -1
+set moves   = 0
+set shifts  = 0
+set shifted = 0
 set reason  = none
-set nominal = 0
+set runs    = 0
+set again   = 1
 
-* ----------------------------------------------------------------------------
-* Staircases, one band code each
-* ----------------------------------------------------------------------------
-* Steps are closer where the tuning curve bends. A staircase runs over grid
-* points bottom to top, and later holds repeat the top point.
-while ($stairs < 3) & ($found = 0) & ($failed = 0)
-  compose grid values 0.2 0.5 0.75 1.0 1.2 1.4 1.6
-  alterparam code = $code
-  let k = 0
-  while k < 7
-    let point = $bottom + k
-    if point > $top
-      let point = $top
-    end
-    let value = grid[point]
-    let index = k + 1
-    set index = "$&index"
-    set value = "$&value"
-    alterparam vstep$index = $value
-    let k = k + 1
+while $again = 1
+  set again = 0
+  if $runs > 0
+    alterparam code = $code
+    reset
+    delete all
   end
-  let steps = $top - $bottom + 1
-  let stop  = 22n + 15n * (steps - 1)
-  reset
-  save v(xdut.tank_p) v(xdut.tank_n)
-  tran 2p $&stop 0 4p
+  let count = $runs + 1
+  set runs = "$&count"
+  stop when time > 1n
+  tran 2p $&finish 0 4p
 
-  compose grid values 0.2 0.5 0.75 1.0 1.2 1.4 1.6
-  let steps  = $top - $bottom + 1
-  let vsteps = vector(steps)
-  let fsteps = vector(steps)
-  let ends   = 22n + 15n * vector(steps)
-  let tank   = v(xdut.tank_p) - v(xdut.tank_n)
-  let k = 0
-  while k < steps
-    let vsteps[k] = grid[$bottom + k]
-    let k = k + 1
-  end
+  * --------------------------------------------------------------------------
+  * State of this transient
+  * --------------------------------------------------------------------------
+  * Stage 0 waits for the tank to grow, stage 1 searches, stage 2 holds
+  * Vtune through the final window, and stage 5 asks for a new band code.
+  let code    = $code
+  let nominal = $nominal
+  let moves   = $moves
+  let shifts  = $shifts
+  let shifted = $shifted
+  let vset    = @vtset[dc]
+  let stage   = 0
+  let failed  = 0
+  let swing   = 0
+  let polls   = 0
+  let fprev   = -1
+  let fmeas   = 0
+  let points  = 0
+  let vlast   = 0
+  let flast   = 0
+  let vlow    = -1
+  let flow    = 0
+  let vhigh   = -1
+  let fhigh   = 0
+  let opening = 0
+  let closing = 0
 
-  * first window opens 4 ns after the tank reaches 0.5 V
-  * A failed meas keeps its old value, so every result is preset and checked.
-  let grown = -1
-  meas tran grown when tank=0.5 rise=1 > /dev/null
-  if grown < 0
-    set failed = 1
-    set reason = no_oscillation
-  end
-  let opening = grown + 4n
+  while (stage < 3) & (failed = 0)
+    let now = time[length(time) - 1]
 
-  * 20 periods in the last 12 ns of each hold
-  let k = 0
-  while (k < steps) & ($failed = 0)
-    let window_end   = ends[k]
-    let window_start = window_end - 12n
-    if window_start < opening
-      let window_start = opening
-    end
-    let first = -1
-    let last  = -1
-    meas tran first when tank=0 rise=1  from=$&window_start > /dev/null
-    meas tran last  when tank=0 rise=21 from=$&window_start > /dev/null
-    if (first < 0) | (last < 0) | (last > window_end)
-      set failed = 1
-      set reason = short_hold
-    else
-      let fsteps[k] = 20 / (last - first) / 1e6
-    end
-    let k = k + 1
-  end
-  echo search: code $code and Vtune $&vsteps V give $&fsteps MHz
-
-  * nominal frequency at 1.0 V, and monotonic tuning
-  if $failed = 0
-    if $stairs = 0
-      let nominal = fsteps[3]
-      set nominal = "$&nominal"
-    end
-    let k = 1
-    while k < steps
-      if fsteps[k] <= fsteps[k - 1]
-        set failed = 1
-        set reason = not_monotonic
+    * ------------------------------------------------------------------------
+    * Growth
+    * ------------------------------------------------------------------------
+    * The tank has grown once its swing over the last poll stops rising.
+    if stage = 0
+      let previous = swing
+      let from = now - poll
+      let swing = -1
+      meas tran swing pp v(xdut.tank_p) from=$&from > /dev/null
+      if (swing > 0.1) & (swing < 1.03 * previous)
+        let stage = 1
+        let polls = 0
       end
-      let k = k + 1
     end
-  end
 
-  * bracket, or the next code and its Vtune span
-  * A higher code lowers the frequency. Adjacent codes are at most 40 MHz
-  * apart, so the next staircase skips the points that cannot reach the
-  * target with 50 MHz a code, and a target outside a shortened span fails.
-  if $failed = 0
-    let low  = fsteps[0]
-    let high = fsteps[steps - 1]
-    let next = $code
-    if $target < low
-      let shift = ceil((low - $target) / 30)
-      let next  = $code + shift
-      let bound = $target + 50 * shift
-      let upper = 6
-      let k = steps - 1
-      while k >= 0
-        if fsteps[k] >= bound
-          let upper = $bottom + k
-        end
-        let k = k - 1
-      end
-      if $bottom > 0
-        set failed = 1
-        set reason = code_spacing
-      end
-      set bottom = 0
-      set top    = "$&upper"
-    else
-      if $target > high
-        let shift = ceil(($target - high) / 30)
-        let next  = $code - shift
-        let bound = $target - 50 * shift
-        let lower = 0
-        let k = 0
-        while k < steps
-          if fsteps[k] <= bound
-            let lower = $bottom + k
+    * ------------------------------------------------------------------------
+    * Frequency at the present Vtune
+    * ------------------------------------------------------------------------
+    * Two periods from 2 ns back, so the window of the second poll after a
+    * move starts after it. A point counts once two polls agree.
+    if stage = 1
+      let polls = polls + 1
+      if polls >= 2
+        let from  = now - 2n
+        let first = -1
+        let last  = -1
+        meas tran first when v(xdut.tank_p)=v(xdut.tank_n) rise=1 from=$&from > /dev/null
+        meas tran last  when v(xdut.tank_p)=v(xdut.tank_n) rise=3 from=$&from > /dev/null
+        if (first < 0) | (last <= first)
+          let failed = 1
+          set reason = no_oscillation
+        else
+          let fnow = 2 / (last - first) / 1e6
+          if (polls >= 3) & (abs(fnow - fprev) < settle)
+            let stage = 4
           end
-          let k = k + 1
+          let fprev = fnow
         end
-        if $top < 6
-          set failed = 1
-          set reason = code_spacing
-        end
-        set bottom = "$&lower"
-        set top    = 6
-      else
-        let k = 1
-        while fsteps[k] < $target
-          let k = k + 1
-        end
-        let vlow  = vsteps[k - 1]
-        let flow  = fsteps[k - 1]
-        let vhigh = vsteps[k]
-        let fhigh = fsteps[k]
-        set vlow  = "$&vlow"
-        set flow  = "$&flow"
-        set vhigh = "$&vhigh"
-        set fhigh = "$&fhigh"
-        set found = 1
       end
     end
-    if (next < 0) | (next > 7)
-      set failed = 1
-      set reason = out_of_codes
-    end
-    set code = "$&next"
-  end
-  let count = $stairs + 1
-  set stairs = "$&count"
-end
-if ($found = 0) & ($failed = 0)
-  set failed = 1
-  set reason = no_code_found
-end
 
-* ----------------------------------------------------------------------------
-* Final runs
-* ----------------------------------------------------------------------------
-* false-position steps while more than 2.5 MHz off
-set finals  = 0
-set settled = 0
-set vset    = 0
-set fmeas   = 0
-if $found = 1
-  let vset = $vlow + ($vhigh - $vlow) * ($target - $flow) / ($fhigh - $flow)
-  set vset = "$&vset"
-end
-while ($found = 1) & ($finals < 3) & ($settled = 0) & ($failed = 0)
-  let k = 1
-  while k <= 7
-    set index = "$&k"
-    alterparam vstep$index = $vset
-    let k = k + 1
-  end
-  reset
-  save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n)
-  save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n)
-  tran 2p 32n 0 4p
-
-  let tank  = v(xdut.tank_p) - v(xdut.tank_n)
-  let first = -1
-  let last  = -1
-  meas tran first when tank=0 rise=1  from=14n > /dev/null
-  meas tran last  when tank=0 rise=31 from=14n > /dev/null
-  if (first < 0) | (last < 0) | (last > 32n)
-    set failed = 1
-    set reason = no_oscillation
-  else
-    let fmeas = 30 / (last - first) / 1e6
-    set fmeas = "$&fmeas"
-    echo search: final run at code $code and Vtune $vset V gives $fmeas MHz
-    if abs($fmeas - $target) <= 2.5
-      set settled = 1
-    else
-      if $fmeas < $target
-        set vlow = $vset
-        set flow = $fmeas
-      else
-        set vhigh = $vset
-        set fhigh = $fmeas
+    * ------------------------------------------------------------------------
+    * Next Vtune or band code
+    * ------------------------------------------------------------------------
+    if stage = 4
+      let stage  = 1
+      let fmeas  = fnow
+      let points = points + 1
+      if nominal < 0
+        let nominal = fnow
       end
-      let vset = $vlow + ($vhigh - $vlow) * ($target - $flow) / ($fhigh - $flow)
-      set vset = "$&vset"
+      let stamp = now * 1e9
+      echo search: code $&code and Vtune $&vset V give $&fnow MHz at $&stamp ns
+
+      if abs(fnow - target) <= tolerance
+        let stage   = 2
+        let opening = now
+        let closing = now + (cycles + 0.25) / (fnow * 1e6)
+      else
+        * bracket, then secant from the last two points
+        if fnow < target
+          if (vlow < 0) | (vset > vlow)
+            let vlow = vset
+            let flow = fnow
+          end
+        else
+          if (vhigh < 0) | (vset < vhigh)
+            let vhigh = vset
+            let fhigh = fnow
+          end
+        end
+        let gradient = guess
+        if points >= 2
+          let gradient = (fnow - flast) / (vset - vlast)
+          if gradient <= 0
+            let failed = 1
+            set reason = not_monotonic
+          end
+        end
+        let vnext = vset + (target - fnow) / gradient
+        if (vlow >= 0) & (vhigh >= 0)
+          if (vnext <= vlow) | (vnext >= vhigh)
+            let vnext = vlow + (vhigh - vlow) * (target - flow) / (fhigh - flow)
+          end
+        end
+        if vnext > 1.6
+          let vnext = 1.6
+        end
+        if vnext < 0.2
+          let vnext = 0.2
+        end
+        let vlast = vset
+        let flast = fnow
+        let moves = moves + 1
+
+        * A higher code lowers the frequency by 20 to 40 MHz. The next code
+        * is one for every 30 MHz missed at the end of the range, and a
+        * code that turns back means that no code holds the target.
+        let shift = 0
+        if (fnow < target) & (vset >= 1.6)
+          let shift = -ceil((target - fnow) / 30)
+        end
+        if (fnow > target) & (vset <= 0.2)
+          let shift = ceil((fnow - target) / 30)
+        end
+        if (shift <> 0) & (failed = 0)
+          if shift * shifted < 0
+            let failed = 1
+            set reason = no_bracket
+          end
+          let code    = code + shift
+          let shifts  = shifts + 1
+          let shifted = shift
+          if (code < 0) | (code > 7) | (shifts > 3)
+            let failed = 1
+            set reason = no_code
+          end
+          if failed = 0
+            set code    = "$&code"
+            set nominal = "$&nominal"
+            set moves   = "$&moves"
+            set shifts  = "$&shifts"
+            set shifted = "$&shifted"
+            set again   = 1
+            let stage   = 5
+            echo search: band code $code from its own operating point
+          end
+        end
+
+        if (stage = 1) & (failed = 0)
+          if (points >= 6) | (moves >= 12)
+            let failed = 1
+            set reason = too_many_steps
+          else
+            alter vtset dc = $&vnext
+            let vset  = vnext
+            let polls = 0
+            let fprev = -1
+          end
+        end
+      end
+    end
+
+    * ------------------------------------------------------------------------
+    * Final window and next pause
+    * ------------------------------------------------------------------------
+    if (stage = 2) & (now >= closing)
+      let stage = 3
+    end
+    if (stage < 2) & (now > limit)
+      let failed = 1
+      if stage = 0
+        set reason = no_oscillation
+      else
+        set reason = not_settled
+      end
+    end
+    if (stage < 3) & (failed = 0)
+      let next = now + poll
+      if stage = 2
+        let next = closing
+      end
+      if next >= finish
+        let failed = 1
+        set reason = not_settled
+      else
+        delete all
+        stop when time > $&next
+        resume
+      end
     end
   end
-  let count = $finals + 1
-  set finals = "$&count"
 end
 
 * ----------------------------------------------------------------------------
 * Results for the post script
 * ----------------------------------------------------------------------------
-if ($found = 1) & ($failed = 0)
+if failed = 0
   write quad.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n)
-  echo "code = $code"               > quad_search.txt
-  echo "vtune_v = $vset"           >> quad_search.txt
-  echo "f_search_mhz = $fmeas"     >> quad_search.txt
-  echo "f_nominal_mhz = $nominal"  >> quad_search.txt
-  echo "staircases = $stairs"      >> quad_search.txt
-  echo "final_runs = $finals"      >> quad_search.txt
+  let start = opening * 1e9
+  echo "code = $&code"               > quad_search.txt
+  echo "vtune_v = $&vset"           >> quad_search.txt
+  echo "f_search_mhz = $&fmeas"     >> quad_search.txt
+  echo "f_nominal_mhz = $&nominal"  >> quad_search.txt
+  echo "search_steps = $&moves"     >> quad_search.txt
+  echo "final_start_ns = $&start"   >> quad_search.txt
 else
-  echo "failure = $reason"          > quad_search.txt
+  echo "failure = $reason"           > quad_search.txt
   echo search: failed with $reason
 end
 .endc

@@ -3,9 +3,14 @@
 # =============================================================================
 """Run as `python3 -m whelm.quadrature [FOLDER]` after benches/quad.sp.
 
-FOLDER defaults to $SIGNOFF_DIR.  The deck leaves the final transient in
-quad.raw and the band code and Vtune it chose in quad_search.txt.  A run
-that ends more than 5 MHz from 1.895 GHz prints no figure and exits non-zero.
+FOLDER defaults to $SIGNOFF_DIR.  The deck leaves its run in quad.raw and the
+band code and Vtune it chose in quad_search.txt.  A run that ends more than
+5 MHz from 1.895 GHz prints no figure and exits non-zero.
+
+`python3 -m whelm.quadrature armed RECORDS` is the command bench of
+checks/quad_armed.toml.  It repeats each sample's final point from the search
+record under RECORDS with the bias one-shot armed, and measures after its
+release.
 """
 
 import math
@@ -13,7 +18,7 @@ import os
 import sys
 from pathlib import Path
 
-from whelm import measure, post, waveform
+from whelm import deck, measure, post, waveform
 
 RAW_FILE = "quad.raw"
 SEARCH_FILE = "quad_search.txt"
@@ -21,14 +26,21 @@ SEARCH_FILE = "quad_search.txt"
 F_TARGET = 1.895e9
 F_WINDOW = 5e6
 
-FREQUENCY_SPAN = 20e-9   # tank crossings at the end of the final run, 37 cycles
-PHASOR_CYCLES = 40       # whole cycles in the reported phasors
-SETTLE_CYCLES = 20       # each half of the settling check
+FINAL_CYCLES = 10        # whole cycles in the reported phasors
+SETTLE_CYCLES = 5        # each half of the settling check
 SETTLE_PHASE_DEG = 0.1
 SETTLE_RATIO_DB = 0.05
 
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 DRIVE_NODES = ["v(xdut.xquad.drive_p)", "v(xdut.xquad.drive_n)"]
+NODES = post.LO_NODES + TANK_NODES + DRIVE_NODES
+
+RECORD_NAMES = ("code", "vtune_v", "f_nominal_mhz", "search_steps", "final_start_ns")
+
+ARMED_TEMPLATE = "benches/quad_armed.sp"
+ARMED_RAW = "quad_armed.raw"
+BYPASS_NODE = "v(xdut.xbias.bypass)"
+ARMED_GUARD = 25e-9      # keep in step with the guard in benches/quad_armed.sp
 
 
 # -----------------------------------------------------------------------------
@@ -56,7 +68,7 @@ def read_search(path):
         except ValueError:
             raise measure.MeasureError(f"{path}:{number}: unparsed line '{line}'") from None
 
-    for name in ("code", "vtune_v"):
+    for name in RECORD_NAMES:
         if name not in record or not math.isfinite(record[name]):
             raise measure.MeasureError(f"{path}: no {name}")
     code = record["code"]
@@ -64,25 +76,34 @@ def read_search(path):
         raise measure.MeasureError(f"{path}: band code {code:g} is not 0 to 7")
     if not 0.2 <= record["vtune_v"] <= 1.6:
         raise measure.MeasureError(f"{path}: Vtune {record['vtune_v']:g} V is outside 0.2 to 1.6 V")
+    steps = record["search_steps"]
+    if steps != int(steps) or steps < 0:
+        raise measure.MeasureError(f"{path}: search steps {steps:g} is not a count")
+    if not record["final_start_ns"] > 0.0:
+        raise measure.MeasureError(f"{path}: final window start {record['final_start_ns']:g} ns")
     return record
 
 
 # -----------------------------------------------------------------------------
-# Final run
+# Final window
 # -----------------------------------------------------------------------------
 
-def final_figures(time, traces):
-    """Frequency, I/Q error and third harmonic at the end of the final transient."""
+def window_frequency(time, traces, start):
+    """Tank frequency from start to the end of the run, and where the last FINAL_CYCLES begin."""
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
-    freq = measure.frequency(time, tank, time[-1] - FREQUENCY_SPAN)
+    freq = measure.frequency(time, tank, start, cycles=FINAL_CYCLES - 1)
     if abs(freq - F_TARGET) > F_WINDOW:
         raise measure.MeasureError(
-            f"final run at {freq / 1e9:.6f} GHz, more than {F_WINDOW / 1e6:g} MHz "
+            f"final window at {freq / 1e9:.6f} GHz, more than {F_WINDOW / 1e6:g} MHz "
             f"from {F_TARGET / 1e9:g} GHz")
+    return freq, time[-1] - FINAL_CYCLES / freq
 
-    figures = post.lo_figures(time, traces, freq, cycles=PHASOR_CYCLES)
 
-    # the last two 20-cycle windows must agree, or the LO is still settling
+def final_figures(time, traces, freq):
+    """I/Q error and third harmonic over the last FINAL_CYCLES of the run."""
+    figures = post.lo_figures(time, traces, freq, cycles=FINAL_CYCLES)
+
+    # both halves of the window must agree, or the LO is still settling
     middle = time[-1] - SETTLE_CYCLES / freq
     late = post.lo_figures(time, traces, freq, cycles=SETTLE_CYCLES)
     early = post.lo_figures(time, traces, freq, stop=middle, cycles=SETTLE_CYCLES)
@@ -93,7 +114,7 @@ def final_figures(time, traces):
             f"{early['amp_ratio_db']:.3f} then {late['amp_ratio_db']:.3f} dB")
 
     follower = traces["v(xdut.xquad.drive_p)"] - traces["v(xdut.xquad.drive_n)"]
-    third = measure.harmonic_ratio(time, follower, freq, 3, cycles=PHASOR_CYCLES)
+    third = measure.harmonic_ratio(time, follower, freq, 3, cycles=FINAL_CYCLES)
     if third <= 0.0:
         raise measure.MeasureError("no third harmonic at the follower outputs")
 
@@ -110,26 +131,77 @@ def final_figures(time, traces):
 def figures(folder):
     folder = Path(folder)
     search = read_search(folder / SEARCH_FILE)
-    nodes = post.LO_NODES + TANK_NODES + DRIVE_NODES
-    time, traces = waveform.read(folder / RAW_FILE, nodes)
-    result = final_figures(time, traces)
+    time, traces = waveform.read(folder / RAW_FILE, NODES)
+
+    # the window must lie wholly after the search's last settled point
+    start = search["final_start_ns"] * 1e-9
+    freq, opening = window_frequency(time, traces, start)
+    if opening < start:
+        raise measure.MeasureError(f"final window opens at {opening * 1e9:.2f} ns, before the "
+                                   f"search settled at {start * 1e9:.2f} ns")
+
+    result = final_figures(time, traces, freq)
     result["code"] = search["code"]
     result["vtune_v"] = search["vtune_v"]
-    if "f_nominal_mhz" in search:
-        result["f_nominal_ghz"] = search["f_nominal_mhz"] / 1e3
-    for name in ("staircases", "final_runs"):
-        if name in search:
-            result[name] = search[name]
+    result["f_nominal_ghz"] = search["f_nominal_mhz"] / 1e3
+    result["search_steps"] = search["search_steps"]
     return result
 
 
+# -----------------------------------------------------------------------------
+# Armed comparison
+# -----------------------------------------------------------------------------
+
+def record_folder(records, corner, seed):
+    """Run folder of the quad bench for this corner and mismatch sample."""
+    return Path(records) / (f"{corner}_sample_{seed}" if seed else corner)
+
+
+def armed_figures(folder, supply):
+    """Figures of the armed run, over a window after the bypass release plus the guard."""
+    time, traces = waveform.read(Path(folder) / ARMED_RAW, NODES + [BYPASS_NODE])
+    release = measure.release_time(time, traces[BYPASS_NODE], time[0], supply)
+    freq, opening = window_frequency(time, traces, release + ARMED_GUARD)
+    measure.check_after_release(release, opening, ARMED_GUARD)
+    result = final_figures(time, traces, freq)
+    result["release_ns"] = release * 1e9
+    return result
+
+
+def armed(root, records):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not corner or not supply:
+        raise measure.MeasureError("SIGNOFF_CORNER and SIGNOFF_VDD must be set")
+    search = read_search(record_folder(records, corner, os.environ.get("SIGNOFF_SEED", "")) / SEARCH_FILE)
+
+    text = deck.build(root, root / ARMED_TEMPLATE, {
+        ".param code":  f".param code  = {int(search['code'])}",
+        ".param vtune": f".param vtune = {search['vtune_v']:.6g}",
+    })
+    deck.simulate(folder, "quad_armed", text)
+    result = armed_figures(folder, float(supply))
+    result["code"] = search["code"]
+    result["vtune_v"] = search["vtune_v"]
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
 def main(argv):
-    if len(argv) > 2:
-        print("usage: python3 -m whelm.quadrature [FOLDER]", file=sys.stderr)
+    if len(argv) == 3 and argv[1] == "armed":
+        run = lambda: armed(Path.cwd(), argv[2])
+    elif len(argv) <= 2:
+        folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
+        run = lambda: figures(folder)
+    else:
+        print("usage: python3 -m whelm.quadrature [FOLDER] | armed RECORDS", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result = figures(folder)
+        result = run()
         for name, value in result.items():
             if not math.isfinite(value):
                 raise measure.MeasureError(f"{name} is not finite")
