@@ -30,7 +30,9 @@ Rtune   vtset   vtune   1k
 
 * band code and enable, CMOS levels through 1 kOhm
 * Enable is high from the operating point, so every run starts with the bias
-* settled and the wake-up stays with the wake bench.
+* settled and the wake-up stays with the wake bench. The one-shot is left
+* unarmed to keep the run short. checks/quad_armed.toml repeats each sample
+* armed and measures after the bypass release.
 Vb0     b0set   0       dc {vdd * (code - 2 * floor(code / 2))}
 Vb1     b1set   0       dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vb2     b2set   0       dc {vdd * floor(code / 4)}

@@ -192,16 +192,15 @@ def armed(root, records):
 # -----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) == 3 and argv[1] == "armed":
-        run = lambda: armed(Path.cwd(), argv[2])
-    elif len(argv) <= 2:
-        folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
-        run = lambda: figures(folder)
-    else:
+    armed_run = len(argv) == 3 and argv[1] == "armed"
+    if len(argv) > 2 and not armed_run:
         print("usage: python3 -m whelm.quadrature [FOLDER] | armed RECORDS", file=sys.stderr)
         return 2
     try:
-        result = run()
+        if armed_run:
+            result = armed(Path.cwd(), argv[2])
+        else:
+            result = figures(Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")))
         for name, value in result.items():
             if not math.isfinite(value):
                 raise measure.MeasureError(f"{name} is not finite")
