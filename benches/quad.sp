@@ -30,9 +30,7 @@ Rtune   vtset   vtune   1k
 
 * band code and enable, CMOS levels through 1 kOhm
 * Enable is high from the operating point, so every run starts with the bias
-* settled and the wake-up stays with the wake bench. The one-shot is left
-* unarmed to keep the run short. checks/quad_armed.toml repeats each sample
-* armed and measures after the bypass release.
+* settled and the wake-up stays with the wake bench.
 Vb0     b0set   0       dc {vdd * (code - 2 * floor(code / 2))}
 Vb1     b1set   0       dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vb2     b2set   0       dc {vdd * floor(code / 4)}
@@ -45,6 +43,14 @@ Ren     enset   en      1k
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
+* Arm the vbn_core bypass part way up the one-shot's ramp. It then holds the
+* tail gate for 28 to 45 ns while the tank grows and the search runs, against
+* 108 to 150 ns from the foot of the ramp. Unarmed, the growing swing lifts the
+* filtered tail gate by up to 8 mV (ss_hot) and moves the I/Q phase by
+* 0.02 degree. After the release this start and one from the foot agree within
+* 0.001 degree.
+.ic v(xdut.xbias.ramp) = 0.73
+
 * ============================================================================
 * Run
 * ============================================================================
@@ -55,7 +61,7 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * nanoseconds.
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n)
-save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n)
+save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 
 * ----------------------------------------------------------------------------
 * Search settings
@@ -68,9 +74,12 @@ let settle    = 0.1
 let guess     = 120
 let cycles    = 10
 let poll      = 1n
-let limit     = 70n
-let finish    = 80n
+let hold      = 6n
+let guard     = 5n
+let limit     = 90n
+let finish    = 120n
 let supply    = @vdd[dc]
+let half      = supply / 2
 
 * Vectors do not survive reset, so what a new band code carries over is
 * kept in shell variables.
@@ -83,11 +92,14 @@ set shifted = 0
 set reason  = none
 set runs    = 0
 set again   = 1
+let vinit   = @vtset[dc]
+set vstart  = "$&vinit"
 
 while $again = 1
   set again = 0
   if $runs > 0
     alterparam code = $code
+    alterparam vtune = $vstart
     reset
     delete all
   end
@@ -100,7 +112,8 @@ while $again = 1
   * State of this transient
   * --------------------------------------------------------------------------
   * Stage 0 waits for the tank to grow, stage 1 searches, stage 2 holds
-  * Vtune through the final window, and stage 5 asks for a new band code.
+  * Vtune until the bypass releases, stage 3 runs the final window, stage 4
+  * ends, and stage 5 asks for a new transient. Stage 6 marks a new point.
   let code    = $code
   let nominal = $nominal
   let moves   = $moves
@@ -122,8 +135,9 @@ while $again = 1
   let fhigh   = 0
   let opening = 0
   let closing = 0
+  let moved   = 0
 
-  while (stage < 3) & (failed = 0)
+  while (stage < 4) & (failed = 0)
     let now = time[length(time) - 1]
 
     * ------------------------------------------------------------------------
@@ -138,6 +152,14 @@ while $again = 1
       if (swing > 0.1) & (swing < 1.03 * previous)
         let stage = 1
         let polls = 0
+        let moved = now
+      end
+
+      * the bypass must conduct from the operating point
+      let bypass = v(xdut.xbias.bypass)[length(time) - 1]
+      if bypass < half
+        let failed = 1
+        set reason = not_armed
       end
     end
 
@@ -160,7 +182,7 @@ while $again = 1
         else
           let fnow = 2 / (last - first) / 1e6
           if (polls >= 3) & (abs(fnow - fprev) < settle)
-            let stage = 4
+            let stage = 6
           end
           let fprev = fnow
         end
@@ -170,7 +192,7 @@ while $again = 1
     * ------------------------------------------------------------------------
     * Next Vtune or band code
     * ------------------------------------------------------------------------
-    if stage = 4
+    if stage = 6
       let stage  = 1
       let fmeas  = fnow
       let points = points + 1
@@ -181,9 +203,7 @@ while $again = 1
       echo search: code $&code and Vtune $&vset V give $&fnow MHz at $&stamp ns
 
       if abs(fnow - target) <= tolerance
-        let stage   = 2
-        let opening = now
-        let closing = now + (cycles + 0.25) / (fnow * 1e6)
+        let stage = 2
       else
         * bracket, then secant from the last two points
         if fnow < target
@@ -264,6 +284,46 @@ while $again = 1
             let vset  = vnext
             let polls = 0
             let fprev = -1
+            let moved = now
+          end
+        end
+      end
+    end
+
+    * ------------------------------------------------------------------------
+    * Bypass release
+    * ------------------------------------------------------------------------
+    * The tail gate must have settled under the bypass since the last move.
+    * A search that ends too late starts a new transient at its Vtune, which
+    * is then found at once.
+    if stage = 2
+      let bypass = v(xdut.xbias.bypass)[length(time) - 1]
+      if bypass < half
+        let released = -1
+        meas tran released when v(xdut.xbias.bypass)=$&half fall=1 > /dev/null
+        if released < 0
+          let failed = 1
+          set reason = no_release
+        else
+          if released - moved < hold
+            if $runs >= 4
+              let failed = 1
+              set reason = late_search
+            else
+              set vstart  = "$&vset"
+              set code    = "$&code"
+              set nominal = "$&nominal"
+              set moves   = "$&moves"
+              set shifts  = "$&shifts"
+              set shifted = "$&shifted"
+              set again   = 1
+              let stage   = 5
+              echo search: bypass released before the search settled, again at Vtune $vstart V
+            end
+          else
+            let stage   = 3
+            let opening = released + guard
+            let closing = opening + (cycles + 0.25) / (fmeas * 1e6)
           end
         end
       end
@@ -272,20 +332,27 @@ while $again = 1
     * ------------------------------------------------------------------------
     * Final window and next pause
     * ------------------------------------------------------------------------
-    if (stage = 2) & (now >= closing)
-      let stage = 3
+    if (stage = 3) & (now >= closing)
+      let stage = 4
     end
-    if (stage < 2) & (now > limit)
+    if (stage < 3) & (now > limit)
       let failed = 1
       if stage = 0
         set reason = no_oscillation
       else
-        set reason = not_settled
+        if stage = 1
+          set reason = not_settled
+        else
+          set reason = no_release
+        end
       end
     end
-    if (stage < 3) & (failed = 0)
+    if (stage < 4) & (failed = 0)
       let next = now + poll
       if stage = 2
+        let next = limit
+      end
+      if (stage = 3) & (closing > next)
         let next = closing
       end
       if next >= finish
@@ -294,6 +361,9 @@ while $again = 1
       else
         delete all
         stop when time > $&next
+        if stage = 2
+          stop when v(xdut.xbias.bypass) < $&half
+        end
         resume
       end
     end
@@ -304,7 +374,7 @@ end
 * Results for the post script
 * ----------------------------------------------------------------------------
 if failed = 0
-  write quad.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n)
+  write quad.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
   let start = opening * 1e9
   echo "code = $&code"               > quad_search.txt
   echo "vtune_v = $&vset"           >> quad_search.txt

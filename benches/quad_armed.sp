@@ -43,19 +43,19 @@ Ren     enset   en      1k
 * tank noise start, 4.4 uA rms in 10 ps samples (19.7 pA/rtHz from start_noise at tt)
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
-* bypass conducting from t = 0, as in the tune and model benches
+* bypass conducting from the foot of the one-shot's ramp
 .ic v(xdut.xbias.delay) = {vdd}
 
 * ============================================================================
 * Run
 * ============================================================================
-* The run pauses when the bypass releases, then goes on for a 25 ns guard
-* and ten LO cycles. Keep the guard equal to ARMED_GUARD in whelm.quadrature.
-* The ramp's late coupling onto the mirror moves the phase again some 80 ns
-* after the release, so the window must not be pushed later.
+* The run pauses when the bypass releases, then goes on for a 5 ns guard
+* and ten LO cycles, as the quad bench does. Keep the guard equal to GUARD in
+* whelm.quadrature. The ramp's late coupling onto the mirror moves the phase
+* again some 80 ns after the release, so the window must not be pushed later.
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n)
-save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass)
+save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 
 let half = @vdd[dc] / 2
 stop when v(xdut.xbias.bypass) < $&half
@@ -63,12 +63,12 @@ tran 2p 300n 0 4p
 
 let now = time[length(time) - 1]
 if now < 299n
-  let closing = now + 25n + 10.25 / 1.895e9
+  let closing = now + 5n + 10.25 / 1.895e9
   delete all
   stop when time > $&closing
   resume
 end
 
-write quad_armed.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass)
+write quad_armed.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 .endc
 .end

@@ -41,7 +41,7 @@ Ven     enset   0       pwl(0 0 0.505n 0 0.605n {vdd})
 Ren     enset   en      1k
 
 * tank noise start, 19.7 pA/rtHz from start_noise at tt
-* The samples are 2.5 steps long, which is the one ratio that keeps the 8 ps
+* The samples are 2.5 steps long, a ratio that keeps the 8 ps
 * step whole, and 3.11 uA rms in 20 ps keeps the density of 4.4 uA in 10 ps.
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 

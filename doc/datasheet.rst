@@ -374,8 +374,9 @@ enters the phase noise as noise on Vtune would.
 =============
 
 Image rejection is measured on the whole macro in the quad bench. The deck
-finds the band code and Vtune for 1.895 GHz within 5 MHz, and the post
-script reads the I and Q phasors at the mixer-switch gates over 40 cycles.
+finds the band code and Vtune for 1.895 GHz within 0.5 MHz, and the post
+script reads the I and Q phasors at the mixer-switch gates over ten cycles
+that start 5 ns after the vbn_core bypass releases.
 Each of the 30 fixed-seed samples carries the mismatch of the oscillator,
 bias, followers, filter and limiters. The statistics at each corner are
 listed in the following table (extracted, CI). Every sample of every corner
@@ -652,11 +653,13 @@ gap leaves open.
        bench gives 4.48 uA at tt and 4.11 to 4.83 uA over the four corners
        (``signoff sim`` of ``start_noise``, schematic). The seed was left at
        4.4 uA, and no row judges ``start_noise``.
-   * - Filter bypass in the quad bench
-     - The quad bench starts with en high at the operating point and does
-       not arm the vbn_core bypass, so vbn_core sits 2.6 mV above its
-       settled value while it measures. The I/Q phase moves by 0.02 degree
-       or less.
+   * - Short bypass hold in the quad bench
+     - The quad bench presets the one-shot's ramp to 0.73 V, so the bypass
+       holds vbn_core for 28 to 45 ns instead of the 108 to 150 ns that a
+       ramp from its foot gives. With 30 samples at every corner, each
+       sample's I/Q phase lies within 0.0022 degree of a run armed from the
+       foot of the ramp, and mean minus three sigma within 0.045 dB (WHELM
+       verification, section 6).
    * - Model tuning curves
      - The model holds the swing of the tuning point at every code and
        Vtune, so its curves miss the transistors by up to 0.82 % at the ends

@@ -206,9 +206,9 @@ following table, with the repair and the test or run that covers each.
        the whole macro gave 39.2 dB (tt, 30 samples).
      - serious
      - ``quad`` runs the whole macro. The deck finds its band code and
-       Vtune for 1.895 GHz in a Vtune staircase with interpolation and a
-       code step, and the post script fails a final frequency more than
-       5 MHz off.
+       Vtune for 1.895 GHz by secant steps in one paused transient, with a
+       new transient at the next code where needed, and the post script
+       fails a final frequency more than 5 MHz off.
      - ``quad`` prints ``f_ghz``, ``code`` and ``vtune_v`` in every sample
        (image_rejection row, 30 samples at every corner). At tt the
        nominal sample gives 89.47 degrees against 89.47 degrees from
@@ -278,9 +278,9 @@ read by one reviewer. Its findings are listed in the following table.
        5 MHz, because a code spans about 105 MHz while the centre moves up
        to 4 % over the corners.
      - serious
-     - A seven-step Vtune staircase in the first transient, interpolation,
-       a code step where 1.895 GHz lies outside the code, and up to two
-       corrections of the final run.
+     - Secant and false-position steps on Vtune within a kept bracket, read
+       in one paused transient, a new transient at the next code where
+       1.895 GHz lies outside the code, and a loud failure beyond 5 MHz.
      - ``quad`` prints ``f_ghz``, ``code`` and ``vtune_v`` for every
        corner and sample, and fails beyond 5 MHz (tests in
        ``tests/test_quadrature.py``).
@@ -320,3 +320,50 @@ read by one reviewer. Its findings are listed in the following table.
        guard ring, and vss shields sit at every unit and column boundary.
      - The ``filter`` bench prints each phase's extracted output-node
        capacitance (62.05, 61.82, 61.86 and 61.86 fF at stage 3).
+
+4. Review of the third release
+==============================
+
+The release with every row built was read and rerun: a clean-clone CI, the
+netlists and benches against the device ratings, the model against its
+equations, the layout, and the core's noise over the cycle. Its findings are
+V1 to V12. The two that concern the benches' windows and the sign-off's run
+time are covered below. The others (V1 to V6 and V8 to V11) are open and
+are taken by the later steps of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V7
+     - At ss_cold the bypass one-shot releases up to 175 ns after en, while
+       ``macro`` measured from 140 ns and ``startup`` from 110 ns, so their
+       settled figures came from before the release. The ``quad`` bench did
+       not arm the one-shot.
+     - minor
+     - Every bench whose run holds the one-shot reads the release from the
+       bypass node in its own run, opens its window after it and fails
+       with no figure otherwise. ``macro``, ``startup`` and ``wake`` stop
+       13 or 14 ns after the release. ``quad`` arms the bypass with the
+       ramp preset to 0.73 V and reads ten cycles 5 ns after the release.
+       ``tune`` and ``model`` start unarmed.
+     - ``macro``, ``startup``, ``wake`` and ``quad`` print the release and
+       the window start, and their scripts' tests fail a window before the
+       release. The unarmed and the short-armed starts against runs armed
+       from the foot of the ramp are in the WHELM verification, section 6.
+   * - V12
+     - The whole of ``.ci/run`` took 52 min 37 s and 21,883 core-seconds on
+       an idle slow host of this kind, about three hours on two such cores
+       against CI's 120 minutes.
+     - serious
+     - Runs that stop soon after the release, windows no longer than each
+       measurement needs, the ``quad`` search in one paused transient, an
+       8 ps step for ``macro``, ``startup`` and ``wake``, unarmed starts for
+       ``tune`` and ``model``, and one BLAS thread a script.
+     - ``/usr/bin/time`` on ``.ci/run`` before and after on one host, in
+       the README's run-time table.

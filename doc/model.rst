@@ -12,9 +12,9 @@ WHELM model
 The model is ``whelm/model.py``, a set of relations in numpy and scipy, and
 ``whelm/model_bench.py``, the command bench ``model`` that feeds it. At each
 corner the bench first runs the whole macro on transistors at the tuning
-point (code 3, Vtune 1.0 V) for 250 ns. It then steps Vtune by 50 mV either
-side of the tuning point for 15 ns each, and adds 200 uA to the tail current
-for 20 ns. The tank waveform before the steps, its DC level and five
+point (code 3, Vtune 1.0 V), started from its operating point, for 22.5 ns.
+It then steps Vtune by 50 mV either side of the tuning point for 14 ns each,
+and adds 200 uA to the tail current for 15 ns. The tank waveform before the steps, its DC level and five
 harmonics on each side, is the swing that drives the block simulations. No
 parameter of the model is fitted, and no result passes between benches, so
 every input below is simulated again in the same run and at the same corner.

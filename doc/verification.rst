@@ -16,19 +16,37 @@ current across the tank, never from an initial condition on the tank. Its
 4.4 uA rms in 10 ps samples is the tank's own noise current at the core's
 operating point (19.7 pA/rtHz at 1.895 GHz from ``start_noise`` at tt in the
 first release) over the 50 GHz bandwidth of the samples. Every corner of a
-PWL source sits 5 ps off the 10 ps grid of that source, because coinciding
+PWL source sits 5 ps off the grid of that source, because coinciding
 breakpoints collapse the time step. The mixer switch pairs, their 1 mA sinks
 and the 50 uA reference sink run from the bench supply ``Vbench``, so supply
 currents are those of the macro's vdd pin alone. Vtune always comes through
 1 kOhm, and en and the band code through 1 kOhm each.
 
-Benches that start with en high at the operating point (``tune``,
-``model``, the settled run of ``wake``) arm the vbn_core bypass with an
-initial condition on the one-shot's ``delay`` node. From the balanced
-operating point the tail node steps up as the oscillation builds, and
-without the bypass that step would move the filtered tail gate for some
-100 us. The benches of the whelm configuration are listed in the following
-table.
+``quad``, ``tune`` and ``model`` run at a 4 ps maximum step with the 10 ps
+noise samples, which ngspice then steps exactly every 4 ps. ``macro``,
+``startup`` and ``wake`` run at 8 ps with the same noise density in 20 ps
+samples (3.11 uA rms), and ``pd`` at 100 ps with 250 ps samples
+(0.88 uA rms). A sample period of 2.5 maximum steps keeps ngspice from
+cutting its step after every sample. The 8 ps step moves the I/Q phase by
+about 0.07 degree and the frequency by about 0.05 %, which only the benches
+with wide tolerances can take (section 6).
+
+The vbn_core bypass one-shot of whelm_bias runs for 108 to 150 ns from the
+foot of its ramp at the locked corners, and up to about 175 ns after en at
+ss_cold. Every bench whose run holds the one-shot reads the release from the
+bypass node in its own run and measures only after it. Its script fails
+with no figure when a window would open before the release plus a guard
+(1 ns for ``macro``, ``startup`` and ``wake``, 5 ns for ``quad``), and prints
+the release and the window start. ``macro``, ``startup`` and the three wakes
+of ``wake`` pause when the bypass falls and stop 13 or 14 ns later. ``quad``
+and the settled run of ``wake`` start with en high at the operating point and
+the one-shot's ramp preset to 0.73 and 0.75 V by an initial condition, so the
+bypass holds the tail gate for 26 to 45 ns while the oscillation builds.
+Without it the growing swing lifts the filtered tail gate by up to 8.4 mV
+(ss_hot) for some 100 us. ``tune`` and ``model`` start unarmed, and their
+figures were shown once to lie within a tenth of each row's margin of armed
+runs read after the release (section 6). The benches of the whelm
+configuration are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -37,34 +55,44 @@ table.
      - Circuit
      - Figures (rows)
    * - macro
-     - whole macro, code 3, Vtune 1.0 V, 200 ns from en
+     - whole macro, code 3, Vtune 1.0 V, from en at 0.5 ns to 13 ns after
+       the bypass release, figures over the last 11.5 ns
      - f_ghz, iq_phase_deg (function_typical), lo_amp_v (function_corners),
-       idd_ma (supply_current), irr_db, tank_amp_v, settled and wake-up peak
-       voltages
+       idd_ma (supply_current), irr_db, tank_amp_v, release_ns, window_ns,
+       settled and wake-up peak voltages
    * - startup
-     - whole macro, Vtune 0.2 and 1.6 V at codes 0 and 7, 150 ns from en each
-     - min_amp_v (startup), settled and wake-up peak voltages
+     - whole macro, Vtune 0.2 and 1.6 V at codes 0 and 7, each from en to
+       14 ns after its bypass release, figures over the last 12.5 ns
+     - min_amp_v (startup), release_ns and window_ns (latest of the four),
+       settled and wake-up peak voltages
    * - tune
-     - whole macro from its operating point, one transient per band code with
-       Vtune stepped from 0.2 to 1.6 V in 0.1 V steps
+     - whole macro from its operating point, one transient per band code:
+       Vtune at 0.2 V, then 1.6 V, then down to 0.3 V in 0.1 V steps, each
+       read over 20 cycles; a code whose ends leave less than 10 MHz of room
+       stops after the two ends
      - f_low_ghz (tuning_low), f_high_ghz (tuning_high), kvco_mhz_v (kvco),
        code
    * - quad
-     - whole macro from its operating point, code and Vtune found in the deck
-       for 1.895 GHz within 5 MHz, 30 samples
+     - whole macro from its operating point, bypass armed by the ramp
+       preset, code and Vtune searched in one paused transient to within
+       0.5 MHz of 1.895 GHz, ten cycles read 5 ns after the release,
+       30 samples
      - irr_db (image_rejection and its stretch row), iq_phase_deg, f_ghz,
-       code, vtune_v, h3_filter_in_db
+       code, vtune_v, h3_filter_in_db, release_ns, search_steps
    * - wake
      - whole macro, code 3, Vtune 1.0 V, a settled run from the operating
-       point and three wakes (from power-down, after 20 ns and 100 ns low)
-     - settle_ns (wakeup), idd_overshoot_pct (wake_overshoot), settled and
-       wake-up peak voltages
+       point (read from 1.5 ns after its release) and three wakes (from
+       power-down, after 20 ns and 100 ns low), each to 13 ns after its
+       release
+     - settle_ns (wakeup), idd_overshoot_pct (wake_overshoot), release and
+       window of each run, settled and wake-up peak voltages
    * - pd
      - whole macro, en low, code 7, Vtune 0.2 V, reference sink on
      - idd_ua (powerdown_current)
    * - model
-     - whole macro at code 3 and Vtune 1.0 V from its operating point, with
-       Vtune steps and extra tail current, then the block simulations of
+     - whole macro at code 3 and Vtune 1.0 V from its operating point
+       (unarmed, read from 10.5 ns), with Vtune steps of 14 ns and extra
+       tail current for 15 ns, then the block simulations of
        the model (coil, tank cell, core, followers, ``.noise`` of the pair
        and of the tail current) driven by its tank waveform
      - pn_1mhz_dbc (phase_noise and its stretch row), f_mid_err_pct
@@ -124,8 +152,8 @@ The ``quad`` bench runs the whole macro in each of its 30 fixed-seed samples,
 so every sample carries the mismatch of the oscillator, bias, followers,
 filter and limiters. The kit's device models take their mismatch from the
 sample's seed, and res_high_po and cap_mim_m3_1 carry mismatch terms too. A
-run keeps its mismatch across ``alterparam`` and ``reset``, so the staircase,
-the code step and the final transient see the same sample. At tt, 30 samples
+run keeps its mismatch across ``alterparam`` and ``reset``, so the search, a
+new transient at another band code and the final window see the same sample. At tt, 30 samples
 gave a frequency at code 3 and Vtune 1.0 V spread with a sigma of 1.6 MHz, a
 chosen Vtune sigma of 16.5 mV and a phase sigma of 0.067 degree (``signoff
 sim`` of ``quad`` with 30 samples, extracted whelm_quad, before the fixed tank
@@ -187,7 +215,7 @@ sample there exceeds 41.9 dB. The systematic error is largest at ss_cold
 Each bench that holds a locked row was run once outside CI at the five
 crossings that the specification's ranges allow, with ``make crossings``
 (``signoff sim crossings/whelm_crossings.toml BENCH --corner ...``, nominal
-sample, extracted whelm_quad) on the released cells. The corners are kept in
+sample, extracted whelm_quad). The corners are kept in
 ``crossings/whelm_crossings.toml``, which includes ``signoff/whelm.toml`` and
 lies outside ``signoff/`` so that CI does not run it. The corners are defined
 in the following table.
@@ -226,8 +254,9 @@ in the following table.
      - 85
      - low
 
-Every locked row was met at every crossing. The figures are listed in the
-following table.
+Every locked row was met at every crossing with the present benches (``make
+crossings``, nominal sample, extracted whelm_quad). The figures are listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -239,107 +268,107 @@ following table.
      - ff_cold_rc_high
      - ss_hot_rc_low
    * - macro I/Q phase (deg)
-     - 89.85
+     - 89.84
      - 90.04
-     - 89.11
+     - 89.13
      - 89.93
-     - 89.64
+     - 89.65
    * - macro LO amplitude (V)
      - 0.939
-     - 0.592
-     - 0.719
-     - 0.942
-     - 0.652
+     - 0.593
+     - 0.720
+     - 0.943
+     - 0.654
    * - macro supply current (mA)
-     - 22.99
-     - 22.18
-     - 23.36
-     - 23.23
-     - 21.90
+     - 23.00
+     - 22.21
+     - 23.38
+     - 23.24
+     - 21.92
    * - startup smallest LO amplitude (V)
      - 0.933
      - 0.588
      - 0.716
      - 0.936
-     - 0.654
+     - 0.653
    * - tune band code
      - 2
      - 4
      - 5
      - 2
-     - 5
+     - 4
    * - tune f at Vtune 0.2 V (GHz)
-     - 1.8259
-     - 1.8552
-     - 1.8496
-     - 1.8246
-     - 1.8425
+     - 1.8257
+     - 1.8548
+     - 1.8491
+     - 1.8243
+     - 1.8595
    * - tune f at Vtune 1.6 V (GHz)
-     - 1.9408
-     - 1.9793
-     - 1.9629
-     - 1.9349
-     - 1.9653
+     - 1.9406
+     - 1.9792
+     - 1.9627
+     - 1.9348
+     - 1.9848
    * - tune largest KVCO (MHz/V)
-     - 141.6
-     - 151.9
-     - 144.4
-     - 142.4
-     - 145.7
+     - 141.0
+     - 151.5
+     - 144.2
+     - 141.9
+     - 146.3
    * - wake settling (ns)
-     - 102.5
+     - 102.6
      - 99.0
-     - 87.8
-     - 100.2
-     - 103.9
+     - 88.4
+     - 99.7
+     - 104.3
    * - wake supply overshoot (%)
-     - 0.79
-     - 1.11
-     - 1.06
-     - 0.98
-     - 0.93
+     - 0.70
+     - 0.89
+     - 0.82
+     - 0.88
+     - 0.71
    * - pd current (uA)
      - 0.0005
-     - 0.123
-     - 0.0009
-     - 0.0009
-     - 0.0069
+     - 0.1225
+     - 0.0008
+     - 0.0008
+     - 0.0070
    * - quad I/Q phase, nominal (deg)
-     - 89.46
-     - 90.08
-     - 89.08
-     - 89.37
-     - 89.71
+     - 89.48
+     - 90.09
+     - 89.09
+     - 89.39
+     - 89.72
    * - quad image rejection, nominal (dB)
-     - 46.47
-     - 61.04
-     - 41.86
-     - 45.10
-     - 51.64
+     - 46.72
+     - 60.95
+     - 41.98
+     - 45.49
+     - 51.87
    * - quad Vtune at code 3 (V)
-     - 1.389
-     - 0.600
-     - 0.689
-     - 1.452
-     - 0.534
+     - 1.383
+     - 0.624
+     - 0.710
+     - 1.436
+     - 0.542
    * - model phase noise at 1 MHz (dBc/Hz)
-     - -122.31
-     - -119.32
-     - -120.20
-     - -121.42
-     - -119.88
+     - -122.33
+     - -119.33
+     - -120.21
+     - -121.43
+     - -119.90
    * - model mid-tune frequency error (%)
-     - 0.183
-     - 0.063
-     - 0.023
-     - 0.161
-     - 0.033
+     - 0.190
+     - 0.057
+     - 0.017
+     - 0.164
+     - 0.016
    * - model tail noise through pushing (dBc/Hz)
-     - -135.20
-     - -126.83
-     - -127.66
-     - -131.86
-     - -127.83
+     - -135.06
+     - -126.76
+     - -127.64
+     - -131.81
+     - -127.67
    * - loop_gain, code 7, Vtune 0.2 V
      - 3.82
      - 3.05
@@ -347,16 +376,18 @@ following table.
      - 3.78
      - 3.51
 
-The model and loop_gain benches were added to ``make crossings`` later and
-were run at the crossings on the same cells (``signoff sim
-crossings/whelm_crossings.toml model`` and ``loop_gain``). The core's loop
-gain at ff_hot_low_vdd (3.05) sits as close to 3 as at ss_hot (3.11), which
-is the only corner where the core_loop_gain row holds it.
+The core's loop gain at ff_hot_low_vdd (3.05) sits as close to 3 as at
+ss_hot (3.11), which is the only corner where the core_loop_gain row holds
+it. At ss_hot_rc_low the tune search now keeps code 4, whose low end lies
+10.5 MHz under 1.87 GHz, where the benches of the previous release took
+code 5. At ff_hot_low_vdd the quad search settled less than 6 ns before the
+bypass released, so the deck ran the sample again from its operating point
+at the Vtune it had found.
 
 The quad bench ran 30 samples at the lowest and highest RC of the crossings
 (``make crossings_mismatch``), where the crossings configuration holds its
 own row image_rejection_crossings (at least 30 dB, mean minus three sigma).
-It gave 38.11 dB at ff_cold and 39.05 dB at ss_cold_high_vdd.
+It gave 38.16 dB at ff_cold and 39.07 dB at ss_cold_high_vdd.
 
 The first crossing run found one block that stopped working. At
 ss_hot_rc_low the RC one-shot of whelm_bias ended 75 ns after en, before

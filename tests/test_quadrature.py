@@ -58,6 +58,9 @@ def test_known_pair_inside_window(final_run, capsys):
     # 12 mV of third harmonic on 0.4 V at the follower outputs
     assert figures["h3_filter_in_db"] == pytest.approx(20 * math.log10(0.03), abs=0.02)
 
+    # bypass through 0.9 V at 30.05 ns, half of the 1.8 V supply
+    assert figures["release_ns"] == pytest.approx(30.05, abs=0.01)
+
     assert figures["code"] == 4
     assert figures["vtune_v"] == pytest.approx(1.234)
     assert figures["f_nominal_ghz"] == pytest.approx(1.89355)
@@ -91,6 +94,14 @@ def test_bad_search_record_fails(final_run, capsys, record, says):
     status, figures, err = run(final_run("quad_known", record=record), capsys)
     assert status != 0 and figures == {}
     assert says in err
+
+
+def test_window_before_release_fails(final_run, capsys):
+    # released at 44.05 ns, so the window of the last ten cycles opens 4.7 ns
+    # before release plus guard
+    status, figures, err = run(final_run("quad_release_late"), capsys)
+    assert status != 0 and figures == {}
+    assert "before the bypass release" in err
 
 
 def test_settled_after_the_run_fails(final_run, capsys):
@@ -194,7 +205,7 @@ def test_slow_drift_passes():
 
 def test_armed_known_pair_after_release(final_run):
     folder = final_run("quad_armed_known", record=None, raw=quadrature.ARMED_RAW)
-    figures = quadrature.armed_figures(folder, 1.8)
+    figures = quadrature.armed_figures(folder)
     assert figures["release_ns"] == pytest.approx(10.05, abs=0.01)
     assert figures["f_ghz"] == pytest.approx(1.897, rel=1e-6)
     assert figures["iq_phase_deg"] == pytest.approx(88.0, abs=0.02)
@@ -202,17 +213,17 @@ def test_armed_known_pair_after_release(final_run):
 
 
 def test_armed_window_before_release_fails(final_run):
-    # released at 30 ns, so 25 ns of guard leaves no ten cycles before 50 ns
+    # released at 46 ns, so 5 ns of guard leaves no ten cycles before 50 ns
     folder = final_run("quad_armed_late", record=None, raw=quadrature.ARMED_RAW)
     with pytest.raises(measure.MeasureError):
-        quadrature.armed_figures(folder, 1.8)
+        quadrature.armed_figures(folder)
 
 
 def test_armed_needs_its_supply(final_run):
     # with a 4 V supply the 1.8 V bypass never reaches half of it
-    folder = final_run("quad_armed_known", record=None, raw=quadrature.ARMED_RAW)
+    folder = final_run("quad_armed_supply", record=None, raw=quadrature.ARMED_RAW)
     with pytest.raises(measure.MeasureError, match="never high"):
-        quadrature.armed_figures(folder, 4.0)
+        quadrature.armed_figures(folder)
 
 
 @pytest.mark.parametrize("seed, name", [("", "ff_hot"), ("7", "ff_hot_sample_7")])

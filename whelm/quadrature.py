@@ -5,12 +5,13 @@
 
 FOLDER defaults to $SIGNOFF_DIR.  The deck leaves its run in quad.raw and the
 band code and Vtune it chose in quad_search.txt.  A run that ends more than
-5 MHz from 1.895 GHz prints no figure and exits non-zero.
+5 MHz from 1.895 GHz, or whose window opens less than GUARD after the bias
+one-shot releases vbn_core, prints no figure and exits non-zero.
 
 `python3 -m whelm.quadrature armed RECORDS` is the command bench of
 checks/quad_armed.toml.  It repeats each sample's final point from the search
-record under RECORDS with the bias one-shot armed, and measures after its
-release.
+record under RECORDS with the one-shot armed from the foot of its ramp, and
+measures over the same window after the release.
 """
 
 import math
@@ -33,14 +34,15 @@ SETTLE_RATIO_DB = 0.05
 
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 DRIVE_NODES = ["v(xdut.xquad.drive_p)", "v(xdut.xquad.drive_n)"]
-NODES = post.LO_NODES + TANK_NODES + DRIVE_NODES
+NODES = post.LO_NODES + TANK_NODES + DRIVE_NODES + post.RELEASE_NODES
+
+# window start after the bypass release, in step with guard in both decks
+GUARD = 5e-9
 
 RECORD_NAMES = ("code", "vtune_v", "f_nominal_mhz", "search_steps", "final_start_ns")
 
 ARMED_TEMPLATE = "benches/quad_armed.sp"
 ARMED_RAW = "quad_armed.raw"
-BYPASS_NODE = "v(xdut.xbias.bypass)"
-ARMED_GUARD = 25e-9      # keep in step with the guard in benches/quad_armed.sp
 
 
 # -----------------------------------------------------------------------------
@@ -101,12 +103,13 @@ def window_frequency(time, traces, start):
 
 def final_figures(time, traces, freq):
     """I/Q error and third harmonic over the last FINAL_CYCLES of the run."""
-    figures = post.lo_figures(time, traces, freq, cycles=FINAL_CYCLES)
+    points = post.PHASOR_POINTS
+    figures = post.lo_figures(time, traces, freq, cycles=FINAL_CYCLES, points=points)
 
     # both halves of the window must agree, or the LO is still settling
     middle = time[-1] - SETTLE_CYCLES / freq
-    late = post.lo_figures(time, traces, freq, cycles=SETTLE_CYCLES)
-    early = post.lo_figures(time, traces, freq, stop=middle, cycles=SETTLE_CYCLES)
+    late = post.lo_figures(time, traces, freq, cycles=SETTLE_CYCLES, points=points)
+    early = post.lo_figures(time, traces, freq, stop=middle, cycles=SETTLE_CYCLES, points=points)
     if (abs(late["iq_phase_deg"] - early["iq_phase_deg"]) > SETTLE_PHASE_DEG
             or abs(late["amp_ratio_db"] - early["amp_ratio_db"]) > SETTLE_RATIO_DB):
         raise measure.MeasureError(
@@ -139,8 +142,11 @@ def figures(folder):
     if opening < start:
         raise measure.MeasureError(f"final window opens at {opening * 1e9:.2f} ns, before the "
                                    f"search settled at {start * 1e9:.2f} ns")
+    release = post.release(time, traces)
+    measure.check_after_release(release, opening, GUARD)
 
     result = final_figures(time, traces, freq)
+    result["release_ns"] = release * 1e9
     result["code"] = search["code"]
     result["vtune_v"] = search["vtune_v"]
     result["f_nominal_ghz"] = search["f_nominal_mhz"] / 1e3
@@ -157,12 +163,12 @@ def record_folder(records, corner, seed):
     return Path(records) / (f"{corner}_sample_{seed}" if seed else corner)
 
 
-def armed_figures(folder, supply):
+def armed_figures(folder):
     """Figures of the armed run, over a window after the bypass release plus the guard."""
-    time, traces = waveform.read(Path(folder) / ARMED_RAW, NODES + [BYPASS_NODE])
-    release = measure.release_time(time, traces[BYPASS_NODE], time[0], supply)
-    freq, opening = window_frequency(time, traces, release + ARMED_GUARD)
-    measure.check_after_release(release, opening, ARMED_GUARD)
+    time, traces = waveform.read(Path(folder) / ARMED_RAW, NODES)
+    release = post.release(time, traces)
+    freq, opening = window_frequency(time, traces, release + GUARD)
+    measure.check_after_release(release, opening, GUARD)
     result = final_figures(time, traces, freq)
     result["release_ns"] = release * 1e9
     return result
@@ -171,9 +177,8 @@ def armed_figures(folder, supply):
 def armed(root, records):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not corner or not supply:
-        raise measure.MeasureError("SIGNOFF_CORNER and SIGNOFF_VDD must be set")
+    if not corner:
+        raise measure.MeasureError("SIGNOFF_CORNER must be set")
     search = read_search(record_folder(records, corner, os.environ.get("SIGNOFF_SEED", "")) / SEARCH_FILE)
 
     text = deck.build(root, root / ARMED_TEMPLATE, {
@@ -181,7 +186,7 @@ def armed(root, records):
         ".param vtune": f".param vtune = {search['vtune_v']:.6g}",
     })
     deck.simulate(folder, "quad_armed", text)
-    result = armed_figures(folder, float(supply))
+    result = armed_figures(folder)
     result["code"] = search["code"]
     result["vtune_v"] = search["vtune_v"]
     return result

@@ -16,9 +16,13 @@ Vd3p xdut.xquad.drive_p dp1 sin(0  0.006 {3 * 1.9006g} 0 0 10)
 Vd1n dn1 0 sin(1.0 -0.2   1.9006g 0 0 30)
 Vd3n xdut.xquad.drive_n dn1 sin(0 -0.006 {3 * 1.9006g} 0 0 10)
 
+* supply at 1.8 V, bypass falling through 0.9 V at 30.05 ns
+Vdd  vdd 0 1.8
+Vbyp xdut.xbias.bypass 0 pwl(0 1.8 30n 1.8 30.1n 0)
+
 .control
 set num_threads=1
 tran 1p 50n
-write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n)
+write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 .endc
 .end

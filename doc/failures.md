@@ -319,3 +319,66 @@ model's fault. The four tail gates bring about 21 pF of their own to
 vbn_core, so the filter still worked and the phase noise hardly moved. The
 planted fault is the tail capacitor moved to the degeneration node, which
 gives -117.2 dBc/Hz at tt against -118.
+
+## 7. Sign-off run time
+
+7.1 A longer time step gave more points. With the start-up noise in 10 ps
+samples, raising the quad final run's maximum step from 4 ps to 6, 8 or
+10 ps made ngspice cut its step after every sample (0.6, 1.2, 2.4 ps ...),
+and the run took 14,300 to 16,000 points instead of 8,000 (tt, 32 ns). A
+sample period of exactly 2.5 maximum steps keeps every step whole (20 ps
+samples at 8 ps), while ratios of 2, 4 and 5 do not. The 8 ps step moves the
+I/Q phase by about 0.07 degree and the frequency by 0.05 %, so only macro,
+startup and wake use it.
+
+7.2 A kick on the tank slowed the LO. An initial condition of plus and minus
+0.1 V on the tank nodes started the oscillation near its full swing, but the
+large first cycles shifted the follower gate bias (50 kOhm into about
+0.6 pF) and the output coupling, and the I/Q phase wandered by 0.05 degree
+for more than 80 ns (tt). From the operating point the seeded noise start
+reaches full swing in 8 to 9 ns and settles within 0.002 degree by 11 ns, so
+no bench uses a kick.
+
+7.3 Unarmed quad bench off the settled state. Started unarmed, the growing
+swing lifts the filtered tail gate by up to 8.4 mV (ss_hot), and the I/Q
+phase of every sample there came out 0.018 to 0.027 degree below a run armed
+from the foot of the ramp and measured after its release. Mean minus three
+sigma moved by 0.48 dB at ss_hot and 0.25 dB at ff_hot, more than a tenth of
+the image_rejection margin. The quad bench now arms the bypass with the ramp
+preset to 0.73 V, so it holds vbn_core for 28 to 45 ns.
+
+7.4 Ramp preset above the detector's trip. A preset of 0.95 V left the
+bypass off at ff_hot, whose detector trips at 0.93 to 0.94 V at its
+operating point. The quad and wake benches preset 0.73 and 0.75 V, and both
+fail when the bypass is not conducting at the start.
+
+7.5 Bypass released before vbn_core had settled. With the ramp preset to
+0.85 V the bypass released 27 ns into the run at ss_hot, and the I/Q phase
+was 0.003 degree below the run armed from the foot of the ramp, because the
+tail gate settles through the bypass with a time constant of about 10 ns.
+From 0.70 V (release at 32 to 49 ns) the two agree within 0.001 degree at
+every corner.
+
+7.6 Unarmed wake reference. A settled reference run started unarmed read the
+wake-up 3.7 ns late at ss_cold and 7 ns late at ss_hot, because its tail gate
+kept the step of the growing swing. With the ramp preset to 0.75 V it agrees
+with a reference armed from the foot of the ramp within 0.13 ns at every
+corner.
+
+7.7 Phasor grid beating with the step. At an 8 ps step the 64-point phasor
+grid beat with the 66 time points of each LO cycle, and the I/Q phase moved
+by up to 0.06 degree from window to window. The phasors of macro, startup,
+wake and quad now use 256 points a cycle (at 4 ps the change is at most
+0.0007 degree).
+
+7.8 Stop conditions are levels. A `stop when` on the bypass falling fired
+at t = 0, where the bypass of a run from power-down is still low, and a
+`resume` stopped again at once while the old condition still held. The decks
+stop on the rise first and delete every condition before resuming. A
+`resume` after the run has reached its end restarts it, so every pause lies
+before the end time.
+
+7.9 Band code changed in mid-run. Switching the band code with `alter`
+inside the quad search left a bank node that turns off settling through its
+37 kOhm holder for tens of nanoseconds, still 0.7 MHz and 0.009 degree off
+20 ns later. A new code starts a new transient from its own operating point.
