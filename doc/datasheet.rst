@@ -101,8 +101,10 @@ are listed in the following table.
 The corners of the CI run are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the passives following
 the process direction. Typical is tt, and minimum and maximum are taken over
-the four corners or over the corners named in the limit. The
-characteristics are listed in the following table.
+the four corners or over the corners named in the limit. The LO frequency
+comes from the model bench's transistor run at a 4 ps step, because the
+macro bench's 8 ps step reads it about 0.06 % low. The characteristics are
+listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -117,55 +119,55 @@ characteristics are listed in the following table.
      - Source
      - Run
    * - LO frequency, code 3, Vtune 1.0 V
-     - 1.8609
-     - 1.8949
+     - 1.8601
+     - 1.8947
      - 1.9051
      -
      - GHz
      - extracted
      - CI
    * - I/Q phase at the mixer-switch gates
-     - 89.47
-     - 89.47
-     - 90.17
+     - 89.48
+     - 89.48
+     - 90.16
      - 87 to 93 at tt
      - deg
      - extracted
      - CI
    * - LO amplitude, smaller of I and Q, peak differential
-     - 0.674
-     - 0.812
+     - 0.675
+     - 0.813
      - 0.883
      - at least 0.4
      - V
      - extracted
      - CI
    * - Tank amplitude, peak differential
-     - 1.123
+     - 1.122
      - 1.187
-     - 1.191
+     - 1.190
      -
      - V
      - extracted
      - CI
    * - Supply current, enabled
-     - 21.09
-     - 22.67
-     - 23.74
+     - 21.11
+     - 22.69
+     - 23.77
      - at most 40 at tt
      - mA
      - extracted
      - CI
    * - Start-up, smallest LO amplitude at codes 0 and 7, Vtune 0.2 and 1.6 V
      - 0.672
-     - 0.811
-     - 0.878
+     - 0.810
+     - 0.879
      - at least 0.4
      - V
      - extracted
      - CI
    * - Frequency at Vtune 0.2 V, chosen band code
-     - 1.814
+     - 1.813
      - 1.839
      - 1.853
      - at most 1.87
@@ -173,7 +175,7 @@ characteristics are listed in the following table.
      - extracted
      - CI
    * - Frequency at Vtune 1.6 V, chosen band code
-     - 1.932
+     - 1.931
      - 1.958
      - 1.963
      - at least 1.92
@@ -181,17 +183,17 @@ characteristics are listed in the following table.
      - extracted
      - CI
    * - Largest KVCO, 0.2 to 1.6 V
-     - 142.1
-     - 143.9
-     - 152.7
+     - 141.6
+     - 143.3
+     - 151.6
      - at most 250
      - MHz/V
      - extracted
      - CI
    * - Image rejection, mean minus three sigma of 30 samples
-     - 30.44
-     - 40.43
-     - 40.43
+     - 32.06
+     - 40.46
+     - 40.46
      - at least 30 (stretch 36)
      - dB
      - extracted
@@ -205,17 +207,17 @@ characteristics are listed in the following table.
      - extracted
      - CI, drawn block
    * - Wake-up to 0.1 % of frequency and 90 % of amplitude
-     - 86.0
+     - 86.1
      - 102.1
-     - 132.6
+     - 132.5
      - at most 200
      - ns
      - extracted
      - CI
    * - Supply overshoot at wake-up
-     - 0.74
-     - 1.01
-     - 1.44
+     - 0.57
+     - 0.80
+     - 1.20
      - at most 10
      - %
      - extracted
@@ -229,9 +231,9 @@ characteristics are listed in the following table.
      - extracted
      - CI
    * - Low-frequency tail noise through pushing, 1 MHz, tt, ss_cold and ss_hot
-     - -133.3
-     - -129.7
-     - -129.7
+     - -132.9
+     - -129.6
+     - -129.6
      - at most -126
      - dBc/Hz
      - model
@@ -245,17 +247,17 @@ characteristics are listed in the following table.
      - extracted
      - CI
    * - Phase noise at 1 MHz, tt, ss_cold and ss_hot
-     - -122.06
-     - -120.66
-     - -120.66
+     - -122.08
+     - -120.67
+     - -120.67
      - at most -118 (stretch -123)
      - dBc/Hz
      - model
      - CI
    * - Model mid-tune frequency error against its macro run
-     - 0.025
-     - 0.042
-     - 0.132
+     - 0.024
+     - 0.048
+     - 0.158
      - at most 0.5
      - %
      - model
@@ -303,22 +305,22 @@ table (extracted, CI).
      - 3
      - 1.839
      - 1.958
-     - 143.9
+     - 143.3
    * - ss_cold
      - 2
-     - 1.826
+     - 1.825
      - 1.948
-     - 152.7
+     - 151.6
    * - ss_hot
      - 2
-     - 1.814
-     - 1.932
-     - 142.1
+     - 1.813
+     - 1.931
+     - 141.6
    * - ff_hot
      - 4
      - 1.853
      - 1.963
-     - 144.9
+     - 144.8
 
 The model's frequency against Vtune at every band code at tt is shown below,
 with the tune bench's two transistor points at the chosen code.
@@ -330,12 +332,12 @@ tune bench's points at 0.2 and 1.6 V.
 
 .. image:: plots/tuning_corners.png
 
-The model meets the transistors at the tuning point (0.025 to 0.132 %) but
+The model meets the transistors at the tuning point (0.024 to 0.158 %) but
 spans a wider range, because it holds the swing and harmonics of the tuning
 point at every Vtune while the real amplitude grows by some 10 % from 0.2 to
 1.6 V. Its ends lie 0.68 to 0.82 % below the transistor frequency at 0.2 V
-and 0.60 to 0.81 % above it at 1.6 V at the chosen codes, and its KVCO at the
-tuning point is 155 to 178 MHz/V against 126 to 143 MHz/V on transistors.
+and 0.57 to 0.81 % above it at 1.6 V at the chosen codes, and its KVCO at the
+tuning point is 155 to 178 MHz/V against 125 to 142 MHz/V on transistors.
 The model's curves therefore show which codes cover the range but do not
 replace the tune bench. The full curves at every code and corner are in
 "WHELM model records", section 1, written by ``make records`` from the same
@@ -348,7 +350,8 @@ The varactor gates sit at the tank, whose common mode is vdd, so the supply
 moves the frequency as Vtune does with the opposite sign. The macro bench at
 tt, code 3 and Vtune 1.0 V gives the frequencies listed in the following
 table (extracted, ``signoff sim signoff/whelm.toml macro --corner tt --at
-vdd=1.62,1.98`` and the CI run at 1.80 V).
+vdd=1.62,1.98`` and the CI run at 1.80 V). Its 8 ps step reads every
+frequency about 0.06 % low, which leaves the slope unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -357,17 +360,17 @@ vdd=1.62,1.98`` and the CI run at 1.80 V).
      - Frequency (GHz)
      - Supply current (mA)
    * - 1.62
-     - 1.9172
-     - 21.73
+     - 1.9160
+     - 21.74
    * - 1.80
-     - 1.8949
-     - 22.67
+     - 1.8937
+     - 22.69
    * - 1.98
-     - 1.8746
-     - 23.41
+     - 1.8735
+     - 23.42
 
 The supply pushing is therefore about -118 MHz/V (-124 MHz/V below 1.8 V and
--113 MHz/V above), close to the KVCO at the tuning point, and noise on vdd
+-112 MHz/V above), close to the KVCO at the tuning point, and noise on vdd
 enters the phase noise as noise on Vtune would.
 
 5. Quadrature
@@ -393,33 +396,33 @@ landed at code 3.
      - Mean minus three sigma (dB)
      - Worst sample (dB)
    * - tt
-     - 89.46
+     - 89.47
      - 0.061
-     - 45.60
-     - 1.72
-     - 40.43
-     - 40.74
+     - 45.69
+     - 1.74
+     - 40.46
+     - 40.79
    * - ss_cold
-     - 89.53
-     - 0.084
-     - 46.22
-     - 2.42
-     - 38.95
-     - 39.94
+     - 89.57
+     - 0.083
+     - 46.73
+     - 2.60
+     - 38.93
+     - 40.07
    * - ss_hot
-     - 90.04
+     - 90.06
      - 0.066
-     - 56.46
-     - 7.68
-     - 33.42
-     - 42.95
+     - 55.91
+     - 7.58
+     - 33.16
+     - 42.98
    * - ff_hot
      - 90.04
      - 0.045
-     - 56.88
-     - 8.81
-     - 30.44
-     - 41.91
+     - 56.69
+     - 8.21
+     - 32.06
+     - 41.95
 
 Where the mean phase lies within a few hundredths of a degree of 90, each
 sample's image rejection is set by its random error alone and spreads widely
@@ -471,40 +474,40 @@ The estimate at 1 MHz offset is listed in the following table (model, CI).
      - ss_hot
      - ff_hot
    * - tank and pair (dBc/Hz)
-     - -124.50
-     - -125.45
-     - -123.17
-     - -123.66
+     - -124.51
+     - -125.50
+     - -123.24
+     - -123.65
    * - tail at 2f0 (dBc/Hz)
-     - -126.45
-     - -128.04
-     - -130.11
+     - -126.46
+     - -128.08
+     - -130.17
      - -125.28
    * - loop filter (dBc/Hz)
-     - -127.70
-     - -128.89
-     - -127.28
-     - -128.06
+     - -127.77
+     - -128.99
+     - -127.40
+     - -128.11
    * - tail current through pushing (dBc/Hz)
-     - -129.70
+     - -129.61
+     - -132.51
      - -132.90
-     - -133.30
      - -128.47
    * - total (dBc/Hz)
-     - -120.66
-     - -122.06
-     - -120.90
+     - -120.67
+     - -122.08
+     - -120.95
      - -119.89
    * - noise factor of tank and pair
      - 2.18
      - 2.15
-     - 2.28
+     - 2.27
      - 2.20
    * - noise factor of the tail at 2f0
      - 1.39
      - 1.19
      - 0.46
-     - 1.51
+     - 1.52
    * - raw ratio at the balanced point
      - 9.21
      - 9.90
@@ -521,9 +524,9 @@ The estimate at 1 MHz offset is listed in the following table (model, CI).
      - 4.82
      - 4.99
    * - differential tank amplitude (V)
-     - 1.188
-     - 1.156
-     - 1.123
+     - 1.189
+     - 1.160
+     - 1.130
      - 1.191
 
 The limit is -118 dBc/Hz at tt, ss_cold and ss_hot, and it is met with
@@ -551,11 +554,11 @@ ss_hot is tabulated in "WHELM model records", section 2.
 Wake-up is timed from the rising edge of en until the frequency stays within
 0.1 % and the I and Q amplitudes above 90 % of their settled values. The
 settled values come from a separate run started with en high at the
-operating point. The wake bench runs at code 3 and Vtune 1.0 V, and wakes
+operating point, read just after its own bypass release. The wake bench runs at code 3 and Vtune 1.0 V, and wakes
 the macro from a held power-down and after 20 ns and 100 ns low. The slowest
-of the three is reported. It is at most 132.6 ns (ss_cold, extracted, CI)
-and at most 103.9 ns over the crossings (extracted, crossings). The supply current per LO cycle
-rises to its settled value with at most 1.44 % overshoot.
+of the three is reported. It is at most 132.5 ns (ss_cold, extracted, CI)
+and at most 104.3 ns over the crossings (extracted, crossings). The supply current per LO cycle
+rises to its settled value with at most 1.20 % overshoot.
 
 The wake from power-down at tt is shown below.
 
@@ -587,27 +590,27 @@ VGS, because the pair is cross-coupled. The peaks from the start-up bench
      - Run
    * - tt
      - 2.173
-     - 2.169
+     - 2.173
      - 1.302
-     - 1.295
-     - ``signoff sim``, tt
+     - 1.302
+     - CI
    * - ff_hot
      - 2.363
      - 2.362
      - 1.314
-     - 1.311
+     - 1.313
      - CI
    * - ss_cold_high_vdd
+     - 2.369
      - 2.368
-     - 2.361
-     - 1.331
-     - 1.319
+     - 1.332
+     - 1.332
      - crossings
    * - ff_cold
      - 2.368
-     - 2.366
+     - 2.368
      - 1.322
-     - 1.320
+     - 1.322
      - crossings
 
 Every row is extracted. Wake-up adds nothing to the settled peaks, because

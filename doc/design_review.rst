@@ -365,5 +365,7 @@ are taken by the later steps of this release.
        measurement needs, the ``quad`` search in one paused transient, an
        8 ps step for ``macro``, ``startup`` and ``wake``, unarmed starts for
        ``tune`` and ``model``, and one BLAS thread a script.
-     - ``/usr/bin/time`` on ``.ci/run`` before and after on one host, in
-       the README's run-time table.
+     - ``/usr/bin/time`` on ``.ci/run`` before and after on one host
+       (7,929 and 3,118 core-seconds, 39.3 %), in the README's run-time
+       table. The figures each change had to keep are in the WHELM
+       verification, section 6.

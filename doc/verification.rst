@@ -153,8 +153,8 @@ so every sample carries the mismatch of the oscillator, bias, followers,
 filter and limiters. The kit's device models take their mismatch from the
 sample's seed, and res_high_po and cap_mim_m3_1 carry mismatch terms too. A
 run keeps its mismatch across ``alterparam`` and ``reset``, so the search, a
-new transient at another band code and the final window see the same sample. At tt, 30 samples
-gave a frequency at code 3 and Vtune 1.0 V spread with a sigma of 1.6 MHz, a
+new transient at another band code and the final window see the same
+sample. At tt, 30 samples gave a frequency at code 3 and Vtune 1.0 V spread with a sigma of 1.6 MHz, a
 chosen Vtune sigma of 16.5 mV and a phase sigma of 0.067 degree (``signoff
 sim`` of ``quad`` with 30 samples, extracted whelm_quad, before the fixed tank
 capacitor was reduced).
@@ -173,41 +173,42 @@ The statistics of the ``signoff run`` in CI are listed in the following table
      - Mean minus three sigma (dB)
      - Worst sample (dB)
    * - tt
-     - 89.46
+     - 89.47
      - 0.061
-     - 45.60
-     - 1.72
-     - 40.43
-     - 40.74
+     - 45.69
+     - 1.74
+     - 40.46
+     - 40.79
    * - ss_cold
-     - 89.53
-     - 0.084
-     - 46.22
-     - 2.42
-     - 38.95
-     - 39.94
+     - 89.57
+     - 0.083
+     - 46.73
+     - 2.60
+     - 38.93
+     - 40.07
    * - ss_hot
-     - 90.04
+     - 90.06
      - 0.066
-     - 56.46
-     - 7.68
-     - 33.42
-     - 42.95
+     - 55.91
+     - 7.58
+     - 33.16
+     - 42.98
    * - ff_hot
      - 90.04
      - 0.045
-     - 56.88
-     - 8.81
-     - 30.44
-     - 41.91
+     - 56.69
+     - 8.21
+     - 32.06
+     - 41.95
 
 Where the mean phase lies within a few hundredths of a degree of 90, the
 image rejection of each sample is set by its random error alone and spreads
 widely in dB, so mean minus three sigma falls well below the worst sample.
-The row is met at ff_hot with 0.44 dB to spare on that statistic, while every
+The row is met at ff_hot with 2.06 dB to spare on that statistic, while every
 sample there exceeds 41.9 dB. The systematic error is largest at ss_cold
-(0.47 degree), where the third harmonic at the follower outputs is highest
-(-28.4 dB).
+(0.43 degree), where the third harmonic at the follower outputs is highest
+(-28.6 dB). The statistics before this release's bench changes and against a
+bench armed from the foot of the one-shot's ramp are in section 6.
 
 4. Crossing corners
 ===================
@@ -421,26 +422,249 @@ table. The pair's VDS equals its VGS, because the pair is cross-coupled.
      - Pair VDS, wake-up (V)
    * - tt
      - 2.173
-     - 2.169
+     - 2.173
      - 1.302
-     - 1.295
+     - 1.302
    * - ff_hot
      - 2.363
      - 2.362
      - 1.314
-     - 1.311
+     - 1.313
    * - ss_cold_high_vdd
+     - 2.369
      - 2.368
-     - 2.361
-     - 1.331
-     - 1.319
+     - 1.332
+     - 1.332
    * - ff_cold
      - 2.368
-     - 2.366
+     - 2.368
      - 1.322
-     - 1.320
+     - 1.322
 
-The tt row comes from ``signoff sim`` at tt and the ff_hot row from
-``signoff run`` in CI, both with the extracted whelm_quad. The first release,
+The tt and ff_hot rows come from ``signoff run`` in CI and the other two from
+``make crossings``, all with the extracted whelm_quad and the 8 ps step. The
+wake-up peaks cover each run from en to its settled window, so they hold the
+bias one-shot's whole pulse. The first release,
 whose kick overshot, reached 3.13 V of varactor VGS and 3.09 V of pair VDS at
 ff, -40 C, 1.98 V.
+
+6. Run time and its checks
+==========================
+
+The sign-off was brought to under half of its former CPU by shorter runs,
+with the circuit unchanged. The runs that wake from en stop a fixed stretch
+after their own bypass release. The quad bench searches its code and Vtune
+in one transient that it pauses and moves with ``alter``, and reads ten
+cycles once the bypass has released. The benches with wide tolerances run
+at an 8 ps step, ``tune`` and ``model`` start unarmed with shorter holds, and
+every Python script runs with one BLAS thread. The oscillation always starts
+from the seeded noise. From the operating point it reaches full swing in 8 to
+9 ns, while a kick on the tank slowed the LO's settling (WHELM design
+failures, 7.2). Each change was checked against the figures that it must not
+move. The CPU of the whole ``.ci/run`` is given in the README, section 4.
+
+The quad bench was checked against a slow bench armed from the foot of the
+ramp (``benches/quad_armed.sp``, run by ``checks/quad_armed.toml`` outside CI)
+at the code and Vtune that the quad bench chose for each sample, over the
+same ten cycles 5 ns after the release. The nominal I/Q phase is listed in
+the following table (``signoff sim``, extracted whelm_quad). The bench of the
+previous release started unarmed and landed 0.1 to 2.6 MHz off 1.895 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Previous bench (deg)
+     - Armed from the foot (deg)
+     - Present bench (deg)
+     - Present minus armed (deg)
+   * - tt
+     - 89.4667
+     - 89.4735
+     - 89.4732
+     - -0.0003
+   * - ss_cold
+     - 89.5302
+     - 89.5678
+     - 89.5666
+     - -0.0012
+   * - ss_hot
+     - 90.0284
+     - 90.0534
+     - 90.0515
+     - -0.0019
+   * - ff_hot
+     - 90.0421
+     - 90.0461
+     - 90.0467
+     - +0.0006
+
+Mean minus three sigma of image rejection over the 30 samples is listed in
+the following table. Each sample's phase in the present bench lies within
+0.0022 degree of the slow bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Previous bench (dB)
+     - Present bench, unarmed start (dB)
+     - Armed from the foot (dB)
+     - Present bench (dB)
+     - Present minus armed (dB)
+   * - tt
+     - 40.43
+     - 40.41
+     - 40.456
+     - 40.455
+     - -0.001
+   * - ss_cold
+     - 38.95
+     - 38.93
+     - 38.934
+     - 38.930
+     - -0.004
+   * - ss_hot
+     - 33.42
+     - 33.52
+     - 33.119
+     - 33.164
+     - +0.045
+   * - ff_hot
+     - 30.44
+     - 31.96
+     - 32.026
+     - 32.058
+     - +0.032
+
+Started unarmed, every sample at ss_hot lay 0.018 to 0.027 degree below the
+armed run, and the statistic moved by 0.48 dB at ss_hot and 0.25 dB at
+ff_hot, above a tenth of the image_rejection margin (0.34 and 0.044 dB). The
+quad bench is therefore armed. The rest of the change from the previous
+bench is its landing: run at the present bench's Vtune, the previous final
+run reproduces the unarmed figures within 0.04 dB at ss_hot and ff_hot and
+within 0.0012 degree a sample. At ff_hot one sample lies within a few
+thousandths of a degree of 90 degrees, and its fall from 86.0 to 81.8 dB
+alone lifts the statistic by more than 1 dB, so the statistic there follows
+a few thousandths of a degree.
+
+The benches that wake from en were checked against the previous benches at
+every corner (``signoff sim``, extracted whelm_quad). Their figures are
+listed in the following table with a tenth of each row's margin, or the
+2 ns allowed for the wake-up time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Tolerance
+   * - function_typical, macro I/Q phase (deg)
+     - 89.4738 to 89.4769
+     -
+     -
+     -
+     - 0.247
+   * - function_corners, macro LO amplitude (V)
+     - 0.8124 to 0.8130
+     - 0.8571 to 0.8571
+     - 0.8833 to 0.8834
+     - 0.6742 to 0.6748
+     - 0.027
+   * - supply_current (mA)
+     - 22.675 to 22.685
+     -
+     -
+     -
+     - 1.73
+   * - startup, smallest LO amplitude (V)
+     - 0.8109 to 0.8102
+     - 0.8473 to 0.8527
+     - 0.8785 to 0.8791
+     - 0.6715 to 0.6717
+     - 0.027
+   * - wakeup (ns)
+     - 102.07 to 102.15
+     - 132.60 to 132.54
+     - 111.61 to 112.21
+     - 86.01 to 86.09
+     - 2
+   * - wake_overshoot (%)
+     - 1.01 to 0.80
+     - 0.74 to 0.57
+     - 0.93 to 0.75
+     - 1.44 to 1.20
+     - 0.86
+
+The largest move, startup at ss_cold (+5.5 mV), is the window itself: the
+previous window (110 to 150 ns) lay wholly before the 175 ns release. The
+8 ps step alone moved no amplitude by more than 0.5 mV and no wake-up time
+by more than 0.5 ns. The overshoot falls because the settled reference is
+now read just after its own release, where the supply current is 0.1 to
+0.25 % higher than 80 to 140 ns later, while the ramp still drifts the
+mirror. The settled reference starts with the ramp preset to 0.75 V and
+gives wake-up times within 0.13 ns of a reference armed from the foot at
+every corner, where an unarmed one read 3.7 ns late at ss_cold and 7 ns late
+at ss_hot.
+
+``tune`` and ``model`` start unarmed. Their figures against runs armed from
+the foot of the ramp and read after the release (3 ns guard) are listed in
+the following table, as unarmed minus armed, with a tenth of each row's
+margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Tolerance (tt, ss_cold, ss_hot, ff_hot)
+   * - tuning_low (MHz)
+     - -0.07
+     - -0.10
+     - -0.40
+     - +0.05
+     - 3.1, 4.5, 5.7, 1.7
+   * - tuning_high (MHz)
+     - -0.17
+     - -0.50
+     - -0.92
+     - +0.06
+     - 3.8, 2.8, 1.24, 4.3
+   * - kvco (MHz/V)
+     - -0.53
+     - -1.36
+     - -0.70
+     - +0.05
+     - 10.6, 9.7, 10.8, 10.5
+   * - phase_noise (dB)
+     - +0.004
+     - -0.007
+     - -0.044
+     - +0.009
+     - 0.27, 0.41, 0.29, no row
+   * - model_agreement (%)
+     - +0.0060
+     - +0.0233
+     - +0.0252
+     - -0.0000
+     - 0.046, 0.040, 0.037, 0.048
+   * - bias_phase_noise (dB)
+     - +0.12
+     - +0.42
+     - +0.42
+     -
+     - 0.37, 0.69, 0.73, no row
+
+The growing swing lifts the filtered tail gate by 2.6 mV at tt and 8.4 mV
+at ss_hot in the unarmed runs, which sets these differences. Against the
+previous benches the rows moved by at most 0.89 MHz (tuning_high at ss_hot),
+1.15 MHz/V (kvco at ss_cold), 0.055 dB (phase_noise at ss_hot), 0.025 %
+(model_agreement at ss_hot) and 0.40 dB (bias_phase_noise at ss_hot), each
+within a tenth of its margin. The band codes chosen by ``tune`` are
+unchanged.

@@ -168,6 +168,21 @@ def settling_time(time, signal, start, freq_tol=1e-3, amp_share=0.9, final_cycle
 
 
 # -----------------------------------------------------------------------------
+# Trace checks
+# -----------------------------------------------------------------------------
+
+def checked_trace(time, signal, what="trace"):
+    """Time axis and signal as float arrays, failing on a short, unequal or garbled trace."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 16:
+        raise MeasureError(f"{what} too short or unequal to its time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) < 0):
+        raise MeasureError(f"garbled {what}")
+    return time, signal
+
+
+# -----------------------------------------------------------------------------
 # Bias one-shot
 # -----------------------------------------------------------------------------
 
@@ -177,12 +192,7 @@ def release_time(time, bypass, start, supply):
     The bypass must be high at start or rise after it, and must fall before
     the trace ends, or the run holds no release to measure from.
     """
-    time = np.asarray(time, dtype=float)
-    bypass = np.asarray(bypass, dtype=float)
-    if time.size != bypass.size or time.size < 16:
-        raise MeasureError("bypass trace too short or unequal to its time axis")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bypass))) or np.any(np.diff(time) < 0):
-        raise MeasureError("garbled bypass trace")
+    time, bypass = checked_trace(time, bypass, "bypass trace")
     if not supply > 0.0:
         raise MeasureError("supply must be positive")
     keep = time >= start
@@ -214,12 +224,7 @@ def check_after_release(release, opening, guard=0.0):
 
 def cycle_average(time, signal, period, start, stop=None, points=32):
     """Running mean of signal over one period, on a grid from start + period to stop."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size != signal.size or time.size < 16:
-        raise MeasureError("trace too short or unequal to its time axis")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) < 0):
-        raise MeasureError("garbled trace")
+    time, signal = checked_trace(time, signal)
     if not period > 0.0:
         raise MeasureError("period must be positive")
     stop = time[-1] if stop is None else stop
@@ -254,12 +259,7 @@ def worst(values, pick):
 
 def check_unarmed(time, bypass, supply):
     """Fail if the vbn_core bypass reaches half supply anywhere in a run that must start unarmed."""
-    time = np.asarray(time, dtype=float)
-    bypass = np.asarray(bypass, dtype=float)
-    if time.size != bypass.size or time.size < 16:
-        raise MeasureError("bypass trace too short or unequal to its time axis")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bypass))) or np.any(np.diff(time) < 0):
-        raise MeasureError("garbled bypass trace")
+    time, bypass = checked_trace(time, bypass, "bypass trace")
     if not supply > 0.0:
         raise MeasureError("supply must be positive")
     high = np.nonzero(bypass >= 0.5 * supply)[0]

@@ -59,7 +59,8 @@ run signoff/whelm.toml`, as `.ci/run` runs it, with whelm_quad extracted from
 its layout in the same run and every other block simulated as its schematic
 with junction areas and estimated wire loads. The quad figure is mean minus
 three sigma of 30 fixed-seed mismatch samples of the whole macro. Tuning is
-given at the band code that the tune bench chose. The phase noise and the
+given at the band code that the tune bench chose, and the LO frequency comes
+from the model bench's transistor run at a 4 ps step. The phase noise and the
 model's error come from the model, whose inputs are block simulations and a
 transistor run of the macro at the same corner. The run ended SIGNOFF PASS,
 with every row of `signoff/pending` cleared and both planted circuit faults
@@ -67,29 +68,29 @@ caught.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| LO frequency at code 3, Vtune 1.0 V (GHz) | | 1.8949 | 1.8852 | 1.8609 | 1.9051 |
-| I/Q phase, macro (deg) | 87 to 93 at tt | 89.47 | 89.67 | 90.17 | 90.05 |
-| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.812 | 0.857 | 0.883 | 0.674 |
-| Tank amplitude (V peak diff.) | | 1.187 | 1.155 | 1.123 | 1.191 |
-| Supply current (mA) | <= 40 at tt | 22.67 | 21.09 | 21.50 | 23.74 |
-| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.811 | 0.847 | 0.878 | 0.672 |
+| LO frequency at code 3, Vtune 1.0 V (GHz) | | 1.8947 | 1.8845 | 1.8601 | 1.9051 |
+| I/Q phase, macro (deg) | 87 to 93 at tt | 89.48 | 89.65 | 90.16 | 90.06 |
+| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.813 | 0.857 | 0.883 | 0.675 |
+| Tank amplitude (V peak diff.) | | 1.187 | 1.154 | 1.122 | 1.190 |
+| Supply current (mA) | <= 40 at tt | 22.69 | 21.11 | 21.50 | 23.77 |
+| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.810 | 0.853 | 0.879 | 0.672 |
 | Band code used for tuning | | 3 | 2 | 2 | 4 |
-| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.839 | 1.826 | 1.814 | 1.853 |
-| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.958 | 1.948 | 1.932 | 1.963 |
-| Largest KVCO (MHz/V) | <= 250 | 143.9 | 152.7 | 142.1 | 144.9 |
-| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.43 | 38.95 | 33.42 | 30.44 |
-| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 102.1 | 132.6 | 111.6 | 86.0 |
-| Supply overshoot at wake-up (%) | <= 10 | 1.01 | 0.74 | 0.93 | 1.44 |
+| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.839 | 1.825 | 1.813 | 1.853 |
+| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.958 | 1.948 | 1.931 | 1.963 |
+| Largest KVCO (MHz/V) | <= 250 | 143.3 | 151.6 | 141.6 | 144.8 |
+| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.46 | 38.93 | 33.16 | 32.06 |
+| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 102.1 | 132.5 | 112.2 | 86.1 |
+| Supply overshoot at wake-up (%) | <= 10 | 0.80 | 0.57 | 0.75 | 1.20 |
 | Power-down current (uA) | <= 5 at ff_hot | | | | 0.240 |
-| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -120.66 | -122.06 | -120.90 | -119.89 |
-| Model mid-tune frequency error (%) | <= 0.5 | 0.042 | 0.102 | 0.132 | 0.025 |
-| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -129.7 | -132.9 | -133.3 | -128.5 |
+| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -120.67 | -122.08 | -120.95 | -119.89 |
+| Model mid-tune frequency error (%) | <= 0.5 | 0.048 | 0.125 | 0.158 | 0.024 |
+| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -129.6 | -132.5 | -132.9 | -128.5 |
 | Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.11 | |
 
 At ss_hot and ff_hot the image-rejection statistic is set by the spread of
 very good samples. The nominal phase there lies within 0.05 degree of 90, so
-each sample's image rejection in dB is large and widely spread (42 to 86 dB
-at ff_hot, sigma 8.8 dB), and mean minus three sigma falls to 30.4 dB while
+each sample's image rejection in dB is large and widely spread (42 to 81 dB
+at ff_hot, sigma 8.2 dB), and mean minus three sigma falls to 32.1 dB while
 the worst of the 30 samples gives 41.9 dB. The stretch row (36 dB) is
 missed at those two corners for the same reason.
 
@@ -149,28 +150,39 @@ sequence), and settling time.
 
 ## 4. Run time
 
-Every bench runs one ngspice thread. The core-seconds of each bench were
-taken from `/usr/bin/time` around `signoff sim signoff/whelm.toml BENCH
---corner tt --samples 0 -j 1` (pd at ff_hot, filter from
-`signoff/whelm_quad.toml`), with eight such runs side by side, and are listed
-in the following table. The model bench's figure is the time from its header
-to its `model.json` in each corner's run folder, from `signoff sim ... model`
-runs with three to six ngspice runs side by side.
+Every bench runs one ngspice thread, and every Python script one BLAS thread.
+The whole of `.ci/run` was timed with `/usr/bin/time` (user plus system) in a
+clean clone with an empty HOME, on one host (AMD EPYC, CPU family 25 model 1,
+8 cores under KVM), before and after the sign-off was shortened. The figures
+are listed in the following table.
 
-| Bench | Core-seconds | Runs per sign-off |
+| Run | Core-seconds | Wall time on 8 cores |
 |---|---|---|
-| macro | 61.2 | 4 corners, and once more for the planted fault |
-| startup | 155.0 | 4 corners |
-| tune | 90.0 (one band code) | 4 corners, one to three codes each |
-| quad | 41.9 (one sample) | 30 samples at 4 corners |
-| wake | 346.2 | 4 corners |
-| pd | 104.3 | ff_hot |
-| model | 118 to 140 (block simulations and model included) | 4 corners, and at tt, ss_cold and ss_hot once more for its planted fault |
-| loop_gain | 3.1 | ss_hot |
-| start_noise | 1.2 | 4 corners, no row uses it |
-| filter | 19.9 (extraction included) | tt, ss_cold, ff_hot |
+| `.ci/run` before | 7,929 | 20 min 25 s |
+| `.ci/run` now | 3,118 (39.3 %) | 8 min 34 s |
 
-The quad bench dominates, at about 5,000 of some 9,500 core-seconds. The
-whole of `.ci/run` took 23 minutes 58 seconds of wall time on 8 cores
-(clean clone, empty HOME), against a budget of 25 minutes. The benches without a row are run by hand with `make bench
-BENCH=NAME`.
+The time of each bench is the sum of its runs' times in the same CI runs,
+each run on one core with up to eight side by side, and is listed in the
+following table.
+
+| Bench | Before (s) | Now (s) | Runs per sign-off |
+|---|---|---|---|
+| quad | 4,473 | 1,688 | 30 samples at 4 corners |
+| wake | 1,231 | 361 | 4 corners |
+| startup | 563 | 329 | 4 corners |
+| tune | 495 | 275 | 4 corners, one to three codes each |
+| model | 706 | 245 | 4 corners, and at tt, ss_cold and ss_hot once more for its planted fault |
+| macro | 266 | 114 | 4 corners, and once more at tt for its planted fault |
+| pd | 89 | 2 | ff_hot |
+| loop_gain | 1 | 1 | ss_hot |
+| filter | 45 | 40 | tt, ss_cold, ff_hot, drawn block |
+
+The quad bench is now about half of the sign-off, at some 14 s a sample
+(about 50 ns of transient at a 4 ps step). The budget is at most 45 % of the
+figure before, on the same host. A slower host of this kind took 21,883
+core-seconds for the version before, 2.8 times this host's, so the present
+sign-off needs about 8,600 core-seconds there, some 72 minutes on two cores
+against CI's 120. `start_noise`
+holds no row and is run by hand with `make bench BENCH=start_noise`, and
+the crossings and the armed quad comparison (`checks/quad_armed.toml`) run
+outside CI.
