@@ -48,14 +48,15 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * 108 to 150 ns from the foot of the ramp. Unarmed, the growing swing lifts the
 * filtered tail gate by up to 8 mV (ss_hot) and moves the I/Q phase by
 * 0.02 degree. After the release this start and one from the foot agree within
-* 0.001 degree.
+* 0.0022 degree a sample at every corner.
 .ic v(xdut.xbias.ramp) = 0.73
 
 * ============================================================================
 * Run
 * ============================================================================
 * One transient holds the search at each band code. It pauses every
-* nanosecond and moves Vtset by alter, so the sample starts and grows once.
+* nanosecond while it searches and moves Vtset by alter, so the sample
+* starts and grows once.
 * A new band code starts a new transient from its own operating point,
 * because a bank node that turns off settles through its holder for tens of
 * nanoseconds.
