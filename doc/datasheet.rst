@@ -648,8 +648,12 @@ gap leaves open.
        at most -119.32 dBc/Hz and the model's error at most 0.183 % there.
        The loop gain at ff_hot_low_vdd is 3.05, held by no row.
    * - One-shot pulse under mismatch
-     - Not run. The 121.6 to 174.7 ns pulse comes from a trial deck of bias,
-       core and reference sink at the nominal sample only.
+     - Not run from en. The 121.6 to 174.7 ns pulse after en comes from a
+       trial deck of bias, core and reference sink at the nominal sample
+       only. Armed at the operating point, the 30 samples of the armed quad
+       comparison (``checks/quad_armed.toml``, ``signoff sim``, extracted)
+       gave 103.1 to 157.7 ns over the four corners, against 108.2 to
+       149.7 ns at the nominal sample.
    * - Start-up noise seed
      - The 4.4 uA rms seed current of every oscillator bench was sized from
        ``start_noise`` at tt in the first release. For the present core the
