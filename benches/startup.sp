@@ -54,9 +54,6 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 .csparam stretch  = 14n
 
 .control
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail)
-save v(xdut.xbias.bypass) v(vdd)
-
 set names = ( c0_v02 c0_v16 c7_v02 c7_v16 )
 set codes = ( 0      0      7      7 )
 set tunes = ( 0.2    1.6    0.2    1.6 )
@@ -65,6 +62,26 @@ foreach run 1 2 3 4
   alterparam code = $codes[$run]
   alterparam vtune = $tunes[$run]
   reset
+
+  * Saves go after the reset, which drops them, and before the first
+  * stop, since delete all drops them too.
+  * device nodes, typed out by python3 -m whelm.stress --save DECK
+  save v(b0) v(b1) v(b2) v(en) v(iref)
+  save v(lo_in) v(lo_ip) v(lo_qn) v(lo_qp) v(vdd)
+  save v(vtune) v(xdut.i1_n) v(xdut.i1_p) v(xdut.i2_n) v(xdut.i2_p)
+  save v(xdut.i_n) v(xdut.i_p) v(xdut.q1_n) v(xdut.q1_p) v(xdut.q2_n)
+  save v(xdut.q2_p) v(xdut.q_n) v(xdut.q_p) v(xdut.tank_n) v(xdut.tank_p)
+  save v(xdut.vbn_cml) v(xdut.vbn_core) v(xdut.vbn_sf) v(xdut.vcm) v(xdut.xbias.bridge)
+  save v(xdut.xbias.bridge_mid) v(xdut.xbias.bypass) v(xdut.xbias.bypass_n) v(xdut.xbias.cascode) v(xdut.xbias.cascode_top)
+  save v(xdut.xbias.cml_mid) v(xdut.xbias.core_kick) v(xdut.xbias.core_ksrc) v(xdut.xbias.core_mirror) v(xdut.xbias.core_ref_mid)
+  save v(xdut.xbias.core_sense) v(xdut.xbias.delay) v(xdut.xbias.det) v(xdut.xbias.det_n) v(xdut.xbias.diode_src)
+  save v(xdut.xbias.divider) v(xdut.xbias.en_buf) v(xdut.xbias.en_n) v(xdut.xbias.kick) v(xdut.xbias.kick_src)
+  save v(xdut.xbias.mirror) v(xdut.xbias.nor_mid) v(xdut.xbias.ramp) v(xdut.xbias.ref_mid) v(xdut.xbias.sense)
+  save v(xdut.xbias.sf_mid) v(xdut.xbias.vbn_diode) v(xdut.xcml_i1.tail) v(xdut.xcml_i2.tail) v(xdut.xcml_i3.tail)
+  save v(xdut.xcml_q1.tail) v(xdut.xcml_q2.tail) v(xdut.xcml_q3.tail) v(xdut.xcore.source) v(xdut.xcore.tail)
+  save v(xdut.xquad.drive_n) v(xdut.xquad.drive_p) v(xdut.xquad.gate_n) v(xdut.xquad.gate_p) v(xdut.xtank.bank0_n)
+  save v(xdut.xtank.bank0_p) v(xdut.xtank.bank1_n) v(xdut.xtank.bank1_p) v(xdut.xtank.bank2_n) v(xdut.xtank.bank2_p)
+  * end of device nodes
 
   * one-shot fires and releases
   stop when v(xdut.xbias.bypass) > $&half_vdd
@@ -79,8 +96,9 @@ foreach run 1 2 3 4
   stop when time > $&run_end
   resume
   delete all
+  unlet run_end
 
-  write startup_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail) v(xdut.xbias.bypass) v(vdd)
+  write startup_{$names[$run]}.raw
 end
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from whelm import measure, post, waveform
+from whelm import measure, post, stress, waveform
 
 F_CASE = 1.895e9
 
@@ -212,7 +212,8 @@ def wake_folder(simulate, tmp_path):
 def test_wake_bench_figures(simulate, tmp_path, capsys):
     folder = wake_folder(simulate, tmp_path)
     assert post.main(["post", "wake", str(folder)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("* "))
     figure = {name: float(value) for name, value in printed.items()}
 
     # by hand: 90 % of the envelope at tau ln 10 after each enable edge
@@ -303,7 +304,8 @@ def test_release_needs_a_steady_supply():
 # -----------------------------------------------------------------------------
 
 def printed_figures(capsys):
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("* "))
     return {name: float(value) for name, value in printed.items()}
 
 
@@ -346,7 +348,10 @@ def startup_folder(simulate, tmp_path):
     return folder
 
 
-def test_startup_bench_measures_after_each_release(simulate, tmp_path, capsys):
+def test_startup_bench_measures_after_each_release(simulate, tmp_path, capsys, monkeypatch):
+    # the case holds only the pair's nodes, so the device table is cut to one pair device
+    pair = stress.Device("xdut.xcore.xmpair_p", "n", "xdut.tank_p", "xdut.tank_n", "xdut.xcore.tail", "0", "pair")
+    monkeypatch.setattr(post, "stress_devices", lambda: [pair])
     folder = startup_folder(simulate, tmp_path)
     assert post.main(["post", "startup", str(folder)]) == 0
     figure = printed_figures(capsys)

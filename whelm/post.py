@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from whelm import measure, waveform
+from whelm import stress as rating
 
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
@@ -41,6 +42,11 @@ def emit(name, value):
     if not math.isfinite(value):
         raise measure.MeasureError(f"{name} is not finite")
     FIGURES.append((name, value))
+
+
+def emit_line(text):
+    """A comment line among the figures, which the sign-off does not read as one."""
+    FIGURES.append((None, "* " + text))
 
 
 def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES, points=64):
@@ -155,9 +161,13 @@ STARTUP_WINDOW = 12.5e-9
 
 def startup(folder):
     amplitudes, releases, openings, settled, wake = {}, {}, {}, {}, {}
+    devices = stress_devices()
+    device_settled, device_wake = {}, {}
     for raw in sorted(folder.glob("startup_*.raw")):
-        time, traces = waveform.read(raw, LO_NODES + STRESS_NODES + RELEASE_NODES)
+        time, traces = waveform.read(raw, STARTUP_TRACES + rating.traces_needed(devices))
         releases[raw.stem], start = tail_window(time, traces, STARTUP_WINDOW)
+        run = raw.stem.removeprefix("startup_")
+        device_settled[run], device_wake[run] = run_stress(devices, time, traces, releases[raw.stem], start)
         openings[raw.stem] = start
         i_diff = traces["v(lo_ip)"] - traces["v(lo_in)"]
         freq = measure.frequency(time, i_diff, start)
@@ -178,6 +188,7 @@ def startup(folder):
     _, lowest = measure.worst(amplitudes, "min")
     emit("min_amp_v", lowest)
     emit_peaks(settled, wake)
+    emit_stress(device_settled, device_wake)
 
 
 WAKE_NODES = LO_NODES + STRESS_NODES + RELEASE_NODES + ["v(en)", "i(vdd)"]
@@ -264,6 +275,66 @@ def wake(folder):
     emit_peaks(settled_peaks, wake_peaks)
 
 
+# -----------------------------------------------------------------------------
+# Device stress in the start-up bench
+# -----------------------------------------------------------------------------
+
+STARTUP_TRACES = LO_NODES + STRESS_NODES + RELEASE_NODES + ["v(en)"]
+STRESS_KEYS = ("stress", "forward") + rating.QUANTITIES
+
+
+def stress_devices():
+    try:
+        return rating.macro_devices()
+    except rating.StressError as error:
+        raise measure.MeasureError(f"device table: {error}") from None
+
+
+def run_stress(devices, time, traces, released, opening):
+    """Worst stress of one run in its settled window and in its wake-up, from en rising to the release."""
+    enable = last_rising_edge(time, traces["v(en)"])
+    if not enable < released:
+        raise measure.MeasureError("the bypass releases before en rises")
+    try:
+        return (rating.window_peaks(devices, time, traces, opening, time[-1]),
+                rating.window_peaks(devices, time, traces, enable, released))
+    except rating.StressError as error:
+        raise measure.MeasureError(f"stress: {error}") from None
+
+
+def emit_window(window, runs):
+    for run, peaks in runs.items():
+        emit(f"startup_{run}_stress_{window}_v", peaks["stress"].value)
+        emit(f"startup_{run}_forward_{window}_v", peaks["forward"].value)
+        for key in STRESS_KEYS:
+            emit_line(f"{run} {window} {key}: {rating.describe(peaks[key])}")
+
+    worst = rating.combine(runs)
+    for key in STRESS_KEYS:
+        peak, run = worst[key]
+        emit(f"{key}_{window}_v", peak.value)
+        emit_line(f"worst {window} {key}: {rating.describe(peak)} in {run}")
+    for key in sorted(worst):
+        if key.startswith(("stress_", "forward_")):
+            peak, run = worst[key]
+            emit(f"{key.split('_', 1)[0]}_{window}_{key.split('_', 1)[1]}_v", peak.value)
+    return worst
+
+
+def emit_stress(settled, wake):
+    emit_line(f"channel counted as formed at {rating.CHANNEL_ON_V} V of VGS or VGD (VSG or VDG for a PMOS), "
+              f"and VGB read only while it is not")
+    settled_worst = emit_window("settled", settled)
+    wake_worst = emit_window("wake", wake)
+    excess = {}
+    for key in ("stress", "forward"):
+        excess[key] = wake_worst[key][0].value - settled_worst[key][0].value
+        emit(f"{key}_wake_excess_v", excess[key])
+        emit_line(f"wake-up {key} peak {excess[key]:+.4f} V over the settled peak "
+                  f"(at most {rating.WAKE_EXCESS_V} V)")
+    emit("wake_excess_v", max(excess.values()))
+
+
 BENCHES = {"macro": macro, "startup": startup, "wake": wake}
 
 
@@ -279,7 +350,7 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in FIGURES:
-        print(f"{name} = {value:.6g}")
+        print(value if name is None else f"{name} = {value:.6g}")
     return 0
 
 

@@ -20,9 +20,13 @@ def read(path, names):
     if not path.is_file():
         raise WaveformError(f"{path}: no such raw file")
 
+    # The header is read first and the traces then in one pass, because a lazy
+    # read goes through the whole file again for every trace.
     try:
         raw = RawRead(str(path), traces_to_read=None, dialect="ngspice", verbose=False)
         available = {name.lower(): name for name in raw.get_trace_names()}
+        wanted = [available[name.lower()] for name in names if name.lower() in available]
+        raw = RawRead(str(path), traces_to_read=wanted, dialect="ngspice", verbose=False)
         time = np.asarray(raw.get_trace("time").get_wave(), dtype=float)
     except WaveformError:
         raise

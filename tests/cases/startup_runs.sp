@@ -16,11 +16,13 @@ Bin lo_in 0 V = 1.4 - (1 + (time < t_rel)) * amp / 2 * sin(2 * pi * f_lo * time)
 Bqp lo_qp 0 V = 1.4 + (1 + (time < t_rel)) * (amp + 0.02) / 2 * sin(2 * pi * f_lo * time - pi / 2)
 Bqn lo_qn 0 V = 1.4 - (1 + (time < t_rel)) * (amp + 0.02) / 2 * sin(2 * pi * f_lo * time - pi / 2)
 
-* tank at 0.55 V peak a side, tail 1.1 V, vtune 1.0 V
-Btp   xdut.tank_p 0 V = 1.8 + 0.55 * sin(2 * pi * f_lo * time)
-Btn   xdut.tank_n 0 V = 1.8 - 0.55 * sin(2 * pi * f_lo * time)
+* tank at 0.55 V peak a side after the release and 0.65 V before, tail 1.1 V,
+* vtune 1.0 V, en rising at 0.55 ns
+Btp   xdut.tank_p 0 V = 1.8 + (0.55 + 0.1 * (time < t_rel)) * sin(2 * pi * f_lo * time)
+Btn   xdut.tank_n 0 V = 1.8 - (0.55 + 0.1 * (time < t_rel)) * sin(2 * pi * f_lo * time)
 Vtail xdut.xcore.tail 0 1.1
 Vtune vtune 0 1.0
+Ven   en 0 pwl(0 0 0.5n 0 0.6n 1.8)
 
 .control
 set num_threads=1
@@ -34,7 +36,7 @@ foreach run 1 2 3 4
   alterparam t_rel = $releases[$run]
   reset
   tran 2p 60n
-  write startup_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail) v(xdut.xbias.bypass) v(vdd)
+  write startup_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xcore.tail) v(xdut.xbias.bypass) v(vdd) v(en)
 end
 * the test fixture looks for case.raw
 write case.raw v(lo_ip)
