@@ -63,8 +63,8 @@ foreach run 1 2 3 4
   alterparam vtune = $tunes[$run]
   reset
 
-  * Saves go after the reset, which drops them, and before the first
-  * stop, since delete all drops them too.
+  * The saves are given again in every run, after the reset, because reset
+  * and delete all both drop them and ngspice then keeps every node.
   * device nodes, typed out by python3 -m whelm.stress --save DECK
   save v(b0) v(b1) v(b2) v(en) v(iref)
   save v(lo_in) v(lo_ip) v(lo_qn) v(lo_qp) v(vdd)

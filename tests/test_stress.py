@@ -77,6 +77,15 @@ def test_macro_table_holds_the_core_and_tank_as_drawn():
     assert all(one.group != "mixer" and not one.name.startswith("xmix") for one in table.values())
 
 
+def test_groups_by_cell_and_instance():
+    assert stress.group_of("whelm_tank", "xmb2_n") == "bank_switch"
+    assert stress.group_of("whelm_tank", "xmh0_p") == "holder"
+    assert stress.group_of("whelm_tank", "xmbias") == "tank"
+    assert stress.group_of("whelm_core", "xmpair_p") == "pair"
+    assert stress.group_of("whelm_bias", "xmpair_p") == "bias"
+    assert stress.group_of("whelm_vref", "xmdiv") == "vref"
+
+
 def test_startup_deck_saves_exactly_the_table_nodes():
     deck = (ROOT / "benches" / "startup.sp").read_text()
     wanted = set(stress.traces_needed(stress.macro_devices())) | set(post.STARTUP_TRACES)

@@ -39,18 +39,18 @@ RATED = {
 KIT_PREFIX = "sky130_fd_pr__"
 GROUND = "0"
 
-# (cell, instance prefix, group), first match wins; any other device takes its
-# cell's name without the whelm_ prefix
+# (cell, instance name pattern, group), first match wins; any other device
+# takes its cell's name without the whelm_ prefix
 GROUPS = [
-    ("whelm_core", "xmpair",   "pair"),
-    ("whelm_core", "xmtail",   "tail"),
-    ("whelm_tank", "xmvar",    "varactor"),
-    ("whelm_tank", "xmb",      "bank_switch"),
-    ("whelm_tank", "xmh",      "holder"),
-    ("whelm_quad", "xmfollow", "follower"),
-    ("whelm_quad", "xmsink",   "follower_sink"),
-    ("whelm_bias", "",         "bias"),
-    ("whelm_cml",  "",         "cml"),
+    ("whelm_core", r"xmpair",   "pair"),
+    ("whelm_core", r"xmtail",   "tail"),
+    ("whelm_tank", r"xmvar",    "varactor"),
+    ("whelm_tank", r"xmb\d",    "bank_switch"),
+    ("whelm_tank", r"xmh\d",    "holder"),
+    ("whelm_quad", r"xmfollow", "follower"),
+    ("whelm_quad", r"xmsink",   "follower_sink"),
+    ("whelm_bias", r"",         "bias"),
+    ("whelm_cml",  r"",         "cml"),
 ]
 
 QUANTITIES = ("vgs", "vgd", "vds", "vgb_off")
@@ -140,8 +140,8 @@ def instance_call(tokens, origin):
 
 
 def group_of(cell, instance):
-    for group_cell, prefix, group in GROUPS:
-        if cell == group_cell and instance.startswith(prefix):
+    for group_cell, pattern, group in GROUPS:
+        if cell == group_cell and re.match(pattern, instance):
             return group
     return cell.removeprefix("whelm_")
 
