@@ -94,6 +94,18 @@ def test_startup_deck_saves_exactly_the_table_nodes():
     assert set(saved) == wanted
 
 
+def test_startup_deck_save_block_is_as_typed_out(tmp_path):
+    deck = tmp_path / "startup.sp"
+    deck.write_text((ROOT / "benches" / "startup.sp").read_text())
+    stress.rewrite_save(deck, post.STARTUP_TRACES)
+    assert deck.read_text() == (ROOT / "benches" / "startup.sp").read_text()
+
+
+def test_deck_without_a_save_block_fails():
+    with pytest.raises(stress.StressError, match="no single device save block"):
+        stress.saved_traces(TABLE_DECK.read_text())
+
+
 @pytest.mark.parametrize("file_name, old, new, reason", [
     ("stress_stage.spice", ".ends", "", "has no .ends"),
     ("stress_top.spice", "vin mid bias vdd vss  stress_stage", "vin mid bias vdd  stress_stage", "nodes for the 5 ports"),
