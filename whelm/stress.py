@@ -20,13 +20,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # Rating
 # -----------------------------------------------------------------------------
 
-LIMIT_V = 2.05           # |VGS|, |VGD|, |VDS| and |VGB| with no channel
-FORWARD_LIMIT_V = 0.3    # junction forward bias
 WAKE_EXCESS_V = 0.1      # wake-up peak above the settled peak
 
-# The channel counts as formed once either end of it is 0.4 V past the gate.
-# This lies below the threshold of both 1.8 V devices at every locked corner,
-# so an instant near threshold is judged on its gate-to-body voltage.
+# The channel counts as formed once the gate is 0.4 V past either end of it.
+# The kit's nfet_01v8 reaches 100 nA W/L only at 0.52 to 0.72 V over the
+# corners, so an instant just below threshold is read as formed and left out
+# of VGB. The varactor's VGB at Vtune 1.6 V moves with this value one for one.
 CHANNEL_ON_V = 0.4
 
 RATED = {
