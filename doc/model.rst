@@ -45,9 +45,17 @@ The inputs are listed in the following table.
    * - top-cell wiring on the tank
      - ``cells/whelm.spice``
      - capacitors read from the netlist
+   * - impulse sensitivity of the tank, differential and common-mode
+     - ``model_isf.sp``
+     - three transients of the whole macro, one without and two with
+       impulses
+   * - noise of every device into each tank node over the cycle
+     - ``model_frozen_noise.sp``
+     - ``.noise`` at 1.895 GHz and 1 MHz with the tank frozen at 16 points
+       of the cycle
    * - gamma of a pair device, noise of the core at its balanced point
      - ``model_pair_noise.sp``
-     - ``.noise`` at 1.895 GHz
+     - ``.noise`` at 1.895 GHz, for the closed-form comparison only
    * - tail-current noise
      - ``model_tail_noise.sp``
      - ``.noise`` from 10 kHz to 10 MHz and at 2f0, with whelm_bias and its
@@ -99,43 +107,263 @@ mixer-switch gates.
 4. Phase noise
 ==============
 
-The estimate is a Leeson sum at 1 MHz offset of four terms. With R and V0
-the differential tank resistance and amplitude and Q the loaded Q of the
-tank, each thermal term is L = 10 log[(4FkTR/V0^2)(f0/(2Q fm))^2]. The noise
-factors follow Rael and Abidi, "Physical processes of phase noise in
-differential LC oscillators" (CICC 2000), written with R_side = R/2:
+The estimate follows Hajimiri and Lee, "A general theory of phase noise in
+electrical oscillators" (IEEE Journal of Solid-State Circuits, 1998), section
+IV. Every noise source k of the core and tank is weighted at each point x of
+the cycle by the impulse sensitivity function (ISF) Gamma of the node that it
+drives, and the sum is
 
-* tank and pair, F = 1 + 4 gamma I R_side / (pi V0). The pair adds noise only
-  while both devices conduct, near each zero crossing, where its
-  differential transconductance averages I/(pi V0) over the cycle. gamma is
-  S_id/(4kT gm) of one pair device with every terminal held, from
-  ``.noise`` and the operating point. The raw ratio of the core's noise at
-  its balanced point to the tank's own, (S_core + 4kT/R)/(4kT/R), is printed
-  beside it and overstates the pair, which is balanced only briefly.
-* tail at 2f0, F_tail = (4/9) gamma gm_tail R_side, with gamma gm_tail taken
-  as the tail's current noise at 2f0 over 4kT. That noise is read where it
-  enters the pair, after the tail capacitor has shunted part of it, from the
-  same ``.noise`` deck as the low-frequency term.
+    L(fm) = 10 log[ sum_k mean_x( Gamma(x)^2 S_k(x) ) / (2 q_max^2 (2 pi fm)^2) ]
+
+with q_max = C_diff V_diff. V_diff is the peak differential fundamental of
+the macro run, and C_diff is half of the per-side capacitance that resonates
+with the coil at the run's frequency. A charge q into tank_p and out of tank_n
+moves the differential voltage by q/C_diff, and the ISF is defined with that
+charge. The figure is a ``.noise``-based estimate, because ngspice has no
+periodic noise analysis.
+
+4.1 Impulse sensitivity
+-----------------------
+
+``model_isf.sp`` runs the whole macro at the tuning point three times from
+the same start, a fixed 50 fC kick across the tank: once without impulses,
+once with differential impulses (charge into tank_p and out of tank_n) and
+once with common-mode impulses (the same charge into both nodes). Each run
+carries 16 impulses of 1 % of q_max, 10 ps trapezoids placed 4 1/16 cycles
+apart from 5 ns on, so they fall at 16 phases of the settled cycle. The
+phase of a perturbed run against the reference is read over the last cycle
+before the next impulse, and the rise since the previous reading, divided by
+0.01, is Gamma at the impulse's phase. The phase x is that of tank_p's
+fundamental (v_p = V cos x), so a linear tank gives Gamma_dm = -sin x. With
+the differential and common-mode ISFs h_dm and h_cm, a charge q_p into tank_p
+and q_n into tank_n shifts the phase by (h_dm (q_p - q_n)/2 + h_cm (q_p +
+q_n)/2)/q_max.
+
+The runs use an 8 ps step. Every run has the same steps as the reference up
+to its first impulse, and the bench fails if their phases differ there by
+more than 1 urad. The step slows the oscillation by about 0.06 %, so the 16
+phases fall slightly closer than a sixteenth of a cycle, and every cycle mean
+weights each point by its share of the cycle. At tt, a 4 ps step moved Gamma
+by at most 1.0 % of its peak, and a spacing of 5 1/16 cycles moved Gamma_rms
+by 0.3 % (model_isf.sp at both settings, schematic with the extracted
+whelm_quad).
+
+4.2 Frozen-point noise
+----------------------
+
+``model_frozen_noise.sp`` holds tank_p and tank_n by voltage sources at their
+values in the reference run at each impulse's phase, and holds the tail
+node's DC through 1 H, which is open at f0 and at fm, so that the tail keeps
+its own noise and the impedance that the pair sees. Every other device of the
+macro, the coils included, stays in circuit, so the coils' own 4kT Re(Y)
+enters with the same Gamma. ``.noise`` at 1.895 GHz gives each device's
+density in three outputs: the differential half (i_p - i_n)/2 and the
+common-mode half (i_p + i_n)/2 of the currents into the holding sources, and
+i_p alone. Because i_p is the sum of the two halves, Re S_x = (S_p - S_dm -
+S_cm)/2, and each device contributes the cycle mean of
+
+    h_dm^2 S_dm + h_cm^2 S_cm + 2 h_dm h_cm Re S_x
+
+which equals the node form ((h_dm + h_cm)/2)^2 S for a source into tank_p
+alone. Every band of the device noise (near DC, f0, 2f0 and 3f0) is taken at
+its f0 level, which is the conservative reading. The tail is inside this sum,
+so no separate tail term at 2f0 is added. The bench also prints the sum
+without the cross term (pn_squares_dbc), which reads about 2 dB pessimistic
+because the conducting device's drain current lands on one node.
+
+The devices are grouped into the shares listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Figure
+     - Share
+     - Devices
+   * - pn_pair_dbc
+     - cross-coupled pair
+     - xcore.xmpair_p, xcore.xmpair_n
+   * - pn_tail_dbc
+     - tail devices
+     - xcore.xmtail1 to 4
+   * - pn_bias_dbc
+     - degeneration and bias
+     - xcore.xrsrc1 to 8, whelm_bias, reference sink
+   * - pn_coil_dbc
+     - coil loss
+     - both whelm_coil
+   * - pn_tank_dbc
+     - tank cell loss
+     - varactors and band bank
+   * - pn_quad_dbc
+     - follower load
+     - whelm_quad
+   * - pn_other_dbc
+     - the rest
+     - limiter chains, mixer loads, bench resistors
+
+The noise factor F is printed as a ratio, the whole frozen-point sum over the
+coil and tank-cell shares. The closed form of Rael and Abidi, 1 + 4 gamma I
+R_side/(pi V0) + (4/9) gamma gm_tail R_side (noise_factor_closed), and the
+raw ratio of the core's noise at its balanced point to the tank's own
+(raw_noise_ratio) are printed beside it for comparison and enter no sum.
+
+4.3 Terms added as powers
+-------------------------
+
+The terms that the frozen points cannot see are added as powers:
+
+* pair flicker through the ISF's DC value. ``.noise`` at fm gives the 1/f
+  part of each pair device's current into tank_p, into tank_n and their
+  differential half at every frozen point. The nodes' relative sign follows
+  from |a_p - a_n| = 2 a_dm, the differential half is taken with one sign
+  over the cycle, and the device's weight is the cycle mean of h_dm a_dm +
+  h_cm a_cm. The tail devices are left out, because the pushing term counts
+  them. The term falls as 1/fm^3 along the curve.
 * loop filter, L = (KVCO^2 4kT 1 kOhm)/(2 fm^2), with the transistor KVCO at
   the tuning point.
 * tail current through pushing, L = (K_push i_n)^2/(2 fm^2), with i_n the
   tail-current noise at fm with whelm_bias and the vbn_core low-pass, and
-  K_push the frequency change per ampere of the tail-current step. Its
-  three parts (tail device, filter resistor, bias chain) are printed, and the
-  project's bias_phase_noise row holds the sum.
+  K_push the frequency change per ampere of the tail-current step. Its three
+  parts (tail device, filter resistor, bias chain) are printed, and the
+  project's bias_phase_noise row holds the sum (lf_pn_dbc).
+* varactor gate bias, for AC-coupled varactors whose gates are biased
+  through Rb: the gate sees 4kT Rb/(1 + (2 pi fm Rb (Cc + Cv))^2), about
+  sqrt(4kT/Rb)/(2 pi fm (Cc + Cv)) above the corner, through each side's
+  df/dVgate (half the KVCO), and the two sides add as powers. The present
+  tank cell puts each varactor gate on its tank node, so it has no Rb, the
+  term is left out and the bench prints gate_bias_mohm = 0. A varactor gate
+  on a node of its own stops the bench until its Rb and Cc + Cv are read.
 
-The same terms from 10 kHz to 10 MHz give the curve of the datasheet, with the
-tail-current noise of the ``.noise`` sweep at each offset. The device flicker
-noise of the tank and pair at f0 is inside gamma, but its upconversion near
-the carrier is not modelled.
+The same terms from 10 kHz to 10 MHz give the curve of the datasheet. Its
+terms are the frozen-point sum (cycle), the pair flicker, the loop filter,
+the pushing and, where the cell has one, the gate bias.
+
+4.4 Results
+-----------
+
+The breakdown at 1 MHz at each corner is given in the following table, in
+dBc/Hz (model, from ``signoff sim signoff/whelm.toml model --corner CORNER``
+with the schematic core and tank and the extracted whelm_quad). The
+specification's phase-noise row holds tt, ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - pn_1mhz_dbc (total)
+     - -118.27
+     - -120.55
+     - -119.06
+     - -117.44
+   * - frozen-point sum
+     - -119.16
+     - -121.56
+     - -119.97
+     - -118.22
+   * - pair
+     - -122.75
+     - -125.27
+     - -122.62
+     - -121.71
+   * - tail
+     - -123.88
+     - -126.71
+     - -127.23
+     - -123.08
+   * - degeneration and bias
+     - -137.20
+     - -140.92
+     - -140.66
+     - -135.60
+   * - coil
+     - -126.16
+     - -127.69
+     - -126.09
+     - -125.28
+   * - tank cell
+     - -143.04
+     - -143.87
+     - -140.94
+     - -142.27
+   * - follower load
+     - -147.61
+     - -148.93
+     - -147.21
+     - -146.90
+   * - the rest
+     - -141.54
+     - -143.58
+     - -142.64
+     - -141.75
+   * - pair flicker
+     - -163.18
+     - -164.69
+     - -159.38
+     - -152.07
+   * - loop filter
+     - -127.77
+     - -128.99
+     - -127.40
+     - -128.11
+   * - pushing (lf_pn_dbc)
+     - -129.61
+     - -132.51
+     - -132.90
+     - -128.47
+   * - Gamma_rms, differential
+     - 0.856
+     - 0.807
+     - 0.785
+     - 0.856
+   * - Gamma_rms, common-mode
+     - 0.277
+     - 0.247
+     - 0.234
+     - 0.290
+   * - F over the cycle
+     - 4.92
+     - 4.01
+     - 3.96
+     - 4.98
+   * - F, closed form
+     - 3.57
+     - 3.33
+     - 2.73
+     - 3.72
+   * - raw balanced-point ratio
+     - 9.21
+     - 9.90
+     - 8.61
+     - 8.52
+
+Gamma peaks about 45 degrees from the zero crossings of the tank voltage,
+towards the peaks, so Gamma_rms^2 is about 0.73 at tt against the 0.5 of a
+sinusoid. The pair and the tail together carry more noise than the coil at
+every corner. tt has 0.27 dB of margin to the row. The pair flicker cancels
+between the two zero crossings, where the differential ISF has opposite
+signs, and stays more than 30 dB below the total.
 
 5. Agreement
 ============
 
 The model's mid-tune frequency is held within 0.5 % of the transistor run at
-every corner by the model_agreement row. The tank relations carry pytest
-tests with hand-computed answers (``tests/test_model.py``): the lossy
-resonance, which fails without the (Rs/L)^2 term, the Leeson term, which
-fails for a factor of 2 in power or in Q, the noise factors, the large-signal
-capacitance of a quadratic C-V, image rejection from known errors of either
-sign, and bench output that is missing or garbled.
+every corner by the model_agreement row. The relations carry pytest tests
+with hand-computed answers (``tests/test_model.py``): the lossy resonance,
+which fails without the (Rs/L)^2 term, the Leeson term, which fails for a
+factor of 2 in power or in Q, the noise factors, the large-signal capacitance
+of a quadratic C-V and image rejection from known errors of either sign. The
+phase-noise sum is tested on cases worked by hand: a stationary white source
+with Gamma = -sin x + cos x reads 3.01 dB above Gamma = -sin x, the coil
+alone with Gamma = -sin x gives Leeson's figure with F = 1, a tail alone
+appears once in the total, twice q_max reads 6.02 dB lower, a source into one
+node gives the same total through the node ISF as through the differential,
+common-mode and cross terms, the flicker weight takes the ISF's DC value, and
+the gate-bias term follows Rb and the slope. The ISF readout recovers a known
+Gamma from synthetic runs, the impulses carry their charge, and bench output
+that is missing or garbled fails.

@@ -2,6 +2,8 @@
 # test_model.py  model relations and bench input, known answers and bad input
 # =============================================================================
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -168,6 +170,144 @@ def test_power_sum():
 
 
 # -----------------------------------------------------------------------------
+# Phase noise over the cycle
+# -----------------------------------------------------------------------------
+
+CYCLE = 2 * math.pi * np.arange(32) / 32
+WEIGHTS = np.full(32, 1 / 32)
+
+
+def test_resonant_capacitance_and_charge():
+    # the inverse of the lossy resonance of 3 nH, 6.84 Ohm and 2.27 pF at 1.894174 GHz
+    assert model.resonant_capacitance(3e-9, 6.84, 1.894174e9) == pytest.approx(2.27e-12, rel=1e-5)
+    # q_max = (2.27 pF / 2) x 1.19 V = 1.350650 pC; a single-ended swing would read half
+    assert model.charge_max(2.27e-12, 1.19) == pytest.approx(1.350650e-12, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.charge_max(2.27e-12, 0.0)
+
+
+def test_cycle_weights():
+    assert model.cycle_weights(CYCLE) == pytest.approx(WEIGHTS)
+    # uneven points: 0, 90 and 180 degrees stand for 135, 90 and 135 degrees of the cycle
+    assert model.cycle_weights(np.radians([0.0, 90.0, 180.0])) == pytest.approx([0.375, 0.25, 0.375])
+    for phases in (CYCLE[::-1], np.append(CYCLE, 2 * math.pi), np.radians([0.0, 10.0, 20.0, 30.0])):
+        with pytest.raises(model.ModelError):
+            model.cycle_weights(phases)
+
+
+def test_stationary_source_with_two_isf_shapes():
+    # mean of sin^2 is 1/2, of (cos - sin)^2 is 1: 3.01 dB apart
+    density = 1e-22
+    sine = model.cycle_power(WEIGHTS, -np.sin(CYCLE), 0.0, density, 0.0, 0.0)
+    both = model.cycle_power(WEIGHTS, -np.sin(CYCLE) + np.cos(CYCLE), 0.0, density, 0.0, 0.0)
+    assert sine == pytest.approx(0.5e-22, rel=1e-12)
+    assert model.cycle_dbc(both, 1.35e-12, 1e6) - model.cycle_dbc(sine, 1.35e-12, 1e6) == \
+        pytest.approx(3.0103, abs=1e-4)
+
+
+def test_coil_alone_reproduces_leeson():
+    # Each side's coil loss G = 5.18 mS puts 4kTG into its own node, so the
+    # differential half of the two carries S_dm = 2kTG and the common-mode
+    # half S_cm = 2kTG, with no cross term. With Gamma_dm = -sin x the cycle
+    # mean is kTG. By hand at 27 C with C_diff = 1.135 pF, V = 1.19 V and
+    # R = 2 / G = 386.10 Ohm: Q = w0 R C_diff = 5.21779, and Leeson with F = 1
+    # gives (4kTR / V^2) (f0 / (2 Q fm))^2 = 4.51952e-18 x 32975.5 = 1.49035e-13.
+    kt = model.thermal(27.0) / 4
+    conductance = 5.18e-3
+    sides = [(1.0, kt * 4 * conductance), (-1.0, kt * 4 * conductance)]
+    s_dm = sum(density / 4 for _, density in sides)
+    s_cm = sum(density / 4 for _, density in sides)
+    s_cross = sum(sign * density / 4 for sign, density in sides)
+    power = model.cycle_power(WEIGHTS, -np.sin(CYCLE), 0.0, s_dm, s_cm, s_cross)
+    assert power == pytest.approx(kt * conductance, rel=1e-12)
+    result = model.cycle_dbc(power, model.charge_max(2.27e-12, 1.19), 1.895e9 / 1.895e3)
+    assert result == pytest.approx(10 * math.log10(1.49035e-13), abs=0.01)
+    assert model.leeson_dbc(1.0, 2 / conductance, 1.19, 1.895e9, 5.21779, 1e6, 27.0) == \
+        pytest.approx(result, abs=0.01)
+
+
+def test_twice_the_charge_is_six_db_lower():
+    assert model.cycle_dbc(1e-22, 2.7e-12, 1e6) - model.cycle_dbc(1e-22, 1.35e-12, 1e6) == \
+        pytest.approx(-6.0206, abs=1e-4)
+    # by hand: 1e-22 / (2 x 1.35e-12^2 x (2 pi 1e6)^2) = 1e-22 / 1.438988e-10 = 6.94936e-13
+    assert model.cycle_dbc(1e-22, 1.35e-12, 1e6) == pytest.approx(-121.5806, abs=0.0002)
+    with pytest.raises(model.ModelError):
+        model.cycle_dbc(0.0, 1.35e-12, 1e6)
+
+
+def test_one_node_source_by_node_isf_and_by_halves():
+    isf_dm = -np.sin(CYCLE) + 0.3 * np.cos(2 * CYCLE)
+    isf_cm = -0.4 * np.sin(CYCLE) + 0.4 * np.cos(CYCLE) - 0.1
+    density = 3e-22
+    for node, s_p in (("p", density), ("n", 0.0)):
+        # i_p = i or i_n = i: each half carries a quarter of the density
+        cross = model.node_spectra(density / 4, density / 4, s_p)
+        assert cross == pytest.approx(density / 4 if node == "p" else -density / 4)
+        by_halves = model.cycle_power(WEIGHTS, isf_dm, isf_cm, density / 4, density / 4, cross)
+        by_node = float(np.mean(model.node_isf(isf_dm, isf_cm, node) ** 2 * density))
+        assert by_halves == pytest.approx(by_node, rel=1e-12)
+        # the two squares alone read differently
+        squares = model.cycle_power(WEIGHTS, isf_dm, isf_cm, density / 4, density / 4, 0.0)
+        assert abs(squares / by_node - 1.0) > 0.05
+
+
+def test_flicker_weight_takes_the_dc_of_gamma():
+    isf_dm = -np.sin(CYCLE) + 0.1
+    isf_cm = 0.2 * np.cos(CYCLE) - 0.05
+    current = np.full(32, 2e-12)
+    # a differential current, into tank_p and out of tank_n: 0.1 x 2 pA
+    assert model.flicker_weight(WEIGHTS, isf_dm, isf_cm, current, current, current) == \
+        pytest.approx(0.2e-12, rel=1e-9)
+    # a common-mode current into both nodes: -0.05 x 2 pA
+    assert model.flicker_weight(WEIGHTS, isf_dm, isf_cm, current, current, 0 * current) == \
+        pytest.approx(-0.1e-12, rel=1e-9)
+
+
+def test_gate_bias_hand_computed():
+    # By hand at 27 C: Rb = 8 MOhm with 2.3 pF has 2 pi fm Rb C = 115.611 at 1 MHz,
+    # so the gate sees 4kT Rb / (1 + 115.611^2) = 1.32611e-13 / 13366.9 = 9.92090e-18 V^2/Hz.
+    # Two sides at 50 MHz/V: 2 x 2.5e15 x 9.92090e-18 / 2e12 = 2.48023e-14, -136.055 dBc/Hz.
+    assert model.gate_bias_dbc(50e6, 8e6, 2.3e-12, 1e6, 27.0) == pytest.approx(-136.055, abs=0.002)
+    assert model.gate_bias_dbc(100e6, 8e6, 2.3e-12, 1e6, 27.0) == pytest.approx(-136.055 + 6.021, abs=0.002)
+    # above the corner, twice Rb is 3 dB lower
+    assert model.gate_bias_dbc(50e6, 16e6, 2.3e-12, 1e6, 27.0) == pytest.approx(-136.055 - 3.01, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.gate_bias_dbc(50e6, 0.0, 2.3e-12, 1e6, 27.0)
+
+
+def cycle_inputs(devices):
+    """Inputs of cycle_noise: a known ISF and one frozen listing a device, constant over the cycle."""
+    isf = {"phase": CYCLE, "dm": -np.sin(CYCLE), "cm": 0.5 * np.cos(2 * CYCLE)}
+    totals = {("f0", output): {} for output in ("dm", "cm", "p")}
+    flickers = {("fm", output): {} for output in ("dm", "p", "n")}
+    for device, (s_dm, s_cm, s_p) in devices.items():
+        for output, density in (("dm", s_dm), ("cm", s_cm), ("p", s_p)):
+            totals[("f0", output)][device] = np.full(32, math.sqrt(density))
+    for output in ("dm", "p", "n"):
+        flickers[("fm", output)]["xdut.xcore.xmpair_p"] = np.full(32, 1e-13)
+    return {"isf": isf, "frozen": (totals, flickers)}
+
+
+def test_tail_alone_appears_once():
+    # The tail's current splits equally into both nodes: i_cm = i / 2, so
+    # S_cm = S / 4 = S_p and S_dm = 0. Mean of (0.5 cos 2x)^2 is 1/8, so the
+    # cycle power is S / 32.
+    density = 64e-24
+    cycle = model_bench.cycle_noise(cycle_inputs({"xdut.xcore.xmtail1": (0.0, density / 4, density / 4)}))
+    assert cycle["powers"]["tail"] == pytest.approx(density / 32, rel=1e-9)
+    assert sum(cycle["powers"].values()) == pytest.approx(density / 32, rel=1e-9)
+    # a pair device and a coil go to their own shares
+    cycle = model_bench.cycle_noise(cycle_inputs({
+        "xdut.xcore.xmtail1": (0.0, density / 4, density / 4),
+        "xdut.xcoil_p.rcoil": (density / 4, density / 4, density),
+        "xdut.xcore.xmpair_p": (density, 0.0, density)}))
+    assert cycle["powers"]["coil"] == pytest.approx(density / 4 * 0.5 + density / 4 / 8, rel=1e-9)
+    assert cycle["powers"]["pair"] == pytest.approx(density * 0.5, rel=1e-9)
+    assert cycle["isf_rms"]["dm"] == pytest.approx(math.sqrt(0.5), rel=1e-9)
+    assert cycle["isf_dc"]["cm"] == pytest.approx(0.0, abs=1e-12)
+
+
+# -----------------------------------------------------------------------------
 # Bench input
 # -----------------------------------------------------------------------------
 
@@ -235,6 +375,153 @@ def test_garbled_and_missing_output_fail(tmp_path):
         model_bench.varactor_admittance(tmp_path / "model_varactor.raw")
     with pytest.raises(waveform.WaveformError):
         model_bench.load_admittance(tmp_path / "model_load.raw")
+
+
+def test_pulse_train_carries_its_charge():
+    starts, stop = model_bench.impulse_starts(2e9)
+    # 16 impulses, 4 and 1/16 cycles of 2 GHz apart, the run one spacing past the last
+    assert starts[1] - starts[0] == pytest.approx(4.0625 / 2e9)
+    assert stop == pytest.approx(5e-9 + 16 * 4.0625 / 2e9)
+    pwl = model_bench.pulse_train(starts[:2], 13.5e-15, "dm")
+    assert pwl.startswith("pwl(0 0 ")
+    points = re.findall(r"(\S+)p (0|\{dm \* (\S+)\})", pwl)
+    assert len(points) == 8
+    moments = [float(moment) * 1e-12 for moment, _, _ in points]
+    heights = [float(height) if height else 0.0 for _, _, height in points]
+    # trapezoid area: 13.5 fC each
+    for first in (0, 4):
+        area = sum((moments[k + 1] - moments[k]) * (heights[k] + heights[k + 1]) / 2
+                   for k in range(first, first + 3))
+        assert area == pytest.approx(13.5e-15, rel=1e-4)
+    assert moments[4] - moments[0] == pytest.approx(4.0625 / 2e9, abs=1e-15)
+    lines = model_bench.impulse_lines(2e9, 13.5e-15)
+    assert lines["Icm_p "].startswith("Icm_p   0 xdut.tank_p pwl(")
+    assert lines["Idm "].startswith("Idm     xdut.tank_n xdut.tank_p pwl(")
+
+
+def synthetic_isf(monkeypatch, frequency, shapes, offset=0.4, delay=0.0):
+    """Fake ISF runs whose phase steps by 0.01 Gamma(x) over half a cycle after each impulse."""
+    starts, stop = model_bench.impulse_starts(frequency)
+    time = np.arange(0.0, stop + 1e-12, 2e-12)
+    centres = starts + model_bench.PULSE_EDGE + model_bench.PULSE_TOP / 2
+    phases = 2 * math.pi * frequency * centres + offset
+
+    def run(shape):
+        theta = np.zeros_like(time)
+        for centre, phase in zip(centres, phases):
+            theta += 0.01 * shape(phase) * np.clip((time - centre - delay) * 2 * frequency, 0.0, 1.0)
+        return theta
+
+    traces = {"ref": np.zeros_like(time), "dm": run(shapes[0]), "cm": run(shapes[1])}
+
+    def read(path, names):
+        theta = traces[Path(path).stem.split("_")[-1]]
+        cosine = np.cos(2 * math.pi * frequency * time + offset + theta)
+        values = {"v(xdut.tank_p)": 1.8 + 0.6 * cosine, "v(xdut.tank_n)": 1.8 - 0.6 * cosine,
+                  "v(xdut.xcore.tail)": 1.1 + 0.05 * cosine ** 2, model_bench.BYPASS: 0 * time}
+        return time, {name: values[name] for name in names}
+
+    monkeypatch.setattr(model_bench.waveform, "read", read)
+    return np.mod(phases, 2 * math.pi)
+
+
+def test_isf_of_known_phase_steps(monkeypatch, tmp_path):
+    shapes = (lambda x: -np.sin(x) + 0.3 * np.cos(2 * x), lambda x: 0.2 * np.cos(x) - 0.05)
+    phases = synthetic_isf(monkeypatch, 1.9e9, shapes)
+    isf = model_bench.impulse_sensitivity(tmp_path, 1.9e9)
+    assert isf["phase"] == pytest.approx(np.sort(phases), abs=1e-3)
+    assert isf["dm"] == pytest.approx(shapes[0](isf["phase"]), abs=2e-3)
+    assert isf["cm"] == pytest.approx(shapes[1](isf["phase"]), abs=2e-3)
+    assert isf["amplitude"] == pytest.approx(1.2, rel=1e-3)
+    assert isf["tank_p"] == pytest.approx(1.8 + 0.6 * np.cos(isf["phase"]), abs=2e-3)
+    # a share twice that of the impulses reads half the ISF
+    assert model_bench.impulse_sensitivity(tmp_path, 1.9e9, 0.02)["dm"] == pytest.approx(isf["dm"] / 2)
+
+
+def test_isf_runs_that_differ_or_end_early_fail(monkeypatch, tmp_path):
+    shapes = (lambda x: -np.sin(x), lambda x: 0 * x)
+    # a perturbed run that has moved before the first impulse
+    synthetic_isf(monkeypatch, 1.9e9, shapes, delay=-3e-9)
+    with pytest.raises(measure.MeasureError):
+        model_bench.impulse_sensitivity(tmp_path, 1.9e9)
+    # impulses placed for another frequency than the run's
+    synthetic_isf(monkeypatch, 1.9e9, shapes)
+    with pytest.raises(measure.MeasureError):
+        model_bench.impulse_sensitivity(tmp_path, 1.91e9)
+
+
+def test_isf_missing_or_garbled_raw_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        model_bench.impulse_sensitivity(tmp_path, 1.9e9)
+    for name in ("ref", "dm", "cm"):
+        (tmp_path / f"model_isf_{name}.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    with pytest.raises(waveform.WaveformError):
+        model_bench.impulse_sensitivity(tmp_path, 1.9e9)
+
+
+def frozen_listing(points, scale=1.0, drop=None):
+    """Frozen-point output with a pair device and a coil at every point and output."""
+    lines = ["frozen"]
+    for index in range(points):
+        for band, output in model_bench.FROZEN_OUTPUTS:
+            if (index, band, output) == drop:
+                continue
+            lines += [f"point {index} {band} {output}",
+                      "onoise.m.xdut.xcore.xmpair_p.msky130_fd_pr__nfet_01v8 = 3.0e-12",
+                      "onoise.m.xdut.xcore.xmpair_p.msky130_fd_pr__nfet_01v8.1overf = 1.0e-13",
+                      "onoise.m.xdut.xcore.xmpair_p.msky130_fd_pr__nfet_01v8.id = 2.9e-12",
+                      f"onoise_r.xdut.xcoil_p.rcoil = {4.0e-12 * (index + 1):.6e}",
+                      f"onoise_r.xdut.xcoil_p.rcoil_thermal = {4.0e-12 * (index + 1):.6e}",
+                      "onoise_rtune = 0.0",
+                      f"onoise_spectrum = {scale * math.hypot(3.0e-12, 4.0e-12 * (index + 1)):.6e}"]
+    return "\n".join(lines + ["end"]) + "\n"
+
+
+def test_frozen_listing_known_values(tmp_path):
+    path = tmp_path / "model_frozen.txt"
+    path.write_text(frozen_listing(2))
+    totals, flickers = model_bench.frozen_noise(path, 2)
+    assert totals[("f0", "dm")]["xdut.xcoil_p.rcoil"] == pytest.approx([4e-12, 8e-12])
+    assert totals[("fm", "n")]["xdut.xcore.xmpair_p"] == pytest.approx([3e-12, 3e-12])
+    assert flickers[("fm", "p")]["xdut.xcore.xmpair_p"] == pytest.approx([1e-13, 1e-13])
+    assert set(totals[("f0", "cm")]) == {"xdut.xcore.xmpair_p", "xdut.xcoil_p.rcoil", "rtune"}
+    assert [model_bench.share(name) for name in ("xdut.xcore.xmpair_n", "xdut.xcore.xmtail3",
+                                                 "xdut.xcore.xrsrc1.rbody", "xdut.xcoil_n.rcoil",
+                                                 "xdut.xtank.xmvar_p", "xdut.xquad.x12.x0.rb", "rtune")] == \
+        ["pair", "tail", "bias", "coil", "tank", "quad", "other"]
+
+
+def test_frozen_listing_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "model_frozen.txt"
+    cases = [
+        frozen_listing(2, drop=(1, "fm", "n")),                      # one listing missing
+        frozen_listing(2)[:-len("end\n")],                           # run cut short
+        frozen_listing(2, scale=1.5),                                # devices do not add up
+        frozen_listing(2).replace("onoise_spectrum = 5.0", "onoise_spectrum = nan5.0", 1),
+        frozen_listing(2).replace("point 1 f0 cm", "point one f0 cm"),
+    ]
+    for text in cases:
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            model_bench.frozen_noise(path, 2)
+    # fewer points than asked for
+    path.write_text(frozen_listing(2))
+    with pytest.raises(measure.MeasureError):
+        model_bench.frozen_noise(path, 3)
+    with pytest.raises(measure.MeasureError):
+        model_bench.frozen_noise(tmp_path / "absent.txt", 2)
+
+
+def test_gate_bias_follows_the_tank_cell(tmp_path):
+    # today's varactor gates sit on the tank, so there is no Rb term
+    assert model_bench.gate_bias(ROOT / "cells" / "whelm_tank.spice") is None
+    coupled = tmp_path / "whelm_tank.spice"
+    coupled.write_text((ROOT / "cells" / "whelm_tank.spice").read_text().replace(
+        "XMvar_p  vtune   tank_p", "XMvar_p  vtune   gate_p"))
+    with pytest.raises(model.ModelError):
+        model_bench.gate_bias(coupled)
+    with pytest.raises(measure.MeasureError):
+        model_bench.gate_bias(ROOT / "cells" / "whelm_core.spice")
 
 
 def test_unarmed_run_keeps_the_bypass_off(simulate, tmp_path):

@@ -4,8 +4,8 @@
 """Relations of the WHELM model, each with its equation.
 
 Capacitance and conductance are per side of the tank (to the AC ground at the
-coil's supply end).  Resistance and amplitude in the phase-noise relations are
-differential, across tank_p and tank_n.
+coil's supply end).  Resistance, amplitude and charge in the phase-noise
+relations are differential, across tank_p and tank_n.
 """
 
 import math
@@ -68,6 +68,14 @@ def lossy_resonance(inductance, series_resistance, capacitance):
     if not omega_squared > 0.0:
         raise ModelError("the coil's loss leaves no resonance")
     return math.sqrt(omega_squared) / (2 * math.pi)
+
+
+def resonant_capacitance(inductance, series_resistance, frequency):
+    """Total C of one side that resonates with a lossy coil at f, the inverse of lossy_resonance."""
+    omega = 2 * math.pi * frequency
+    if inductance <= 0.0 or omega <= 0.0:
+        raise ModelError("resonant capacitance needs a positive L and frequency")
+    return 1.0 / (inductance * (omega ** 2 + (series_resistance / inductance) ** 2))
 
 
 def branch_admittance(omega, resistance, capacitance):
@@ -174,12 +182,104 @@ def image_rejection_db(phase_error_deg, amplitude_error):
 
 
 # -----------------------------------------------------------------------------
-# Phase noise
+# Phase noise over the cycle
 # -----------------------------------------------------------------------------
 
 def thermal(temperature_c):
     return 4.0 * BOLTZMANN * (temperature_c + KELVIN)
 
+
+def charge_max(side_capacitance, amplitude):
+    """q_max = C_diff V_diff, with C_diff half of one side's capacitance and V_diff the differential peak.
+
+    A differential charge q, into tank_p and out of tank_n, moves the
+    differential voltage by q / C_diff, so q / q_max is its share of the swing.
+    """
+    if side_capacitance <= 0.0 or amplitude <= 0.0:
+        raise ModelError("q_max needs a positive capacitance and swing")
+    return side_capacitance / 2.0 * amplitude
+
+
+def cycle_weights(phases):
+    """Share of the cycle that each point stands for, from the sorted phases (radians)."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size < 3 or np.any(np.diff(phases) <= 0.0) or phases[-1] - phases[0] >= 2 * math.pi:
+        raise ModelError("cycle points must be distinct, sorted and within one cycle")
+    after = np.roll(phases, -1)
+    after[-1] += 2 * math.pi
+    before = np.roll(phases, 1)
+    before[0] -= 2 * math.pi
+    if np.max(after - phases) > 2.0 * 2 * math.pi / phases.size:
+        raise ModelError("cycle points leave a gap of more than twice their mean spacing")
+    return (after - before) / (4 * math.pi)
+
+
+def node_isf(isf_dm, isf_cm, node):
+    """ISF of a charge into one tank node, theta = h_dm (q_p - q_n) / 2 + h_cm (q_p + q_n) / 2."""
+    sign = {"p": 1.0, "n": -1.0}[node]
+    return (sign * np.asarray(isf_dm) + np.asarray(isf_cm)) / 2.0
+
+
+def cycle_power(weights, isf_dm, isf_cm, s_dm, s_cm, s_cross):
+    """Cycle mean of h_dm^2 S_dm + h_cm^2 S_cm + 2 h_dm h_cm Re S_x, in A^2/Hz.
+
+    S_dm and S_cm are the densities of (i_p - i_n) / 2 and (i_p + i_n) / 2,
+    and S_x their cross-spectrum, at each point of the cycle.
+    """
+    isf_dm, isf_cm = np.asarray(isf_dm), np.asarray(isf_cm)
+    return float(np.sum(np.asarray(weights) * (isf_dm ** 2 * np.asarray(s_dm) + isf_cm ** 2 * np.asarray(s_cm)
+                                               + 2.0 * isf_dm * isf_cm * np.asarray(s_cross))))
+
+
+def node_spectra(s_dm, s_cm, s_p):
+    """Re S_x of the differential and common-mode halves, from their densities and tank_p's own.
+
+    i_p = i_dm + i_cm, so S_p = S_dm + S_cm + 2 Re S_x.
+    """
+    return (np.asarray(s_p) - np.asarray(s_dm) - np.asarray(s_cm)) / 2.0
+
+
+def cycle_dbc(power, q_max, offset):
+    """L = 10 log[ power / (2 q_max^2 (2 pi fm)^2) ], Hajimiri and Lee, section IV."""
+    if power <= 0.0 or q_max <= 0.0 or offset <= 0.0:
+        raise ModelError("cycle noise needs a positive power, q_max and offset")
+    return 10.0 * math.log10(power / (2.0 * q_max ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def flicker_weight(weights, isf_dm, isf_cm, a_p, a_n, a_dm):
+    """Cycle mean of Gamma times the signed low-frequency current of one device, in A/rtHz.
+
+    a_p, a_n and a_dm are the magnitudes of the device's current into tank_p,
+    into tank_n and of their differential half.  |a_p - a_n| = 2 a_dm fixes
+    the sign between the nodes; the differential half is taken with one sign
+    over the cycle.
+    """
+    a_p, a_n, a_dm = (np.asarray(value, dtype=float) for value in (a_p, a_n, a_dm))
+    product = (a_p ** 2 + a_n ** 2 - 4.0 * a_dm ** 2) / 2.0
+    signed_n = np.where(product >= 0.0, a_n, -a_n)
+    differential = (a_p - signed_n) / 2.0
+    common = (a_p + signed_n) / 2.0
+    flip = np.where(differential < 0.0, -1.0, 1.0)
+    return float(np.sum(np.asarray(weights) * flip * (np.asarray(isf_dm) * differential
+                                                      + np.asarray(isf_cm) * common)))
+
+
+def gate_bias_dbc(side_slope, resistance, capacitance, offset, temperature_c):
+    """Varactor gate bias resistance Rb of both sides through each side's df/dVgate.
+
+    The gate sees 4kT Rb through the low-pass of Rb and Cc + Cv, that is
+    sqrt(4kT / Rb) / (2 pi fm (Cc + Cv)) above its corner, and the two sides
+    add as powers: L = 2 (K_side v_gate)^2 / (2 fm^2).
+    """
+    if resistance <= 0.0 or capacitance <= 0.0 or side_slope == 0.0:
+        raise ModelError("gate bias term needs a resistance, a capacitance and a slope")
+    density = thermal(temperature_c) * resistance / (1.0 + (2 * math.pi * offset * resistance * capacitance) ** 2)
+    return 10.0 * math.log10(2.0 * side_slope ** 2 * density / (2.0 * offset ** 2))
+
+
+# -----------------------------------------------------------------------------
+# Closed-form comparison and low-frequency terms
+# -----------------------------------------------------------------------------
 
 def leeson_dbc(noise_factor, resistance, amplitude, frequency, q, offset, temperature_c):
     """L = 10 log[(4 F k T R / V0^2) (f0 / (2 Q fm))^2], R and V0 differential."""

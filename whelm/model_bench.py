@@ -6,7 +6,8 @@
 The macro runs first at the tuning point, where it settles before Vtune and
 the tail current are stepped.  Its tank waveform drives the block
 simulations, whose capacitances, losses and noise feed the relations of
-whelm.model.  The model's mid-tune frequency is then set against the
+whelm.model.  The phase noise is summed over the cycle from the ISF runs and
+the frozen-point noise of the core and tank.  The model's mid-tune frequency is then set against the
 transistor run's.
 """
 
@@ -33,6 +34,29 @@ STEP_CYCLES = 12         # cycles of each Vtune step of the varactor run
 EDGE = 100e-12           # Vtune step edge
 
 TUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
+
+# impulse sensitivity run
+ISF_PHASES = 16          # impulses a run, each 1 / ISF_PHASES of a cycle after the last
+ISF_CYCLES = 4           # whole cycles between impulses, for the amplitude to recover
+ISF_SETTLE = 5e-9        # start of the first impulse, after the kick has grown
+ISF_SHARE = 0.01         # impulse charge, share of q_max
+PULSE_EDGE = 2e-12       # rise and fall of each impulse
+PULSE_TOP = 8e-12        # flat top of each impulse
+READ_GUARD = 20e-12      # read window ends this far before the next impulse
+MATCH_RAD = 1e-6         # largest phase between the runs before the first impulse
+FROZEN_OUTPUTS = [("f0", "dm"), ("f0", "cm"), ("f0", "p"), ("fm", "dm"), ("fm", "p"), ("fm", "n")]
+
+# frozen-point shares, first match of the device path wins
+SHARES = [
+    ("pair",  ("xdut.xcore.xmpair",)),
+    ("tail",  ("xdut.xcore.xmtail",)),
+    ("bias",  ("xdut.xcore.", "xdut.xbias.", "xref.")),
+    ("coil",  ("xdut.xcoil",)),
+    ("tank",  ("xdut.xtank.",)),
+    ("quad",  ("xdut.xquad.",)),
+]
+LOSS_SHARES = ("coil", "tank")
+FLICKER_DEVICES = ("xdut.xcore.xmpair",)
 
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
@@ -109,6 +133,205 @@ def tuning_slope(path, settle, hold, step):
     low, high = (measure.frequency(time, tank, end - STEP_WINDOW, end)
                  for end in (settle + hold, settle + 2 * hold))
     return (high - low) / (2 * step)
+
+
+# -----------------------------------------------------------------------------
+# Impulse sensitivity
+# -----------------------------------------------------------------------------
+
+def impulse_starts(frequency, phases=ISF_PHASES, cycles=ISF_CYCLES, settle=ISF_SETTLE):
+    """Start of each impulse, and the run's end one spacing after the last."""
+    spacing = (cycles + 1.0 / phases) / frequency
+    starts = settle + spacing * np.arange(phases)
+    return starts, starts[-1] + spacing
+
+
+def pulse_train(starts, charge, switch):
+    """PWL of one trapezoid of the given charge at each start, scaled by the parameter switch."""
+    height = charge / (PULSE_TOP + PULSE_EDGE)
+    points = ["0 0"]
+    for start in starts:
+        corners = (start, start + PULSE_EDGE, start + PULSE_EDGE + PULSE_TOP,
+                   start + 2 * PULSE_EDGE + PULSE_TOP)
+        values = ("0", f"{{{switch} * {height:.6g}}}", f"{{{switch} * {height:.6g}}}", "0")
+        points += [f"{moment * 1e12:.3f}p {value}" for moment, value in zip(corners, values)]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def impulse_lines(frequency, charge):
+    """Deck lines of the impulse trains and the run's end for model_isf.sp."""
+    starts, stop = impulse_starts(frequency)
+    return {
+        ".param stop": f".param stop = {stop * 1e9:.6f}n",
+        "Idm ":        f"Idm     xdut.tank_n xdut.tank_p {pulse_train(starts, charge, 'dm')}",
+        "Icm_p ":      f"Icm_p   0 xdut.tank_p {pulse_train(starts, charge, 'cm')}",
+        "Icm_n ":      f"Icm_n   0 xdut.tank_n {pulse_train(starts, charge, 'cm')}",
+    }
+
+
+def tank_difference(path):
+    time, traces = waveform.read(path, TANK_NODES)
+    return time, traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
+
+
+def phase_steps(reference, perturbed, frequency, starts, stop):
+    """Phase that each impulse adds, read against the reference before the next impulse.
+
+    The phase of the perturbed run against the reference is read over the
+    last cycle before each following impulse (or the run's end), and each
+    impulse's share is the rise since the previous reading.
+    """
+    time_ref, ref = reference
+    time_hit, hit = perturbed
+
+    def shift(end):
+        stop_read = end - READ_GUARD
+        ratio = (measure.phasor(time_hit, hit, frequency, stop_read, cycles=1)
+                 / measure.phasor(time_ref, ref, frequency, stop_read, cycles=1))
+        return float(np.angle(ratio))
+
+    if time_hit[-1] < stop - READ_GUARD or time_ref[-1] < stop - READ_GUARD:
+        raise measure.MeasureError("impulse run ends before its last reading")
+    if abs(shift(starts[0])) > MATCH_RAD:
+        raise measure.MeasureError("impulse run differs from its reference before the first impulse")
+    readings = [shift(end) for end in list(starts[1:]) + [stop]]
+    return np.diff([0.0] + readings)
+
+
+def impulse_sensitivity(folder, drive_frequency, share=ISF_SHARE):
+    """ISF of the tank, differential and common-mode, and the frozen waveform at each impulse.
+
+    The impulses were placed from drive_frequency, the macro run's.  The
+    phase x of each impulse is that of tank_p's fundamental in the reference
+    run, v_p = V cos(x), and Gamma is the phase added over the impulse's
+    share of q_max.  The 8 ps step runs about 0.06 % slow, so the phases
+    fall a little closer than a sixteenth of a cycle and the cycle means
+    weight them by the spacing.  Returned sorted by phase.
+    """
+    folder = Path(folder)
+    time, traces = waveform.read(folder / "model_isf_ref.raw",
+                                 TANK_NODES + ["v(xdut.xcore.tail)", BYPASS])
+    positive, negative = traces["v(xdut.tank_p)"], traces["v(xdut.tank_n)"]
+    reference = (time, positive - negative)
+    frequency = measure.frequency(time, positive - negative, ISF_SETTLE, time[-1])
+    starts, stop = impulse_starts(drive_frequency)
+    if abs(stop - time[-1]) > 1e-12:
+        raise measure.MeasureError("impulse run does not end where its impulses were placed")
+    centres = starts + PULSE_EDGE + PULSE_TOP / 2
+    cycles = int((stop - ISF_SETTLE) * frequency) - 1
+    fundamental = measure.phasor(time, positive, frequency, stop, cycles)
+    phase = np.mod(2 * np.pi * frequency * centres + np.angle(fundamental), 2 * np.pi)
+
+    result = {"phase": phase, "frequency": frequency,
+              "amplitude": abs(measure.phasor(time, positive - negative, frequency, stop, cycles))}
+    for mode in ("dm", "cm"):
+        perturbed = tank_difference(folder / f"model_isf_{mode}.raw")
+        result[mode] = phase_steps(reference, perturbed, frequency, starts, stop) / share
+    for name, trace in (("tank_p", positive), ("tank_n", negative),
+                        ("tail", traces["v(xdut.xcore.tail)"])):
+        result[name] = np.interp(centres, time, trace)
+    result["bypass"] = (time, traces[BYPASS])
+
+    order = np.argsort(phase)
+    return {name: (value[order] if isinstance(value, np.ndarray) and value.shape == phase.shape else value)
+            for name, value in result.items()}
+
+
+def frozen_lines(isf):
+    """Held tank and tail values of model_frozen_noise.sp, one a point of the cycle."""
+    def compose(name, values):
+        return f"compose {name} values " + " ".join(f"{value:.6f}" for value in values)
+
+    return {
+        ".param f_ac":     f".param f_ac     = {F_AC:.6g}",
+        ".param f_offset": f".param f_offset = {OFFSET:.6g}",
+        "compose hold_p":  compose("hold_p", isf["tank_p"]),
+        "compose hold_n":  compose("hold_n", isf["tank_n"]),
+        "compose hold_t":  compose("hold_t", isf["tail"]),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Frozen-point noise listings
+# -----------------------------------------------------------------------------
+
+SUB_ENTRY = re.compile(r"(\.msky130_fd_pr__\w+\.\w+|_1overf|_thermal)$")
+DEVICE = re.compile(r"^onoise(?:\.m\.|_r\.|_)(\S+?)(?:\.msky130_fd_pr__\w+)?$")
+FLICKER = re.compile(r"^onoise\.m\.(\S+)\.msky130_fd_pr__\w+\.1overf$")
+SKIPPED = re.compile(r"(\.msky130_fd_pr__\w+\.\w+|_1overf|_thermal) =")
+
+
+def device_noise(values):
+    """Noise density (A/rtHz) of each device, and of each MOSFET's flicker, in one listing.
+
+    The device totals must account for the listed total within 1 %.
+    """
+    if "onoise_spectrum" not in values:
+        raise measure.MeasureError("no onoise_spectrum in a frozen-point listing")
+    devices, flicker = {}, {}
+    for name, value in values.items():
+        if name in ("onoise_spectrum", "onoise_total") or not name.startswith("onoise"):
+            continue
+        match = FLICKER.match(name)
+        if match:
+            flicker[match.group(1)] = value
+            continue
+        if SUB_ENTRY.search(name):
+            continue
+        match = DEVICE.match(name)
+        if match:
+            devices[match.group(1)] = value
+    total = values["onoise_spectrum"]
+    listed = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if not devices or total <= 0.0 or abs(listed / total - 1.0) > 0.01:
+        raise measure.MeasureError(f"frozen-point devices {listed:.4g} do not add up to {total:.4g}")
+    return devices, flicker
+
+
+def frozen_noise(path, points):
+    """Densities of every device at each frozen point, by frequency and output.
+
+    Returns {(band, output): {device: array over points}} for the totals, and
+    the same for the MOSFETs' flicker at fm.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no simulation output")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[-1].strip() != "end":
+        raise measure.MeasureError(f"{path}: frozen-point run did not finish")
+    blocks, key = {}, None
+    for line in lines[:-1]:
+        words = line.split()
+        if words and words[0] == "point":
+            try:
+                index = int(words[1])
+            except (IndexError, ValueError):
+                raise measure.MeasureError(f"{path}: unparsed line '{line}'")
+            key = (index, *words[2:])
+            if len(key) != 3 or key in blocks:
+                raise measure.MeasureError(f"{path}: garbled line '{line}'")
+            blocks[key] = []
+        elif key is not None and not (SKIPPED.search(line) and ".1overf " not in line):
+            blocks[key].append(line)
+
+    totals, flickers = {}, {}
+    for band, output in FROZEN_OUTPUTS:
+        for index in range(points):
+            if (index, band, output) not in blocks:
+                raise measure.MeasureError(f"{path}: no {band} {output} listing at point {index}")
+            devices, flicker = device_noise(bias_pn.parse_listing("\n".join(blocks[(index, band, output)])))
+            for target, found in ((totals, devices), (flickers, flicker)):
+                table = target.setdefault((band, output), {})
+                for device, value in found.items():
+                    table.setdefault(device, np.zeros(points))[index] = value
+    if len(blocks) != points * len(FROZEN_OUTPUTS):
+        raise measure.MeasureError(f"{path}: {len(blocks)} listings for {points} points")
+    return totals, flickers
+
+
+def share(device):
+    return next((name for name, prefixes in SHARES if device.startswith(prefixes)), "other")
 
 
 # -----------------------------------------------------------------------------
@@ -243,6 +466,39 @@ def run_blocks(root, folder, positive, negative):
         deck.simulate(folder, name, deck.build(root, benches / f"{name}.sp", {**frequency, **replace}))
 
 
+def run_cycle(root, folder, frequency, q_max):
+    """ISF runs and frozen-point noise of the core and tank at the tuning point."""
+    benches = root / "benches"
+    lines = impulse_lines(frequency, ISF_SHARE * q_max)
+    deck.simulate(folder, "model_isf", deck.build(root, benches / "model_isf.sp", lines))
+    isf = impulse_sensitivity(folder, frequency)
+    measure.check_unarmed(*isf.pop("bypass"), float(required(os.environ, "SIGNOFF_VDD", "the environment")))
+    deck.simulate(folder, "model_frozen_noise",
+                  deck.build(root, benches / "model_frozen_noise.sp", frozen_lines(isf)))
+    return isf, frozen_noise(folder / "model_frozen.txt", len(isf["phase"]))
+
+
+def gate_bias(netlist):
+    """Gate bias resistance and capacitance of the varactors, or None when the gates sit on the tank.
+
+    Today's whelm_tank puts each varactor gate on its tank node, so there is
+    no Rb and the term is left out.  A gate on a node of its own means an
+    AC-coupled varactor, whose Rb and Cc + Cv are not read here yet, so the
+    bench fails rather than leave the term out.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(r"^\.subckt\s+whelm_tank\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise measure.MeasureError(f"{netlist}: no whelm_tank")
+    gates = [line.split()[2] for line in match.group(1).splitlines()
+             if line.lower().startswith("xmvar") and len(line.split()) > 2]
+    if not gates:
+        raise measure.MeasureError(f"{netlist}: no varactor in whelm_tank")
+    if all(gate.lower() in ("tank_p", "tank_n") for gate in gates):
+        return None
+    raise model.ModelError("varactor gates are AC-coupled, and their bias resistance is not read yet")
+
+
 # -----------------------------------------------------------------------------
 # Model at this corner
 # -----------------------------------------------------------------------------
@@ -273,6 +529,43 @@ def frequency_at(inputs, code, vtune):
     return model.tank_frequency(inputs["coil"], capacitance + inputs["fixed"], branch)
 
 
+def cycle_noise(inputs):
+    """White noise power of each share over the cycle, the pair's flicker weight, and the ISF figures.
+
+    Each device enters with h_dm^2 S_dm + h_cm^2 S_cm + 2 h_dm h_cm Re S_x at
+    every frozen point; squares holds the same sum without the cross term.
+    """
+    isf, (totals, flickers) = inputs["isf"], inputs["frozen"]
+    weights = model.cycle_weights(isf["phase"])
+    powers = {name: 0.0 for name, _ in SHARES}
+    powers["other"] = 0.0
+    squares = 0.0
+    s_dm, s_cm, s_p = (totals[("f0", output)] for output in ("dm", "cm", "p"))
+    for device in s_dm:
+        if device not in s_cm or device not in s_p:
+            raise measure.MeasureError(f"frozen-point listings disagree on {device}")
+        densities = [s_dm[device] ** 2, s_cm[device] ** 2]
+        cross = model.node_spectra(*densities, s_p[device] ** 2)
+        powers[share(device)] += model.cycle_power(weights, isf["dm"], isf["cm"], *densities, cross)
+        squares += model.cycle_power(weights, isf["dm"], isf["cm"], *densities, 0.0)
+
+    flicker = 0.0
+    pair = [device for device in flickers[("fm", "dm")] if device.startswith(FLICKER_DEVICES)]
+    if not pair:
+        raise measure.MeasureError("no pair devices in the frozen-point flicker listings")
+    for device in pair:
+        currents = [flickers[("fm", output)][device] for output in ("p", "n", "dm")]
+        flicker += model.flicker_weight(weights, isf["dm"], isf["cm"], *currents) ** 2
+
+    return {
+        "powers":  powers,
+        "squares": squares,
+        "flicker": flicker,
+        "isf_rms": {mode: math.sqrt(float(np.sum(weights * isf[mode] ** 2))) for mode in ("dm", "cm")},
+        "isf_dc":  {mode: float(np.sum(weights * isf[mode])) for mode in ("dm", "cm")},
+    }
+
+
 def evaluate(inputs, code, vtune):
     """Every figure of the model at the tuning point, with the tuning and noise curves."""
     temperature = inputs["temperature"]
@@ -294,19 +587,30 @@ def evaluate(inputs, code, vtune):
     resistance = 2.0 / loss
     amplitude = abs(inputs["positive"][1] - inputs["negative"][1])
 
-    # noise factors
+    # closed form and balanced point, for comparison
     gamma = model.noise_gamma(inputs["device_noise"], inputs["pair_gm"], temperature)
     pair = model.pair_noise_factor(gamma, inputs["tail_current"], resistance, amplitude)
     tail = model.tail_noise_factor(inputs["tail_2f0_noise"], resistance, temperature)
     raw = model.balanced_noise_ratio(inputs["core_noise"], resistance, temperature)
 
+    # core and tank over the cycle
+    cycle = cycle_noise(inputs)
+    q_max = inputs["q_max"]
+    white = sum(cycle["powers"].values())
+    loss = sum(cycle["powers"][name] for name in LOSS_SHARES)
+
     def terms(offset, density):
-        return {
-            "tank":        model.leeson_dbc(1.0 + pair, resistance, amplitude, f_model, q, offset, temperature),
-            "tail_2f0":    model.leeson_dbc(tail, resistance, amplitude, f_model, q, offset, temperature),
+        result = {
+            "cycle":       model.cycle_dbc(white, q_max, offset),
+            "flicker":     model.cycle_dbc(cycle["flicker"] * OFFSET / offset, q_max, offset),
             "loop_filter": model.loop_filter_dbc(kvco, offset, temperature),
             "pushing":     model.pushing_dbc(inputs["pushing"], density, offset),
         }
+        if inputs["gate_bias"] is not None:
+            resistance_gate, capacitance_gate = inputs["gate_bias"]
+            result["gate_bias"] = model.gate_bias_dbc(kvco / 2.0, resistance_gate, capacitance_gate,
+                                                      offset, temperature)
+        return result
 
     at_offset = terms(OFFSET, inputs["tail_parts"]["total"])
     curve_offsets, curve_density = inputs["tail_sweep"]
@@ -315,12 +619,23 @@ def evaluate(inputs, code, vtune):
 
     figures = {
         "pn_1mhz_dbc":        model.power_sum_dbc(at_offset.values()),
-        "pn_tank_dbc":        at_offset["tank"],
-        "pn_tail_2f0_dbc":    at_offset["tail_2f0"],
+        "pn_cycle_dbc":       at_offset["cycle"],
+    }
+    for name, power in cycle["powers"].items():
+        figures[f"pn_{name}_dbc"] = model.cycle_dbc(power, q_max, OFFSET)
+    figures.update({
+        "pn_flicker_dbc":     at_offset["flicker"],
         "pn_loop_filter_dbc": at_offset["loop_filter"],
+        "pn_gate_bias_dbc":   at_offset.get("gate_bias", float("nan")),
         "lf_pn_dbc":          at_offset["pushing"],
-        "noise_factor":       1.0 + pair,
-        "tail_noise_factor":  tail,
+        "pn_squares_dbc":     model.cycle_dbc(cycle["squares"], q_max, OFFSET),
+        "isf_rms_dm":         cycle["isf_rms"]["dm"],
+        "isf_rms_cm":         cycle["isf_rms"]["cm"],
+        "isf_dc_dm":          cycle["isf_dc"]["dm"],
+        "isf_dc_cm":          cycle["isf_dc"]["cm"],
+        "q_max_pc":           q_max * 1e12,
+        "noise_factor":       white / loss,
+        "noise_factor_closed": 1.0 + pair + tail,
         "raw_noise_ratio":    raw,
         "gamma":              gamma,
         "f_model_ghz":        f_model / 1e9,
@@ -334,7 +649,13 @@ def evaluate(inputs, code, vtune):
         "tail_ma":            inputs["tail_current"] * 1e3,
         "pushing_mhz_ma":     inputs["pushing"] / 1e9,
         "irr_db":             model.image_rejection_db(*inputs["iq_error"]),
-    }
+    })
+    # a tank cell without gate bias resistors has no such term, and says so by Rb = 0
+    if inputs["gate_bias"] is None:
+        del figures["pn_gate_bias_dbc"]
+        figures["gate_bias_mohm"] = 0.0
+    else:
+        figures["gate_bias_mohm"] = inputs["gate_bias"][0] / 1e6
     for part in TAIL_PARTS:
         figures[f"lf_{part}_dbc"] = model.pushing_dbc(inputs["pushing"], inputs["tail_parts"][part], OFFSET)
 
@@ -365,6 +686,10 @@ def gather(root, folder):
     kvco = tuning_slope(run, settle, hold, step)
 
     run_blocks(root, folder, positive, negative)
+    coil_values = coil(folder / "model_coil.txt")
+    q_max = model.charge_max(model.resonant_capacitance(*coil_values[:2], f_transistor),
+                             abs(positive[1] - negative[1]))
+    isf, frozen = run_cycle(root, folder, f_transistor, q_max)
     loads = load_admittance(folder / "model_load.raw")
     omega = 2 * math.pi * F_AC
     pair_op = bias_pn.read_listing(folder / "model_pair_op.txt")
@@ -381,7 +706,11 @@ def gather(root, folder):
         "kvco":             kvco,
         "cells":            tank_cell(folder / "model_tank.txt"),
         "varactor":         varactor_admittance(folder / "model_varactor.raw"),
-        "coil":             coil(folder / "model_coil.txt"),
+        "coil":             coil_values,
+        "q_max":            q_max,
+        "isf":              isf,
+        "frozen":           frozen,
+        "gate_bias":        gate_bias(Path(deck.environment()[1])),
         "fixed":            (loads["core"].imag + loads["quad"].imag) / omega
                             + top_wiring(root / "cells" / "whelm.spice"),
         "quad_conductance": loads["quad"].real,

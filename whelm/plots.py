@@ -46,10 +46,14 @@ PN_OFFSET_HZ = 1e6
 OFFSET_RANGE_HZ = (1e4, 1e7)
 BAND_CODES = [str(code) for code in range(8)]
 NOISE_TERMS = {
-    "tank":        "tank and pair",
-    "tail_2f0":    "tail at 2f0",
+    "cycle":       "core and tank over the cycle",
+    "flicker":     "pair flicker",
     "loop_filter": "loop filter",
     "pushing":     "tail current, pushing",
+}
+# drawn only when the tank cell has varactor gate bias resistors
+OPTIONAL_TERMS = {
+    "gate_bias":   "varactor gate bias",
 }
 
 FIGURE_SIZE = (7.0, 4.5)   # 700 x 450 px at 100 dpi
@@ -301,6 +305,10 @@ def load_noise(run, corner):
     for term in NOISE_TERMS:
         values = entry(model, ["phase_noise", "terms_dbc", term], path)
         terms[term] = finite_list(values, f"{path}: phase_noise.terms_dbc.{term}", offsets.size)
+    for term in OPTIONAL_TERMS:
+        if term in model["phase_noise"]["terms_dbc"]:
+            values = model["phase_noise"]["terms_dbc"][term]
+            terms[term] = finite_list(values, f"{path}: phase_noise.terms_dbc.{term}", offsets.size)
     total = finite_list(entry(model, ["phase_noise", "total_dbc"], path),
                         f"{path}: phase_noise.total_dbc", offsets.size)
     at_1mhz = entry(model, ["figures", "pn_1mhz_dbc"], path)
@@ -460,8 +468,9 @@ def plot_tuning_corners(tuning, run, out):
 def plot_noise(noise, run, out):
     figure, axis = new_figure()
     axis.semilogx(noise["offsets"], noise["total"], color="black", lw=2, label="total")
-    for term, label in NOISE_TERMS.items():
-        axis.semilogx(noise["offsets"], noise["terms"][term], lw=1, label=label)
+    for term, label in {**NOISE_TERMS, **OPTIONAL_TERMS}.items():
+        if term in noise["terms"]:
+            axis.semilogx(noise["offsets"], noise["terms"][term], lw=1, label=label)
     axis.plot(PN_OFFSET_HZ, noise["at_1mhz"], "o", color="black", ms=5)
     axis.annotate(f"{noise['at_1mhz']:.1f} dBc/Hz", (PN_OFFSET_HZ, noise["at_1mhz"]),
                   xytext=(6, 6), textcoords="offset points", fontsize=8)
@@ -476,7 +485,7 @@ def plot_noise(noise, run, out):
                    fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
-    footnote = ("Source: model (Leeson sum with .noise inputs, model bench), "
+    footnote = ("Source: model (ISF over the cycle with frozen-point .noise, model bench), "
                 f"not a periodic noise analysis. Run folder {run}.")
     return save(figure, out / f"phase_noise_{noise['corner']}.png", footnote)
 

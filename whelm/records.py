@@ -49,19 +49,20 @@ def tuning_section(run, number):
 
 def noise_section(run, number):
     lines = [f"{number}. Phase noise against offset", "=" * (len(str(number)) + 28), "",
-             "The model's phase noise in dBc/Hz, with its four terms, is listed for each",
+             "The model's phase noise in dBc/Hz, with its terms, is listed for each",
              "corner of the phase-noise row in the following tables.", ""]
     for corner in NOISE_CORNERS:
         noise = plots.load_noise(run, corner)
         lines += [f"Corner {corner}.", ""]
-        header = ["Offset (Hz)", "total"] + list(plots.NOISE_TERMS)
+        names = list(noise["terms"])
+        header = ["Offset (Hz)", "total"] + names
         rows = []
         for offset in HALF_DECADES:
             index = int(np.argmin(abs(np.log10(noise["offsets"] / offset))))
             if abs(noise["offsets"][index] / offset - 1) > 0.05:
                 raise plots.PlotError(f"{corner}: no noise point near {offset:g} Hz")
             rows.append([f"{noise['offsets'][index]:.3g}", f"{noise['total'][index]:.1f}"]
-                        + [f"{noise['terms'][term][index]:.1f}" for term in plots.NOISE_TERMS])
+                        + [f"{noise['terms'][term][index]:.1f}" for term in names])
         lines += grid_table(header, rows)
     return lines
 
