@@ -144,9 +144,9 @@ to its first impulse, and the bench fails if their phases differ there by
 more than 1 urad. The step slows the oscillation by about 0.06 %, so the 16
 phases fall slightly closer than a sixteenth of a cycle, and every cycle mean
 weights each point by its share of the cycle. At tt, a 4 ps step moved Gamma
-by at most 1.0 % of its peak, and a spacing of 5 1/16 cycles moved Gamma_rms
-by 0.3 % (model_isf.sp at both settings, schematic with the extracted
-whelm_quad).
+by at most 1.0 % of its peak, impulses of 0.5 % of q_max by at most 1.9 %,
+and a spacing of 5 1/16 cycles moved Gamma_rms by 0.3 % (model_isf.sp at
+each setting, schematic with the extracted whelm_quad).
 
 4.2 Frozen-point noise
 ----------------------
