@@ -9,7 +9,7 @@ XMpair_n tank_n tank_p   tail   vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 a
 
 * tail source
 * Its low-frequency noise reaches the frequency through pushing. The gate area and
-* the 0.3 V of degeneration set that noise, and gm stays near 20 mS for the 2f0 term.
+* the 0.3 V of degeneration set that noise.
 XMtail1  tail   vbn_core source vss sky130_fd_pr__nfet_01v8 w=240 l=4    nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84  $ 1 mA unit, the bias diode is one more
 XMtail2  tail   vbn_core source vss sky130_fd_pr__nfet_01v8 w=240 l=4    nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84
 XMtail3  tail   vbn_core source vss sky130_fd_pr__nfet_01v8 w=240 l=4    nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84
@@ -26,9 +26,16 @@ XRsrc7   source vss      vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 XRsrc8   source vss      vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 
 * tail capacitor
-XCtail1  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 3 x 1.8 pF, 8 Ohm at 2f0
+* Sized by the phase noise over the cycle. Doubling it from 5.4 pF took the
+* tail's share at tt from -123.9 to -128.4 dBc/Hz, while the pair, which sees
+* a stiffer source when it is in triode at the peaks, lost 0.3 dB. Doubling it
+* again bought nothing, and taking it out let the tail's noise dominate.
+XCtail1  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 6 x 1.8 pF, 3.9 Ohm at 2f0
 XCtail2  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtail3  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCtail4  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCtail5  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCtail6  tail   vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wiring
 Cwire_tank_p  tank_p   vss 30f
