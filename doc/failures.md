@@ -382,3 +382,43 @@ before the end time.
 inside the quad search left a bank node that turns off settling through its
 37 kOhm holder for tens of nanoseconds, still 0.7 MHz and 0.009 degree off
 20 ns later. A new code starts a new transient from its own operating point.
+
+## 9. Core against the noise over the cycle
+
+Each candidate below was judged by the model bench's estimate over the cycle
+(WHELM model, section 4) at tt, on the schematic core and tank as they were
+before the varactors were AC-coupled, with the extracted whelm_quad. The
+starting point gave -118.27 dBc/Hz, with the pair at -122.75, the tail at
+-123.88, the coil at -126.16, the loop filter at -127.77 and pushing at
+-129.61.
+
+9.1 A 4.5 mA tail bought nothing. The swing rose by 5.6 % (1.122 to
+1.185 V at ss_hot), but the tail's own share rose with its current, and the
+total stayed at -118.25 dBc/Hz (-118.42 with the doubled tail capacitor of
+9.3). The tail stays at 4 mA.
+
+9.2 No tail capacitor let the tail dominate. The pair fell to -128.6 dBc/Hz,
+because it no longer works into a stiff source in triode at the peaks, but
+the tail's noise then reached the tank unshunted at -117.8, and the total
+rose to -116.0 (-116.4 with 4.5 mA). The swing fell from 1.122 to 1.049 V at
+ss_hot and the frequency rose by 20 MHz.
+
+9.3 The tail capacitor doubled. At 10.8 pF the tail fell to -128.4 dBc/Hz
+and the pair rose only to -122.5, for -119.08 in all (-120.98 at ss_cold,
+-119.45 at ss_hot). At 21.6 pF the tail fell further to -133.3, but the pair
+rose to -121.6 and the total stayed at -118.99, so the core keeps 10.8 pF.
+
+9.4 A resistor in series with the tail capacitor traded one share for
+another. With about 20 Ohm the pair fell to -127.4 dBc/Hz, but the tail rose
+to -123.4, the resistor itself added -128.4 and the swing fell by 4 %, for
+-119.02 in all. About 40 Ohm gave -118.09. Not kept.
+
+9.5 A resistor in the tail gates failed the pushing row. About 1 kOhm between
+the vbn_core filter and the tail gates lets the gates follow the sources at
+f0, which lowered the tail's share by 0.8 dB, but the resistor's own noise
+at 1 MHz reaches the tail current, and lf_pn_dbc rose from -129.7 to
+-125.2 dBc/Hz, over the -126 row. Not kept.
+
+9.6 A wider pair lost swing. With 300 um a device in place of 200 um, the
+swing fell from 1.122 to 1.057 V at ss_hot and the frequency by 70 MHz, so
+the pair stays at 200 um, which the loop-gain row needs as it is.
