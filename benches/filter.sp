@@ -36,7 +36,7 @@ Itail_n  tank_n  0    pulse(4m 0  0 {edge} {edge} {period / 2 - edge} {period})
 * ============================================================================
 * Bias and filter
 * ============================================================================
-Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
+Xbias   iref en vbn_core vbn_sf vbn_cml vcm vb vmid bypass_n vdd 0 whelm_bias
 Xref    iref vbench iref_sink
 Ven     en   0      {vdd}
 

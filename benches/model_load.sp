@@ -34,7 +34,7 @@ Vquad_n tank_n  quad_n  0
 * ============================================================================
 * Bias, core, followers and filter
 * ============================================================================
-Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
+Xbias   iref en vbn_core vbn_sf vbn_cml vcm vb vmid bypass_n vdd 0 whelm_bias
 Xref    iref vbench iref_sink
 Xcore   core_p core_n vbn_core 0 whelm_core
 Xquad   quad_p quad_n vbn_sf vcm i_p i_n q_p q_n vdd 0 whelm_quad

@@ -7,7 +7,7 @@ WHELM macro at the tuning point, with Vtune and tail-current steps
 * Operating point
 * ============================================================================
 * Vtune for 1.895 GHz at code 3 and tt
-.param vtune = 1.0
+.param vtune = 0.7
 .param code  = 3
 
 * The run holds the tuning point until settle, then steps Vtune by -step and
@@ -65,13 +65,18 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * build-up lifts that gate by a few mV (8 mV at ss_hot), which moves the
 * figures by less than a tenth of their margins from an armed run read after
 * its release.
+*
+* The varactor gates start at vb and hold their charge, so the build-up and
+* the Vtune steps leave their average off vb. The model bench reads it in
+* each window and takes the frequency at the Vtune that puts it at vb.
 
 * ============================================================================
 * Run
 * ============================================================================
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.xbias.bypass)
+save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb) v(xdut.vmid)
 tran 2p $&stop 0 4p
-write model_macro.raw v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.xbias.bypass)
+write model_macro.raw v(xdut.tank_p) v(xdut.tank_n) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.xbias.bypass) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb) v(xdut.vmid)
 .endc
 .end

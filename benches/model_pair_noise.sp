@@ -23,7 +23,7 @@ Vin     input   0       dc 0 ac 1
 * ============================================================================
 * The differential short-circuit current (i_p - i_n) / 2 is the noise that the
 * core puts across the tank at its balanced point.
-Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
+Xbias   iref en vbn_core vbn_sf vbn_cml vcm vb vmid bypass_n vdd 0 whelm_bias
 Xref    iref vbench iref_sink
 Xcore   tank_p tank_n vbn_core 0 whelm_core
 Vsense_p vdd    tank_p  dc 0
@@ -37,7 +37,7 @@ Ediff    sense   0      sense_p sense_n 0.5
 * ============================================================================
 * A bench capacitor holds the copy's tail node at the noise frequency without
 * moving its bias, so the sensed drain noise is that device's alone.
-Xbias_d iref_d en vbn_core_d vbn_sf_d vbn_cml_d vcm_d vdd 0 whelm_bias
+Xbias_d iref_d en vbn_core_d vbn_sf_d vbn_cml_d vcm_d vb_d vmid_d bypass_n_d vdd 0 whelm_bias
 Xref_d  iref_d vbench iref_sink
 Xcore_d drain_p drain_n vbn_core_d 0 whelm_core
 Chold   xcore_d.tail 0 1

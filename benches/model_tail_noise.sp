@@ -21,7 +21,7 @@ Ven     en      0       {vdd}
 * ============================================================================
 * Bias and core
 * ============================================================================
-Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
+Xbias   iref en vbn_core vbn_sf vbn_cml vcm vb vmid bypass_n vdd 0 whelm_bias
 Xref    iref vbench iref_sink
 Cw_vbn_core vbn_core 0 20f
 

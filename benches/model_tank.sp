@@ -14,6 +14,10 @@ WHELM tank cell C-V at every band code
 .csparam f_ac = {f_ac} swing_low = {swing_low} swing_high = {swing_high} swing_n = {swing_n}
 .csparam tune_ref = {tune_ref} vdd = {vdd}
 
+* varactor gate and bank references, set by the model bench from the macro run
+.param vb   = {0.72 * vdd}
+.param vmid = {0.6 * vdd}
+
 * ============================================================================
 * Supplies
 * ============================================================================
@@ -22,6 +26,9 @@ Vtune   vtune   0       {tune_ref}
 Vb0     b0      0       0
 Vb1     b1      0       0
 Vb2     b2      0       0
+Vvb     vb      0       {vb}
+Vvmid   vmid    0       {vmid}
+Vbypass bypass_n 0      {vdd}
 
 * ============================================================================
 * Tank cell
@@ -29,7 +36,7 @@ Vb2     b2      0       0
 * Both sides move together, so each point measures one side at one voltage.
 Vp      tank_p  0       dc {vdd} ac 1
 Vn      tank_n  0       dc {vdd} ac 1
-Xdut    tank_p tank_n vtune b0 b1 b2 vdd 0 whelm_tank
+Xdut    tank_p tank_n vtune b0 b1 b2 vb vmid bypass_n vdd 0 whelm_tank
 
 * ============================================================================
 * Run

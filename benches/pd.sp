@@ -1,4 +1,4 @@
-WHELM power-down current at code 7 with the reference sink on
+WHELM power-down current at codes 0 and 7 with the reference sink on
 
 .include cells/whelm.spice
 .include benches/fixture.spice
@@ -47,11 +47,29 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 250p 0 0.88u 0)
 * ============================================================================
 * Run
 * ============================================================================
+* Code 7 turns every bank switch on, and code 0 holds every bank node at
+* vmid from the always-on reference, so the figure is the worse of the two.
 .control
 save vdd#branch
 tran 100p 200n 0 100p
 meas tran idd_avg avg vdd#branch from=100n to=200n
-let idd_ua = -idd_avg * 1e6
-print idd_ua
+let idd_code7_ua = -idd_avg * 1e6
+set idd_code7 = "$&idd_code7_ua"
+
+* vectors do not survive reset, so code 7's figure waits in a variable
+alterparam code = 0
+reset
+save vdd#branch
+tran 100p 200n 0 100p
+let idd_avg = 0
+meas tran idd_avg avg vdd#branch from=100n to=200n
+let idd_code0_ua = -idd_avg * 1e6
+let idd_code7_ua = $idd_code7
+
+let idd_ua = idd_code7_ua
+if idd_code0_ua gt idd_code7_ua
+  let idd_ua = idd_code0_ua
+end
+print idd_code0_ua idd_code7_ua idd_ua
 .endc
 .end

@@ -12,10 +12,10 @@ Ven     en      0       {vdd}
 * ============================================================================
 * Oscillator at code 3, Vtune 1.0 V
 * ============================================================================
-Xbias   iref en vbn_core vbn_sf vbn_cml vcm vdd 0 whelm_bias
+Xbias   iref en vbn_core vbn_sf vbn_cml vcm vb vmid bypass_n vdd 0 whelm_bias
 Xref    iref vbench iref_sink
 Xcore   tank_p tank_n vbn_core 0 whelm_core
-Xtank   tank_p tank_n vtune vdd vdd 0 vdd 0 whelm_tank
+Xtank   tank_p tank_n vtune vdd vdd 0 vb vmid bypass_n vdd 0 whelm_tank
 Xcoil_p tank_p vdd whelm_coil
 Xcoil_n tank_n vdd whelm_coil
 Vtune   vtune   0       1.0

@@ -46,6 +46,19 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * mV (8 mV at ss_hot), which moves the figures by less than a tenth of their
 * margins from an armed run read after its release. Waking from power-down
 * would spend the first hold on bias settling, which the wake bench covers.
+*
+* The varactor gates start at vb and then hold their charge, so the build-up
+* and every Vtune step leave their average off vb. The tune driver reads that
+* average in each window and moves the point to the Vtune that it stands for.
+
+* ============================================================================
+* Gate corner
+* ============================================================================
+* A unit AC current into one varactor gate at the operating point gives its
+* impedance, Rb against Cc + Cv, whose -3 dB point is the tuning port's corner.
+Iprobe  0       xdut.xtank.gate_p  dc 0 ac 1
+.param corner_probe = 0
+.csparam corner_probe = {corner_probe}
 
 * ============================================================================
 * Probe
@@ -66,7 +79,18 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * Run
 * ============================================================================
 .control
+if corner_probe
+  ac dec 20 100 100meg
+  let impedance = mag(v(xdut.xtank.gate_p))
+  let corner_level = impedance[0] / sqrt(2)
+  let f_corner = 0
+  meas ac f_corner when impedance = corner_level fall = 1
+  let rb_ohm = impedance[0]
+  echo "corner $&f_corner $&rb_ohm" > tune_corner.txt
+  destroy all
+end
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xbias.bypass)
+save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 stop when time > 37.5n
 tran 2p 219.5n 0 4p
 
@@ -94,6 +118,6 @@ if complete or covered
   delete all
   resume
 end
-write tune.raw v(xdut.tank_p) v(xdut.tank_n) v(xdut.xbias.bypass)
+write tune.raw v(xdut.tank_p) v(xdut.tank_n) v(xdut.xbias.bypass) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 .endc
 .end

@@ -7,7 +7,7 @@ WHELM wake-up from enable, after a short power-down, and settled
 * Operating point
 * ============================================================================
 * Vtune for 1.895 GHz at code 3 and tt
-.param vtune = 1.0
+.param vtune = 0.7
 .param code  = 3
 
 * ============================================================================
@@ -38,7 +38,7 @@ Xmix_i  lo_ip  lo_in  vbench  mixer_pair
 Xmix_q  lo_qp  lo_qn  vbench  mixer_pair
 
 * loop-filter resistance
-Vtset   vtset   0       {vtune}
+Vtset   vtset   0       dc {vtune}
 Rtune   vtset   vtune   1k
 
 * band code and enable, CMOS levels through 1 kOhm
@@ -80,10 +80,12 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 .csparam half_vdd        = {vdd / 2}
 .csparam stretch         = 13n
 .csparam settled_stretch = 15.5n
+.csparam sense_stretch   = 9n
 
 .control
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 
 * settled reference, en high at the operating point
 alterparam armed = 0
@@ -96,7 +98,21 @@ delete all
 stop when time > $&run_end
 resume
 delete all
-write wake_settled.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+write wake_settled.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+
+* gate sensitivity
+* A Vtune step of 50 mV moves the varactors' VGS by its share across Cc,
+* and the frequency step over that VGS step converts the gate offsets of the
+* wakes into MHz.
+let vtune_set = @vtset[dc]
+let vtune_sense = vtune_set + 0.05
+alter vtset dc = $&vtune_sense
+let sense_end = time[length(time) - 1] + sense_stretch
+stop when time > $&sense_end
+resume
+delete all
+write wake_sense.raw v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+alter vtset dc = $&vtune_set
 
 * wakes from power-down, after 20 ns low and after 100 ns low
 set names  = ( cold    low20    low100 )
@@ -129,7 +145,7 @@ foreach run 1 2 3
   resume
   delete all
 
-  write wake_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+  write wake_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 end
 .endc
 .end

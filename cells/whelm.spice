@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-Xbias    iref en vbn_core vbn_sf vbn_cml vcm vdd vss         whelm_bias
+Xbias    iref en vbn_core vbn_sf vbn_cml vcm vb vmid bypass_n vdd vss  whelm_bias
 
 * ----------------------------------------------------------------------------
 * Oscillator
@@ -14,7 +14,7 @@ Xbias    iref en vbn_core vbn_sf vbn_cml vcm vdd vss         whelm_bias
 Xcoil_p  tank_p vdd                                          whelm_coil
 Xcoil_n  tank_n vdd                                          whelm_coil
 Xcore    tank_p tank_n vbn_core vss                          whelm_core
-Xtank    tank_p tank_n vtune b0 b1 b2 vdd vss                whelm_tank
+Xtank    tank_p tank_n vtune b0 b1 b2 vb vmid bypass_n vdd vss    whelm_tank
 
 * ----------------------------------------------------------------------------
 * Followers and polyphase filter
@@ -44,6 +44,9 @@ Cw_vbn_core vbn_core vss  20f
 Cw_vbn_sf   vbn_sf   vss  30f
 Cw_vbn_cml  vbn_cml  vss  60f
 Cw_vcm      vcm      vss  20f
+Cw_vb       vb       vss  10f
+Cw_vmid     vmid     vss  10f
+Cw_bypass_n bypass_n vss  10f
 
 * between limiter stages
 Cw_i1_p     i1_p     vss  8f

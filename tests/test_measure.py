@@ -204,7 +204,7 @@ def test_cycle_average_rejects_garbled_input():
 def wake_folder(simulate, tmp_path):
     folder = tmp_path / "bench"
     folder.mkdir()
-    for run in ("settled", "cold", "low20", "low100"):
+    for run in ("settled", "cold", "low20", "low100", "sense"):
         simulate(f"wake_{run}").rename(folder / f"wake_{run}.raw")
     return folder
 
@@ -214,6 +214,14 @@ def test_wake_bench_figures(simulate, tmp_path, capsys):
     assert post.main(["post", "wake", str(folder)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     figure = {name: float(value) for name, value in printed.items()}
+
+    # gate offsets of 2, -3 and 1 mV at -151.2 MHz/V; the worst is after 20 ns low
+    assert figure["gate_sensitivity_mhz_v"] == pytest.approx(-151.2, rel=0.01)
+    assert figure["gate_offset_cold_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figure["gate_offset_low20_mv"] == pytest.approx(-3.0, abs=0.01)
+    assert figure["gate_offset_low20_mhz"] == pytest.approx(0.4536, rel=0.01)
+    assert figure["gate_offset_cold_mhz"] == pytest.approx(-0.3024, rel=0.01)
+    assert figure["gate_offset_mhz"] == pytest.approx(0.4536, rel=0.01)
 
     # by hand: 90 % of the envelope at tau ln 10 after each enable edge
     assert figure["settle_cold_ns"] == pytest.approx(23.03, abs=0.7)
@@ -469,3 +477,55 @@ def test_window_before_release_fails():
         measure.check_after_release(150e-9, 152e-9, 5e-9)
     with pytest.raises(measure.MeasureError):
         measure.check_after_release(175e-9, 140e-9)
+
+
+# -----------------------------------------------------------------------------
+# Varactor gate offset
+# -----------------------------------------------------------------------------
+
+def stepped_run(f_before, f_after, vgs_before, vgs_after, step_time=20e-9, stop=30e-9, dt=2e-12):
+    time = np.arange(0.0, stop, dt)
+    freq = np.where(time < step_time, f_before, f_after)
+    phase = np.concatenate(([0.0], np.cumsum(freq[:-1] * dt)))
+    tank = 1.2 * np.sin(2 * np.pi * phase)
+    vgs = np.where(time < step_time, vgs_before, vgs_after) + 0.3 * np.sin(2 * np.pi * phase)
+    return time, tank, vgs
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_gate_sensitivity_known_step(direction):
+    # VGS falls by 46 mV and the frequency rises by 7 MHz: -152 MHz/V either way round
+    low, high = (0.60, 0.554) if direction > 0 else (0.554, 0.60)
+    f_low, f_high = (1.895e9, 1.902e9) if direction > 0 else (1.902e9, 1.895e9)
+    time, tank, vgs = stepped_run(f_low, f_high, low, high)
+    slope = measure.gate_sensitivity(time, tank, vgs, 20e-9)
+    assert slope == pytest.approx(-7e6 / 0.046, rel=2e-3)
+
+
+def test_gate_sensitivity_needs_a_vgs_step_and_room():
+    time, tank, vgs = stepped_run(1.895e9, 1.902e9, 0.6, 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_sensitivity(time, tank, vgs, 20e-9)
+    time, tank, vgs = stepped_run(1.895e9, 1.902e9, 0.6, 0.55)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_sensitivity(time, tank, vgs, 29.5e-9)
+
+
+def test_cycle_mean_whole_cycles():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    signal = 0.25 + np.sin(2 * np.pi * 1.9e9 * time)
+    assert measure.cycle_mean(time, signal, 1.9e9, 2.13e-9, 9.77e-9) == pytest.approx(0.25, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, signal, 1.9e9, 9.5e-9, 9.77e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, signal, 1.9e9, 2e-9, 11e-9)
+
+
+def test_wake_gate_figures_need_their_runs(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        post.gate_sensitivity(tmp_path)
+    (tmp_path / "wake_sense.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    with pytest.raises(waveform.WaveformError):
+        post.gate_sensitivity(tmp_path)
+    with pytest.raises(waveform.WaveformError):
+        post.gate_offsets(tmp_path, -150e6, 1 / 1.895e9)

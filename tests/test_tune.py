@@ -198,3 +198,95 @@ def test_code_with_room_runs_once(monkeypatch):
     monkeypatch.setattr(tune, "sweep", sweep)
     code, freqs = tune.choose(None, None)
     assert calls == [(3, False)] and code == 3 and len(freqs) == 15
+
+
+# -----------------------------------------------------------------------------
+# DC tuning curve
+# -----------------------------------------------------------------------------
+
+def held_offsets():
+    """Gate offsets of a staircase that couples 7.4 % of each step onto the gates."""
+    offsets, gate = {}, 0.004
+    for position, index in enumerate(tune.ORDER):
+        if position:
+            gate += 0.074 * (tune.VTUNE_STEPS[index] - tune.VTUNE_STEPS[tune.ORDER[position - 1]])
+        offsets[index] = gate
+    return np.array([offsets[index] for index in range(len(tune.VTUNE_STEPS))])
+
+
+def test_dc_curve_reads_each_window_at_its_own_vtune():
+    # linear DC curve, 150 MHz/V; the windows stand 4 to 108 mV below their Vtune
+    vtunes = np.array(tune.VTUNE_STEPS)
+    offsets = held_offsets()
+    truth = lambda volts: 1.83e9 + 150e6 * (volts - 0.2)
+    raw = truth(vtunes - offsets)
+    curve, slope = tune.dc_curve(vtunes, raw, offsets)
+    assert curve == pytest.approx(truth(vtunes), abs=1.0)
+    assert slope == pytest.approx(150e6, rel=1e-9)
+    # the raw staircase reads the top end 16 MHz low and the slope 7 % low
+    assert truth(1.6) - raw[-1] == pytest.approx(150e6 * offsets[-1])
+    assert np.max(np.diff(raw) / np.diff(vtunes)) == pytest.approx(150e6 * (1 - 0.074), rel=1e-6)
+    # offsets taken with the wrong sign miss by twice the shift
+    wrong, _ = tune.dc_curve(vtunes, raw, -offsets)
+    assert truth(1.6) - wrong[-1] > 2 * 150e6 * offsets[-1] * 0.9
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_dc_slope_is_the_largest_in_either_order(reverse):
+    # steepest between 0.8 and 0.9 V, 200 MHz/V, against 60 MHz/V elsewhere
+    vtunes = np.array(tune.VTUNE_STEPS)
+    freqs = 1.84e9 + 60e6 * (vtunes - 0.2) + 140e6 * np.clip(vtunes - 0.8, 0.0, 0.1)
+    offsets = np.zeros_like(vtunes)
+    if reverse:
+        vtunes, freqs, offsets = vtunes[::-1], freqs[::-1], offsets[::-1]
+    curve, slope = tune.dc_curve(vtunes, freqs, offsets)
+    assert slope == pytest.approx(200e6, rel=1e-9)
+    assert curve == pytest.approx(freqs, abs=1.0)
+
+
+def test_dc_curve_refuses_bad_offsets():
+    vtunes = np.array([0.2, 0.3, 0.4])
+    freqs = np.array([1.85e9, 1.86e9, 1.87e9])
+    with pytest.raises(measure.MeasureError):
+        tune.dc_curve(vtunes, freqs, [0.0, 0.3, 0.0])
+    with pytest.raises(measure.MeasureError):
+        tune.dc_curve(vtunes, freqs, [0.0, 0.1, 0.0])       # 0.3 V and 0.2 V stand together
+    with pytest.raises(measure.MeasureError):
+        tune.dc_curve(vtunes, freqs, [0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        tune.dc_curve(vtunes, freqs, [0.0, float("nan"), 0.0])
+
+
+def test_gate_offset_over_whole_cycles():
+    # 10 mV above vb; the p gate alone swings 0.4 V, so a part cycle would show
+    freq = 1.9e9
+    time = np.arange(0.0, 30e-9, 2e-12)
+    reference = np.full_like(time, 1.29)
+    gates = [1.30 + 0.4 * np.sin(2 * np.pi * freq * time + 0.3), np.full_like(time, 1.30)]
+    offset = tune.gate_offset(time, gates, reference, freq, 27.3e-9)
+    assert offset == pytest.approx(0.010, abs=2e-5)
+    gates = [gates[1] - 0.02, gates[0] - 0.02]
+    assert tune.gate_offset(time, gates, reference, freq, 27.3e-9) == pytest.approx(-0.010, abs=2e-5)
+    with pytest.raises(measure.MeasureError):
+        tune.gate_offset(time, gates, reference, freq, 31e-9)
+    with pytest.raises(measure.MeasureError):
+        tune.gate_offset(time, gates, reference, freq, 5e-9)
+
+
+def test_gate_corner_file(tmp_path):
+    path = tmp_path / "tune_corner.txt"
+    path.write_text("corner 11482.3 4.09e6\n")
+    assert tune.gate_corner(path) == pytest.approx((11482.3, 4.09e6))
+    for text in ("corner 0 4.09e6\n", "corner 11482.3\n", "corners 11482.3 4.09e6\n", "corner x 1\n", ""):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            tune.gate_corner(path)
+    with pytest.raises(measure.MeasureError):
+        tune.gate_corner(tmp_path / "absent.txt")
+
+
+def test_offsets_need_the_gate_traces(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        tune.sweep_offsets(tmp_path / "tune_code3.raw", np.full(15, 1.9e9))
+    with pytest.raises(waveform.WaveformError):
+        tune.sweep_offsets(CASES / "garbled_raw.txt", np.full(15, 1.9e9))

@@ -265,3 +265,38 @@ def check_unarmed(time, bypass, supply):
     high = np.nonzero(bypass >= 0.5 * supply)[0]
     if high.size:
         raise MeasureError(f"bypass conducts at {time[high[0]] * 1e9:.1f} ns in an unarmed run")
+
+
+# -----------------------------------------------------------------------------
+# Varactor gate offset
+# -----------------------------------------------------------------------------
+
+def cycle_mean(time, signal, freq, start, stop):
+    """Mean over the whole cycles at freq that end at stop and start after start."""
+    time, signal = checked_trace(time, signal)
+    if not freq > 0.0:
+        raise MeasureError("frequency must be positive")
+    cycles = math.floor((stop - start) * freq + 1e-9)
+    if cycles < 1 or stop - cycles / freq < time[0] or stop > time[-1] + 1e-12:
+        raise MeasureError(f"no whole cycle between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    grid = stop - cycles / freq + np.arange(64 * cycles) / (64 * freq)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def gate_sensitivity(time, tank, vgs, step_time, settle=1e-9, cycles=10):
+    """Frequency change per volt of the varactors' mean VGS, across a Vtune step at step_time.
+
+    The windows before and after the step are equally long; the one after
+    opens settle after the step and ends with the trace.
+    """
+    length = time[-1] - step_time - settle
+    if length * 1e9 < 1.0 or step_time - length < time[0]:
+        raise MeasureError("no room for the sensitivity windows")
+    before = frequency(time, tank, step_time - length, step_time, cycles)
+    after = frequency(time, tank, step_time + settle, time[-1], cycles)
+    change = (cycle_mean(time, vgs, after, step_time + settle, time[-1])
+              - cycle_mean(time, vgs, before, step_time - length, step_time))
+    if abs(change) < 1e-3:
+        raise MeasureError(f"VGS moved by {change * 1e3:.2f} mV across the step")
+    return (after - before) / change
+

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from whelm import bias_pn, deck, measure, model, waveform
+from whelm import bias_pn, deck, measure, model, tune, waveform
 from whelm.filter import node_capacitance, spice_value
 
 F_AC = 1.895e9           # frequency of every block simulation
@@ -31,12 +31,15 @@ LOAD_SETTLE = 8          # cycles of a driven run or step before its phasors
 STEP_WINDOW = 12e-9      # measured end of each Vtune step hold
 STEP_CYCLES = 12         # cycles of each Vtune step of the varactor run
 EDGE = 100e-12           # Vtune step edge
+RAMP = 2e-9              # growth of the varactor run's drive from its DC
 
 TUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
 
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
 BYPASS = "v(xdut.xbias.bypass)"
+GATE_NODES = ["v(xdut.xtank.gate_p)", "v(xdut.xtank.gate_n)"]
+LEVEL_NODES = ["v(xdut.vb)", "v(xdut.vmid)"]
 TAIL_PARTS = ("tail_device", "filter_res", "bias_chain")
 
 # -----------------------------------------------------------------------------
@@ -103,12 +106,44 @@ def check_unarmed(path, supply):
 
 
 def tuning_slope(path, settle, hold, step):
-    """KVCO at the tuning point from the two Vtune steps after settle, each measured at its hold's end."""
+    """KVCO at the tuning point from the two Vtune steps after settle, each measured at its hold's end.
+
+    The varactor gates hold their charge over the steps, so this is the slope
+    above the gate corner, the one that the loop filter's noise at 1 MHz sees.
+    """
     time, traces = waveform.read(path, TANK_NODES)
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
     low, high = (measure.frequency(time, tank, end - STEP_WINDOW, end)
                  for end in (settle + hold, settle + 2 * hold))
     return (high - low) / (2 * step)
+
+
+def dc_point(path, vtune, settle, hold, step):
+    """Frequency at vtune with the varactor gates at vb, and the DC slope there.
+
+    The windows at vtune, vtune - step and vtune + step each stand for the
+    Vtune that puts the gates' average at vb, and the frequency is read back
+    at vtune along them.
+    """
+    time, traces = waveform.read(path, TANK_NODES + GATE_NODES + [LEVEL_NODES[0]])
+    tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
+    gates = [traces[name] for name in GATE_NODES]
+    vtunes = [vtune, vtune - step, vtune + step]
+    ends = [settle, settle + hold, settle + 2 * hold]
+    freqs = [measure.frequency(time, tank, end - STEP_WINDOW, end) for end in ends]
+    offsets = [tune.gate_offset(time, gates, traces[LEVEL_NODES[0]], freq, end, STEP_WINDOW)
+               for freq, end in zip(freqs, ends)]
+    curve, slope = tune.dc_curve(vtunes, freqs, offsets)
+    return float(curve[0]), slope
+
+
+def bias_levels(path, stop, window=STEP_WINDOW):
+    """Mean vb and vmid of the macro run over the window before stop."""
+    time, traces = waveform.read(path, LEVEL_NODES)
+    if stop - window < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"{path}: no reference window before {stop * 1e9:.2f} ns")
+    grid = np.linspace(stop - window, stop, 512)
+    return tuple(float(np.mean(np.interp(grid, time, traces[name]))) for name in LEVEL_NODES)
 
 
 # -----------------------------------------------------------------------------
@@ -165,16 +200,28 @@ def tank_cell(log, grid_width=5):
 
 
 def varactor_admittance(path, steps=TUNE_STEPS):
-    """Large-signal admittance of the tank cell at code 0 at the end of each Vtune step."""
-    time, traces = waveform.read(path, ["v(tank_p)", "i(vtank_p)"])
-    result = {}
+    """Large-signal admittance of the tank cell at code 0 at each Vtune, gates at vb.
+
+    Each step is read over its last cycles together with the gates' average,
+    and the admittances are read back at the steps along the Vtune that each
+    window stands for.
+    """
+    names = ["v(tank_p)", "i(vtank_p)", "v(xdut.gate_p)", "v(xdut.gate_n)", "v(vb)"]
+    time, traces = waveform.read(path, names)
+    cycles = STEP_CYCLES - LOAD_SETTLE
+    measured, offsets = [], []
     for index, vtune in enumerate(steps):
         stop = (index + 1) * STEP_CYCLES / F_AC
         if stop > time[-1] + 1e-3 / F_AC:
             raise measure.MeasureError(f"{path}: run ends before the step at {vtune} V")
-        voltage = measure.phasor(time, traces["v(tank_p)"], F_AC, stop, STEP_CYCLES - LOAD_SETTLE)
-        result[vtune] = measure.phasor(time, traces["i(vtank_p)"], F_AC, stop, STEP_CYCLES - LOAD_SETTLE) / voltage
-    return result
+        voltage = measure.phasor(time, traces["v(tank_p)"], F_AC, stop, cycles)
+        measured.append(measure.phasor(time, traces["i(vtank_p)"], F_AC, stop, cycles) / voltage)
+        offsets.append(tune.gate_offset(time, [traces["v(xdut.gate_p)"], traces["v(xdut.gate_n)"]],
+                                        traces["v(vb)"], F_AC, stop, (cycles + 0.5) / F_AC))
+    measured = np.array(measured)
+    real, _ = tune.dc_curve(steps, measured.real, offsets)
+    imaginary, _ = tune.dc_curve(steps, measured.imag, offsets)
+    return {vtune: complex(re, im) for vtune, re, im in zip(steps, real, imaginary)}
 
 
 def coil(log):
@@ -216,6 +263,17 @@ def drive_lines(side, node, phasors):
     return "\n".join(lines)
 
 
+def ramped_drive(side, node, phasors, rise=RAMP):
+    """Drive of one side whose swing grows from zero over rise, about the DC of phasors.
+
+    The varactor gates take their charge at the operating point, so the swing
+    must start from the mean tank voltage, as it does in the macro.
+    """
+    swing = [0.0] + list(phasors[1:])
+    return "\n".join([drive_lines(side, f"swing_{side}", swing),
+                      f"B{side}      {node:<8s} 0        V = {phasors[0].real:.7f} + v(swing_{side}) * min(time / {rise:.4g}, 1)"])
+
+
 def staircase(steps=TUNE_STEPS):
     """Vtune PWL that holds each step for STEP_CYCLES periods of F_AC."""
     points = [(0.0, steps[0])]
@@ -225,14 +283,22 @@ def staircase(steps=TUNE_STEPS):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.3g}" for t, v in points) + ")"
 
 
-def run_blocks(root, folder, positive, negative):
-    """Every block simulation, each at F_AC whatever its deck's default."""
+def run_blocks(root, folder, positive, negative, levels=None):
+    """Every block simulation, each at F_AC whatever its deck's default.
+
+    levels are the macro run's vb and vmid, which bias the tank cell.
+    """
     benches = root / "benches"
     frequency = {".param f_ac": f".param f_ac = {F_AC:.6g}"}
     drive = {"Vp ": drive_lines("p", "tank_p", positive), "Vn ": drive_lines("n", "tank_n", negative)}
+    references = {}
+    if levels is not None:
+        references = {".param vb ": f".param vb   = {levels[0]:.6f}", ".param vmid ": f".param vmid = {levels[1]:.6f}"}
     runs = {
-        "model_tank":       {},
-        "model_varactor":   {**drive, ".param steps": f".param steps  = {len(TUNE_STEPS)}",
+        "model_tank":       {**references},
+        "model_varactor":   {"Vp ": ramped_drive("p", "tank_p", positive),
+                             "Vn ": ramped_drive("n", "tank_n", negative),
+                             **references, ".param steps": f".param steps  = {len(TUNE_STEPS)}",
                              "Vtset ": f"Vtset   vtset   0       {staircase()}"},
         "model_coil":       {},
         "model_load":       drive,
@@ -359,12 +425,13 @@ def gather(root, folder):
     deck.simulate(folder, "model_macro", deck.build(root, macro))
     run = folder / "model_macro.raw"
     check_unarmed(run, float(required(os.environ, "SIGNOFF_VDD", "the environment")))
-    f_transistor, positive, negative = tank_waveform(run, settle)
+    f_held, positive, negative = tank_waveform(run, settle)
     _, pushing = bias_pn.pushing(run, push, settle, settle + 2 * hold + push_hold, STEP_WINDOW)
-    errors = iq_error(run, f_transistor, settle)
+    errors = iq_error(run, f_held, settle)
     kvco = tuning_slope(run, settle, hold, step)
+    f_transistor, _ = dc_point(run, deck_parameter(macro, "vtune"), settle, hold, step)
 
-    run_blocks(root, folder, positive, negative)
+    run_blocks(root, folder, positive, negative, bias_levels(run, settle))
     loads = load_admittance(folder / "model_load.raw")
     omega = 2 * math.pi * F_AC
     pair_op = bias_pn.read_listing(folder / "model_pair_op.txt")

@@ -264,7 +264,70 @@ def wake(folder):
     emit_peaks(settled_peaks, wake_peaks)
 
 
-BENCHES = {"macro": macro, "startup": startup, "wake": wake}
+# -----------------------------------------------------------------------------
+# Varactor gate offset at the end of the wakes
+# -----------------------------------------------------------------------------
+
+GATE_NODES = ["v(xdut.xtank.gate_p)", "v(xdut.xtank.gate_n)", "v(xdut.vb)"]
+SENSE_STEP_MIN = 0.02    # Vtune step of the sensitivity run, at least
+
+
+def gate_mean(traces):
+    """Mean of the two varactor gates, and the same less vb."""
+    mean = 0.5 * (traces[GATE_NODES[0]] + traces[GATE_NODES[1]])
+    return mean, mean - traces[GATE_NODES[2]]
+
+
+def gate_sensitivity(folder):
+    """Frequency change per volt of the varactors' VGS, from the settled run's Vtune step."""
+    time, traces = waveform.read(folder / "wake_sense.raw", TANK_NODES + GATE_NODES + ["v(vtune)"])
+    # Vtune carries a ripple at twice the LO, so the step is found on its mean
+    # over a sliding nanosecond, as the last crossing midway between mid-run
+    # and the end.
+    grid = np.arange(time[0], time[-1], 2e-12)
+    width = 500
+    if grid.size < 4 * width:
+        raise measure.MeasureError("sensitivity run too short")
+    smooth = np.convolve(np.interp(grid, time, traces["v(vtune)"]), np.ones(width) / width, mode="valid")
+    centres = grid[width // 2: width // 2 + smooth.size]
+    before, after = smooth[smooth.size // 2], smooth[-1]
+    if abs(after - before) < SENSE_STEP_MIN:
+        raise measure.MeasureError("no Vtune step in the sensitivity run")
+    beyond = (smooth - 0.5 * (before + after)) * np.sign(after - before) > 0
+    crossing = np.nonzero(~beyond)[0][-1]
+    tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
+    gate, _ = gate_mean(traces)
+    return measure.gate_sensitivity(time, tank, gate - traces["v(vtune)"], centres[crossing])
+
+
+def gate_offsets(folder, sensitivity, period):
+    """Gate offset from vb over the last settled cycles of each wake, in volts and in Hz."""
+    offsets = {}
+    for run in WAKES:
+        time, traces = waveform.read(folder / f"wake_{run}.raw", GATE_NODES)
+        _, offset = gate_mean(traces)
+        stop = time[-1]
+        volts = measure.cycle_mean(time, offset, 1.0 / period, stop - FINAL_CYCLES * period, stop)
+        offsets[run] = (volts, sensitivity * volts)
+    return offsets
+
+
+def wake_with_gate(folder):
+    wake(folder)
+    _, _, _, start = settled_run(folder)
+    time, traces = waveform.read(folder / "wake_settled.raw", WAKE_NODES)
+    finals, _, _ = settled_values(time, traces, start)
+    sensitivity = gate_sensitivity(folder)
+    emit("gate_sensitivity_mhz_v", sensitivity / 1e6)
+    offsets = gate_offsets(folder, sensitivity, 1.0 / finals["i"][0])
+    for run, (volts, hertz) in offsets.items():
+        emit(f"gate_offset_{run}_mv", volts * 1e3)
+        emit(f"gate_offset_{run}_mhz", hertz / 1e6)
+    _, worst = measure.worst({run: abs(hertz) for run, (_, hertz) in offsets.items()}, "max")
+    emit("gate_offset_mhz", worst / 1e6)
+
+
+BENCHES = {"macro": macro, "startup": startup, "wake": wake_with_gate}
 
 
 def main(argv):
