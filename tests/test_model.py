@@ -263,16 +263,22 @@ def test_flicker_weight_takes_the_dc_of_gamma():
         pytest.approx(-0.1e-12, rel=1e-9)
 
 
-def test_gate_bias_hand_computed():
+def test_gate_noise_hand_computed():
     # By hand at 27 C: Rb = 8 MOhm with 2.3 pF has 2 pi fm Rb C = 115.611 at 1 MHz,
-    # so the gate sees 4kT Rb / (1 + 115.611^2) = 1.32611e-13 / 13366.9 = 9.92090e-18 V^2/Hz.
-    # Two sides at 50 MHz/V: 2 x 2.5e15 x 9.92090e-18 / 2e12 = 2.48023e-14, -136.055 dBc/Hz.
-    assert model.gate_bias_dbc(50e6, 8e6, 2.3e-12, 1e6, 27.0) == pytest.approx(-136.055, abs=0.002)
-    assert model.gate_bias_dbc(100e6, 8e6, 2.3e-12, 1e6, 27.0) == pytest.approx(-136.055 + 6.021, abs=0.002)
-    # above the corner, twice Rb is 3 dB lower
-    assert model.gate_bias_dbc(50e6, 16e6, 2.3e-12, 1e6, 27.0) == pytest.approx(-136.055 - 3.01, abs=0.01)
+    # so each gate sees 4kT Rb / (1 + 115.611^2) = 1.32611e-13 / 13366.9 = 9.92090e-18 V^2/Hz.
+    # The two sides are independent, so their sum has twice that, 1.98418e-17 V^2/Hz.
+    # At 50 MHz/V a side: 2.5e15 x 1.98418e-17 / 2e12 = 2.48023e-14, -136.055 dBc/Hz.
+    density = math.sqrt(2 * 9.92090e-18)
+    assert model.gate_noise_dbc(50e6, density, 1e6) == pytest.approx(-136.055, abs=0.002)
+    assert model.gate_noise_dbc(100e6, density, 1e6) == pytest.approx(-136.055 + 6.021, abs=0.002)
+    # a reference common to both gates adds in amplitude: 1 nV on each is 2 nV in the sum
+    # (2.5e15 x 4e-18 / 2e12 = 5e-15, -143.010 dBc/Hz), 3 dB over two independent 1 nV sides
+    assert model.gate_noise_dbc(50e6, 2e-9, 1e6) == pytest.approx(-143.010, abs=0.002)
+    assert model.gate_noise_dbc(50e6, math.sqrt(2) * 1e-9, 1e6) == pytest.approx(-146.021, abs=0.002)
     with pytest.raises(model.ModelError):
-        model.gate_bias_dbc(50e6, 0.0, 2.3e-12, 1e6, 27.0)
+        model.gate_noise_dbc(50e6, 0.0, 1e6)
+    with pytest.raises(model.ModelError):
+        model.gate_noise_dbc(0.0, density, 1e6)
 
 
 def cycle_inputs(devices):
@@ -512,16 +518,22 @@ def test_frozen_listing_missing_or_garbled_fails(tmp_path):
         model_bench.frozen_noise(tmp_path / "absent.txt", 2)
 
 
-def test_gate_bias_follows_the_tank_cell(tmp_path):
-    # today's varactor gates sit on the tank, so there is no Rb term
-    assert model_bench.gate_bias(ROOT / "cells" / "whelm_tank.spice") is None
-    coupled = tmp_path / "whelm_tank.spice"
-    coupled.write_text((ROOT / "cells" / "whelm_tank.spice").read_text().replace(
-        "XMvar_p  vtune   tank_p", "XMvar_p  vtune   gate_p"))
-    with pytest.raises(model.ModelError):
-        model_bench.gate_bias(coupled)
+def test_gate_noise_reads_the_sweep(tmp_path):
+    offsets = [1e4, 1e5, 1e6]
+    log = tmp_path / "model_gate_noise.txt"
+    log.write_text("frequency density\ngate 1e4 3e-7\ngate 1e5 3e-8\ngate 1e6 3e-9\n")
+    assert model_bench.gate_noise(log, offsets) == pytest.approx([3e-7, 3e-8, 3e-9])
+    # another grid than the tail sweep's
     with pytest.raises(measure.MeasureError):
-        model_bench.gate_bias(ROOT / "cells" / "whelm_core.spice")
+        model_bench.gate_noise(log, [1e4, 1e5, 2e6])
+    log.write_text("frequency density\ngate 1e4 3e-7\ngate 1e5 -3e-8\ngate 1e6 3e-9\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.gate_noise(log, offsets)
+    log.write_text("frequency density\ngate 1e4 3e-7\ngate 1e5 nan\ngate 1e6 3e-9\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.gate_noise(log, offsets)
+    with pytest.raises(measure.MeasureError):
+        model_bench.gate_noise(tmp_path / "missing.txt", offsets)
 
 
 def test_unarmed_run_keeps_the_bypass_off(simulate, tmp_path):

@@ -264,17 +264,16 @@ def flicker_weight(weights, isf_dm, isf_cm, a_p, a_n, a_dm):
                                                       + np.asarray(isf_cm) * common)))
 
 
-def gate_bias_dbc(side_slope, resistance, capacitance, offset, temperature_c):
-    """Varactor gate bias resistance Rb of both sides through each side's df/dVgate.
+def gate_noise_dbc(side_slope, density, offset):
+    """Varactor gate noise through each side's df/dVgate, L = (K_side v_sum)^2 / (2 fm^2).
 
-    The gate sees 4kT Rb through the low-pass of Rb and Cc + Cv, that is
-    sqrt(4kT / Rb) / (2 pi fm (Cc + Cv)) above its corner, and the two sides
-    add as powers: L = 2 (K_side v_gate)^2 / (2 fm^2).
+    v_sum is the noise of the sum of both gates' voltages, so each side's Rb
+    adds as a power and noise common to both gates (the vb reference) adds in
+    amplitude, as it moves both varactors together.
     """
-    if resistance <= 0.0 or capacitance <= 0.0 or side_slope == 0.0:
-        raise ModelError("gate bias term needs a resistance, a capacitance and a slope")
-    density = thermal(temperature_c) * resistance / (1.0 + (2 * math.pi * offset * resistance * capacitance) ** 2)
-    return 10.0 * math.log10(2.0 * side_slope ** 2 * density / (2.0 * offset ** 2))
+    if density <= 0.0 or side_slope == 0.0 or offset <= 0.0:
+        raise ModelError("gate noise term needs a noise, a slope and an offset")
+    return 10.0 * math.log10((side_slope * density) ** 2 / (2.0 * offset ** 2))
 
 
 # -----------------------------------------------------------------------------

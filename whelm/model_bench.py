@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from whelm import bias_pn, deck, measure, model, waveform
+from whelm import bias_pn, deck, measure, model, tune, waveform
 from whelm.filter import node_capacitance, spice_value
 
 F_AC = 1.895e9           # frequency of every block simulation
@@ -32,6 +32,7 @@ LOAD_SETTLE = 8          # cycles of a driven run or step before its phasors
 STEP_WINDOW = 12e-9      # measured end of each Vtune step hold
 STEP_CYCLES = 12         # cycles of each Vtune step of the varactor run
 EDGE = 100e-12           # Vtune step edge
+RAMP = 2e-9              # growth of the varactor run's drive from its DC
 
 TUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
 
@@ -61,6 +62,8 @@ FLICKER_DEVICES = ("xdut.xcore.xmpair",)
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
 BYPASS = "v(xdut.xbias.bypass)"
+GATE_NODES = ["v(xdut.xtank.gate_p)", "v(xdut.xtank.gate_n)"]
+LEVEL_NODES = ["v(xdut.vb)", "v(xdut.vmid)"]
 TAIL_PARTS = ("tail_device", "filter_res", "bias_chain")
 
 # -----------------------------------------------------------------------------
@@ -127,12 +130,44 @@ def check_unarmed(path, supply):
 
 
 def tuning_slope(path, settle, hold, step):
-    """KVCO at the tuning point from the two Vtune steps after settle, each measured at its hold's end."""
+    """KVCO at the tuning point from the two Vtune steps after settle, each measured at its hold's end.
+
+    The varactor gates hold their charge over the steps, so this is the slope
+    above the gate corner, the one that the loop filter's noise at 1 MHz sees.
+    """
     time, traces = waveform.read(path, TANK_NODES)
     tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
     low, high = (measure.frequency(time, tank, end - STEP_WINDOW, end)
                  for end in (settle + hold, settle + 2 * hold))
     return (high - low) / (2 * step)
+
+
+def dc_point(path, vtune, settle, hold, step):
+    """Frequency at vtune with the varactor gates at vb, and the DC slope there.
+
+    The windows at vtune, vtune - step and vtune + step each stand for the
+    Vtune that puts the gates' average at vb, and the frequency is read back
+    at vtune along them.
+    """
+    time, traces = waveform.read(path, TANK_NODES + GATE_NODES + [LEVEL_NODES[0]])
+    tank = traces["v(xdut.tank_p)"] - traces["v(xdut.tank_n)"]
+    gates = [traces[name] for name in GATE_NODES]
+    vtunes = [vtune, vtune - step, vtune + step]
+    ends = [settle, settle + hold, settle + 2 * hold]
+    freqs = [measure.frequency(time, tank, end - STEP_WINDOW, end) for end in ends]
+    offsets = [tune.gate_offset(time, gates, traces[LEVEL_NODES[0]], freq, end, STEP_WINDOW)
+               for freq, end in zip(freqs, ends)]
+    curve, slope = tune.dc_curve(vtunes, freqs, offsets)
+    return float(curve[0]), slope
+
+
+def bias_levels(path, stop, window=STEP_WINDOW):
+    """Mean vb and vmid of the macro run over the window before stop."""
+    time, traces = waveform.read(path, LEVEL_NODES)
+    if stop - window < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"{path}: no reference window before {stop * 1e9:.2f} ns")
+    grid = np.linspace(stop - window, stop, 512)
+    return tuple(float(np.mean(np.interp(grid, time, traces[name]))) for name in LEVEL_NODES)
 
 
 # -----------------------------------------------------------------------------
@@ -388,16 +423,28 @@ def tank_cell(log, grid_width=5):
 
 
 def varactor_admittance(path, steps=TUNE_STEPS):
-    """Large-signal admittance of the tank cell at code 0 at the end of each Vtune step."""
-    time, traces = waveform.read(path, ["v(tank_p)", "i(vtank_p)"])
-    result = {}
+    """Large-signal admittance of the tank cell at code 0 at each Vtune, gates at vb.
+
+    Each step is read over its last cycles together with the gates' average,
+    and the admittances are read back at the steps along the Vtune that each
+    window stands for.
+    """
+    names = ["v(tank_p)", "i(vtank_p)", "v(xdut.gate_p)", "v(xdut.gate_n)", "v(vb)"]
+    time, traces = waveform.read(path, names)
+    cycles = STEP_CYCLES - LOAD_SETTLE
+    measured, offsets = [], []
     for index, vtune in enumerate(steps):
         stop = (index + 1) * STEP_CYCLES / F_AC
         if stop > time[-1] + 1e-3 / F_AC:
             raise measure.MeasureError(f"{path}: run ends before the step at {vtune} V")
-        voltage = measure.phasor(time, traces["v(tank_p)"], F_AC, stop, STEP_CYCLES - LOAD_SETTLE)
-        result[vtune] = measure.phasor(time, traces["i(vtank_p)"], F_AC, stop, STEP_CYCLES - LOAD_SETTLE) / voltage
-    return result
+        voltage = measure.phasor(time, traces["v(tank_p)"], F_AC, stop, cycles)
+        measured.append(measure.phasor(time, traces["i(vtank_p)"], F_AC, stop, cycles) / voltage)
+        offsets.append(tune.gate_offset(time, [traces["v(xdut.gate_p)"], traces["v(xdut.gate_n)"]],
+                                        traces["v(vb)"], F_AC, stop, (cycles + 0.5) / F_AC))
+    measured = np.array(measured)
+    real, _ = tune.dc_curve(steps, measured.real, offsets)
+    imaginary, _ = tune.dc_curve(steps, measured.imag, offsets)
+    return {vtune: complex(re, im) for vtune, re, im in zip(steps, real, imaginary)}
 
 
 def coil(log):
@@ -439,6 +486,17 @@ def drive_lines(side, node, phasors):
     return "\n".join(lines)
 
 
+def ramped_drive(side, node, phasors, rise=RAMP):
+    """Drive of one side whose swing grows from zero over rise, about the DC of phasors.
+
+    The varactor gates take their charge at the operating point, so the swing
+    must start from the mean tank voltage, as it does in the macro.
+    """
+    swing = [0.0] + list(phasors[1:])
+    return "\n".join([drive_lines(side, f"swing_{side}", swing),
+                      f"B{side}      {node:<8s} 0        V = {phasors[0].real:.7f} + v(swing_{side}) * min(time / {rise:.4g}, 1)"])
+
+
 def staircase(steps=TUNE_STEPS):
     """Vtune PWL that holds each step for STEP_CYCLES periods of F_AC."""
     points = [(0.0, steps[0])]
@@ -448,14 +506,22 @@ def staircase(steps=TUNE_STEPS):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.3g}" for t, v in points) + ")"
 
 
-def run_blocks(root, folder, positive, negative):
-    """Every block simulation, each at F_AC whatever its deck's default."""
+def run_blocks(root, folder, positive, negative, levels=None):
+    """Every block simulation, each at F_AC whatever its deck's default.
+
+    levels are the macro run's vb and vmid, which bias the tank cell.
+    """
     benches = root / "benches"
     frequency = {".param f_ac": f".param f_ac = {F_AC:.6g}"}
     drive = {"Vp ": drive_lines("p", "tank_p", positive), "Vn ": drive_lines("n", "tank_n", negative)}
+    references = {}
+    if levels is not None:
+        references = {".param vb ": f".param vb   = {levels[0]:.6f}", ".param vmid ": f".param vmid = {levels[1]:.6f}"}
     runs = {
-        "model_tank":       {},
-        "model_varactor":   {**drive, ".param steps": f".param steps  = {len(TUNE_STEPS)}",
+        "model_tank":       {**references},
+        "model_varactor":   {"Vp ": ramped_drive("p", "tank_p", positive),
+                             "Vn ": ramped_drive("n", "tank_n", negative),
+                             **references, ".param steps": f".param steps  = {len(TUNE_STEPS)}",
                              "Vtset ": f"Vtset   vtset   0       {staircase()}"},
         "model_coil":       {},
         "model_load":       drive,
@@ -466,37 +532,33 @@ def run_blocks(root, folder, positive, negative):
         deck.simulate(folder, name, deck.build(root, benches / f"{name}.sp", {**frequency, **replace}))
 
 
+def tuning_point(macro):
+    """Code and Vtune lines of the macro run, for every deck of the noise estimate."""
+    return {f".param {name} ": f".param {name} = {deck_parameter(macro, name):g}" for name in ("vtune", "code")}
+
+
 def run_cycle(root, folder, frequency, q_max):
-    """ISF runs and frozen-point noise of the core and tank at the tuning point."""
+    """ISF runs and frozen-point noise of the core and tank, and the varactor gate noise, at the tuning point."""
     benches = root / "benches"
-    lines = impulse_lines(frequency, ISF_SHARE * q_max)
+    point = tuning_point(benches / "model_macro.sp")
+    deck.simulate(folder, "model_gate_noise", deck.build(root, benches / "model_gate_noise.sp", point))
+    lines = {**impulse_lines(frequency, ISF_SHARE * q_max), **point}
     deck.simulate(folder, "model_isf", deck.build(root, benches / "model_isf.sp", lines))
     isf = impulse_sensitivity(folder, frequency)
     measure.check_unarmed(*isf.pop("bypass"), float(required(os.environ, "SIGNOFF_VDD", "the environment")))
     deck.simulate(folder, "model_frozen_noise",
-                  deck.build(root, benches / "model_frozen_noise.sp", frozen_lines(isf)))
+                  deck.build(root, benches / "model_frozen_noise.sp", {**frozen_lines(isf), **point}))
     return isf, frozen_noise(folder / "model_frozen.txt", len(isf["phase"]))
 
 
-def gate_bias(netlist):
-    """Gate bias resistance and capacitance of the varactors, or None when the gates sit on the tank.
-
-    Today's whelm_tank puts each varactor gate on its tank node, so there is
-    no Rb and the term is left out.  A gate on a node of its own means an
-    AC-coupled varactor, whose Rb and Cc + Cv are not read here yet, so the
-    bench fails rather than leave the term out.
-    """
-    text = Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt\s+whelm_tank\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise measure.MeasureError(f"{netlist}: no whelm_tank")
-    gates = [line.split()[2] for line in match.group(1).splitlines()
-             if line.lower().startswith("xmvar") and len(line.split()) > 2]
-    if not gates:
-        raise measure.MeasureError(f"{netlist}: no varactor in whelm_tank")
-    if all(gate.lower() in ("tank_p", "tank_n") for gate in gates):
-        return None
-    raise model.ModelError("varactor gates are AC-coupled, and their bias resistance is not read yet")
+def gate_noise(log, offsets):
+    """Noise density of the sum of both varactor gates' voltages (V/rtHz), at each offset of the curve."""
+    rows = echo_rows(log, "gate", 2)
+    if len(rows) != len(offsets) or not np.allclose(rows[:, 0], offsets, rtol=1e-6):
+        raise measure.MeasureError(f"{log}: gate noise offsets differ from the tail sweep's")
+    if not np.all(rows[:, 1] > 0.0):
+        raise measure.MeasureError(f"{log}: gate noise is not positive")
+    return rows[:, 1]
 
 
 # -----------------------------------------------------------------------------
@@ -599,22 +661,21 @@ def evaluate(inputs, code, vtune):
     white = sum(cycle["powers"].values())
     loss = sum(cycle["powers"][name] for name in LOSS_SHARES)
 
-    def terms(offset, density):
-        result = {
+    def terms(offset, density, gate):
+        return {
             "cycle":       model.cycle_dbc(white, q_max, offset),
             "flicker":     model.cycle_dbc(cycle["flicker"] * OFFSET / offset, q_max, offset),
             "loop_filter": model.loop_filter_dbc(kvco, offset, temperature),
             "pushing":     model.pushing_dbc(inputs["pushing"], density, offset),
+            "gate_bias":   model.gate_noise_dbc(side_slope, gate, offset),
         }
-        if inputs["gate_bias"] is not None:
-            resistance_gate, capacitance_gate = inputs["gate_bias"]
-            result["gate_bias"] = model.gate_bias_dbc(kvco / 2.0, resistance_gate, capacitance_gate,
-                                                      offset, temperature)
-        return result
 
-    at_offset = terms(OFFSET, inputs["tail_parts"]["total"])
+    # each side's slope is half the DC slope, which moves both gates' VGS at once
+    side_slope = inputs["kvco_dc"] / 2.0
     curve_offsets, curve_density = inputs["tail_sweep"]
-    curve = [terms(offset, density) for offset, density in zip(curve_offsets, curve_density)]
+    gate_density = inputs["gate_noise"]
+    at_offset = terms(OFFSET, inputs["tail_parts"]["total"], float(np.interp(OFFSET, curve_offsets, gate_density)))
+    curve = [terms(*point) for point in zip(curve_offsets, curve_density, gate_density)]
     f_transistor = inputs["f_transistor"]
 
     figures = {
@@ -626,7 +687,9 @@ def evaluate(inputs, code, vtune):
     figures.update({
         "pn_flicker_dbc":     at_offset["flicker"],
         "pn_loop_filter_dbc": at_offset["loop_filter"],
-        "pn_gate_bias_dbc":   at_offset.get("gate_bias", float("nan")),
+        "pn_gate_bias_dbc":   at_offset["gate_bias"],
+        "gate_noise_nv":      float(np.interp(OFFSET, curve_offsets, gate_density)) * 1e9,
+        "kvco_dc_mhz_v":      inputs["kvco_dc"] / 1e6,
         "lf_pn_dbc":          at_offset["pushing"],
         "pn_squares_dbc":     model.cycle_dbc(cycle["squares"], q_max, OFFSET),
         "isf_rms_dm":         cycle["isf_rms"]["dm"],
@@ -650,12 +713,6 @@ def evaluate(inputs, code, vtune):
         "pushing_mhz_ma":     inputs["pushing"] / 1e9,
         "irr_db":             model.image_rejection_db(*inputs["iq_error"]),
     })
-    # a tank cell without gate bias resistors has no such term, and says so by Rb = 0
-    if inputs["gate_bias"] is None:
-        del figures["pn_gate_bias_dbc"]
-        figures["gate_bias_mohm"] = 0.0
-    else:
-        figures["gate_bias_mohm"] = inputs["gate_bias"][0] / 1e6
     for part in TAIL_PARTS:
         figures[f"lf_{part}_dbc"] = model.pushing_dbc(inputs["pushing"], inputs["tail_parts"][part], OFFSET)
 
@@ -680,12 +737,13 @@ def gather(root, folder):
     deck.simulate(folder, "model_macro", deck.build(root, macro))
     run = folder / "model_macro.raw"
     check_unarmed(run, float(required(os.environ, "SIGNOFF_VDD", "the environment")))
-    f_transistor, positive, negative = tank_waveform(run, settle)
+    f_held, positive, negative = tank_waveform(run, settle)
     _, pushing = bias_pn.pushing(run, push, settle, settle + 2 * hold + push_hold, STEP_WINDOW)
-    errors = iq_error(run, f_transistor, settle)
+    errors = iq_error(run, f_held, settle)
     kvco = tuning_slope(run, settle, hold, step)
+    f_transistor, kvco_dc = dc_point(run, deck_parameter(macro, "vtune"), settle, hold, step)
 
-    run_blocks(root, folder, positive, negative)
+    run_blocks(root, folder, positive, negative, bias_levels(run, settle))
     coil_values = coil(folder / "model_coil.txt")
     q_max = model.charge_max(model.resonant_capacitance(*coil_values[:2], f_transistor),
                              abs(positive[1] - negative[1]))
@@ -710,7 +768,8 @@ def gather(root, folder):
         "q_max":            q_max,
         "isf":              isf,
         "frozen":           frozen,
-        "gate_bias":        gate_bias(Path(deck.environment()[1])),
+        "kvco_dc":          abs(kvco_dc),
+        "gate_noise":       gate_noise(folder / "model_gate_noise.txt", sweep[:, 0]),
         "fixed":            (loads["core"].imag + loads["quad"].imag) / omega
                             + top_wiring(root / "cells" / "whelm.spice"),
         "quad_conductance": loads["quad"].real,

@@ -46,6 +46,7 @@ GROUPS = [
     ("whelm_tank", r"xmvar",    "varactor"),
     ("whelm_tank", r"xmb\d",    "bank_switch"),
     ("whelm_tank", r"xmh\d",    "holder"),
+    ("whelm_tank", r"xmsw",     "gate_switch"),
     ("whelm_quad", r"xmfollow", "follower"),
     ("whelm_quad", r"xmsink",   "follower_sink"),
     ("whelm_bias", r"",         "bias"),
