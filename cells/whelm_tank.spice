@@ -16,28 +16,36 @@ XMvar_p  vtune   gate_p vtune vss sky130_fd_pr__nfet_01v8 w=145  l=0.5  nf=29 ad
 XMvar_n  vtune   gate_n vtune vss sky130_fd_pr__nfet_01v8 w=145  l=0.5  nf=29 ad=42.05 as=42.05 pd=306.82 ps=306.82
 
 * gate bias
-* Rb's noise on the gate is sqrt(4kT/Rb) / (2 pi fm (Cc + Cv + Cpar)) above
-* its 15 kHz corner: 3.8 nV/rtHz at 1 MHz for 4 MOhm and 2.7 pF. Through each
-* side's share of the DC tuning slope (about 60 MHz/V at the nominal point)
-* the two sides give L = (Kside vn)^2 / fm^2 = -132.8 dBc/Hz at 27 C, so
-* 4 MOhm meets the -130 dBc/Hz budget with half the area of 8 MOhm.
+* Above its corner (11 kHz, 1 / (2 pi Rb Cg) with Cg = Cc + Cv + wiring,
+* about 3.3 pF) Rb's noise on the gate is vn = sqrt(4kT/Rb) / (2 pi fm Cg),
+* 3.2 nV/rtHz at 1 MHz for 4 MOhm. It moves VGS directly, at each side's
+* half of the DC tuning slope (78 MHz/V at code 3, Vtune 0.7 V, tt), and the
+* two sides add: L(1 MHz) = (Kside vn)^2 / fm^2 = -132.2 dBc/Hz at 27 C and
+* -131.4 at 85 C. 4 MOhm keeps the term under -130 with half the area of 8.
 XRb_p    gate_p  vb      vss sky130_fd_pr__res_high_po w=0.35 l=4110                                             $ 4 MOhm a side
 XRb_n    gate_n  vb      vss sky130_fd_pr__res_high_po w=0.35 l=4110
 
 * gate reset while the one-shot holds the bias
-* The linear resistor takes most of the coupled swing, so the switch conducts
-* nearly symmetrically and the gate's average settles at vb itself rather
-* than where the switch's square law would rectify it.
-XRs_p    gate_p  sw_p    vss sky130_fd_pr__res_high_po w=1.41 l=12                                               $ 3 kOhm, 12 ns with the gate
+* The reset takes the gates' average to vb while the swing builds up, so the
+* gates hold their DC state when the one-shot releases. The linear resistor
+* takes most of the coupled swing, so the switch conducts nearly
+* symmetrically and the average settles within 2 mV of vb instead of where
+* the switch's square law would rectify it (20 mV with no resistor). At
+* ss_cold vb is 1.17 V, which leaves a standard-threshold switch so little
+* overdrive that the gates sat 45 mV low, so the switch is low-threshold.
+* Its channel charge puts 2 to 6 mV on the gates at the release.
+* While closed, the path's loss and the switch node's capacitance move the
+* frequency by 0.2 to 0.45 %, so the oscillator settles at the release.
+XRs_p    gate_p  sw_p    vss sky130_fd_pr__res_high_po w=1.41 l=12                                               $ 3 kOhm, 12 ns with Cg
 XRs_n    gate_n  sw_n    vss sky130_fd_pr__res_high_po w=1.41 l=12
-XMsw_p   sw_p    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2  ad=5.8  as=5.8  pd=42.32  ps=42.32   $ 0.2 kOhm, a tenth of the path
-XMsw_n   sw_n    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2  ad=5.8  as=5.8  pd=42.32  ps=42.32
+XMsw_p   sw_p    bypass_n vb    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ low threshold, vb is only 1.17 V at ss_cold
+XMsw_n   sw_n    bypass_n vb    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * ----------------------------------------------------------------------------
 * Fixed band capacitance
 * ----------------------------------------------------------------------------
 XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=17.7  l=17.7                                                $ puts code 3 at 1.895 GHz near Vtune 0.7 V
-XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=17.7  l=17.7 
+XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=17.7  l=17.7
 
 * ----------------------------------------------------------------------------
 * Band bank

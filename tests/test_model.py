@@ -281,3 +281,51 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     assert model_bench.main() != 0
     assert "=" not in capsys.readouterr().out
     assert not (tmp_path / "model.json").exists()
+
+
+# -----------------------------------------------------------------------------
+# Varactor gates in the DC state
+# -----------------------------------------------------------------------------
+
+def test_ramped_drive_starts_from_the_dc():
+    lines = model_bench.ramped_drive("p", "tank_p", [complex(1.786, 0.0), 0.594 + 0.0j, 0.041j]).splitlines()
+    assert lines[0].startswith("Vp1      swing_p  drive_p1 sin(0.0000000 0.5940000 1.895e+09")
+    assert lines[1].startswith("Vp2      drive_p1 0        sin(0.0000000 0.0410000 3.79e+09")
+    assert lines[2] == "Bp      tank_p   0        V = 1.7860000 + v(swing_p) * min(time / 2e-09, 1)"
+
+
+def held_macro_run(settle=22.5e-9, hold=14e-9, step=0.05, vtune=0.7, offsets=(0.004, -0.0035, 0.0115)):
+    """Tank and gate traces of the macro run's three windows, with a linear DC curve of 150 MHz/V."""
+    truth = lambda volts: 1.895e9 + 150e6 * (volts - vtune)
+    time = np.arange(0.0, settle + 2 * hold + 1e-9, 2e-12)
+    vtunes = np.where(time < settle, vtune, np.where(time < settle + hold, vtune - step, vtune + step))
+    offset = np.where(time < settle, offsets[0], np.where(time < settle + hold, offsets[1], offsets[2]))
+    freq = truth(vtunes - offset)
+    phase = np.concatenate(([0.0], np.cumsum(freq[:-1] * 2e-12)))
+    swing = 0.6 * np.sin(2 * np.pi * phase)
+    reference = np.full_like(time, 1.29)
+    traces = {"v(xdut.tank_p)": 1.8 + swing, "v(xdut.tank_n)": 1.8 - swing,
+              "v(xdut.xtank.gate_p)": reference + offset + 0.8 * swing,
+              "v(xdut.xtank.gate_n)": reference + offset - 0.8 * swing,
+              "v(xdut.vb)": reference, "v(xdut.vmid)": np.full_like(time, 1.07)}
+    return time, traces, truth
+
+
+def test_dc_point_reads_the_frequency_with_the_gates_at_vb(monkeypatch):
+    time, traces, truth = held_macro_run()
+    monkeypatch.setattr(model_bench.waveform, "read", lambda path, names: (time, {name: traces[name] for name in names}))
+    frequency, slope = model_bench.dc_point("run.raw", 0.7, 22.5e-9, 14e-9, 0.05)
+    assert frequency == pytest.approx(1.895e9, abs=30e3)
+    assert slope == pytest.approx(150e6, rel=2e-3)
+    # the held frequency at the tuning point reads 0.6 MHz low
+    assert truth(0.7 - 0.004) == pytest.approx(1.895e9 - 0.6e6)
+    assert model_bench.bias_levels("run.raw", 22.5e-9) == pytest.approx((1.29, 1.07))
+    with pytest.raises(measure.MeasureError):
+        model_bench.bias_levels("run.raw", 5e-9)
+
+
+def test_dc_point_needs_the_gate_traces(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        model_bench.dc_point(tmp_path / "model_macro.raw", 0.7, 22.5e-9, 14e-9, 0.05)
+    with pytest.raises(waveform.WaveformError):
+        model_bench.dc_point(CASES / "garbled_raw.txt", 0.7, 22.5e-9, 14e-9, 0.05)

@@ -382,3 +382,57 @@ before the end time.
 inside the quad search left a bank node that turns off settling through its
 37 kOhm holder for tens of nanoseconds, still 0.7 MHz and 0.009 degree off
 20 ns later. A new code starts a new transient from its own operating point.
+
+## 8. Tank inside its ratings
+
+8.1 Varactor C-V transition moved down. With the gates at vb = 0.72 vdd the
+varactor's inversion-to-depletion transition centres near Vtune 0.55 V at tt
+and 0.4 V at ss_cold, and the curve is flat above 1.2 V. The first AC-coupled
+varactor (W = 150 um, Cc = 2.8 pF) spanned only about 97 MHz at ss_cold. The
+varactor was sized by the span at ss_cold (W = 145 um with Cc = 2.74 pF, after
+a trial at 165 um that brought the largest KVCO to 215 MHz/V there) and the
+fixed capacitance moved so that code 3 holds 1.895 GHz near 0.7 V at tt.
+
+8.2 Two gate levels flattened nothing. Half of each varactor on vb and half
+on vmid gave a larger peak slope for its span (0.148 against 0.142 of the
+span a 0.1 V step at tt), because vmid put the second transition below
+Vtune 0.4 V. One level at 0.72 vdd was kept. KVCO at the nominal point stays
+near 155 MHz/V, above the 120 MHz/V aim, since the span that ss_cold needs
+sets it.
+
+8.3 Gate reset rectified the swing. A PMOS reset switch of W = 4 um behind
+2.2 kOhm left the gates' average 4 to 7 mV under vb while closed, and 20 mV
+with no resistor, because the switch's square law rectifies the coupled swing.
+A switch of W = 20 um behind 3 kOhm of res_high_po holds the average within
+2 mV at tt, but at ss_cold, where vb is 1.17 V and the body sits at vdd, the
+standard-threshold switch had so little overdrive that the gates sat 40 to
+56 mV under vb and the wake bench never settled. A pfet_01v8_lvt switch
+(W = 20 um, L = 0.35 um) holds them within 2 mV at ss_cold and 0.5 mV at
+ff_hot, and its channel charge adds 2 to 6 mV at the release.
+
+8.4 Slow release made it worse. Opening the switches through 100 kOhm, to
+average the release over some ten cycles, left the gates 18 to 24 mV under vb,
+because the switch passed through weak inversion with the whole swing across
+it. Driven from bypass_n directly, the release leaves 2 to 4 mV that depend
+on the phase of the swing at that instant.
+
+8.5 Reset path seen by the frequency. While closed, the reset path's loss and
+the switch node's capacitance pull the frequency 0.2 to 0.45 % off its open value,
+so the wake-up now settles at the one-shot's release. A larger resistor or a
+smaller switch trades this against the reset's 12 ns time constant and the
+rectification of 8.3.
+
+8.6 Stiff reference shorted its own taps. One stiff string with both taps put
+its 0.7 kOhm middle resistor across the always-on string's vb to vmid section,
+so in power-down vmid sat at vb (1.23 V at tt). vb and vmid now have stiff
+strings of their own, switched at both ends.
+
+8.7 Driven varactor started off its mean. The model's varactor run played the
+tank waveform from a sine at its peak, so the operating point charged the
+gates with the tank 0.59 V off its mean: gate_p averaged vb - 0.51 V, gate_n
+vb + 0.51 V, and the model read 0.98 % high. The drive now grows from the
+tank's DC over 2 ns.
+
+8.8 Slow corners out of codes. Raising vb by 47 mV (8.6) and the fixed
+capacitance by 23 fF moved both slow corners to code 0, the last one. The
+fixed capacitance was cut to 17.7 um a side.
