@@ -69,8 +69,18 @@ save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 * ----------------------------------------------------------------------------
 * Frequencies are carried in MHz. A resume after the transient has reached
 * its end starts it again, so every pause must lie before finish.
-let target    = 1895
-let tolerance = 0.5
+*
+* The varactor gate reset is closed until the one-shot releases, and its
+* loss and switch capacitance hold the frequency 0.36 to 0.43 % above its
+* open value (nominal sample at tt, ss_cold and ff_hot), while the gates
+* relax after every move with a 12 ns time constant. The search under the
+* bypass therefore aims 0.4 % high and stops within 2 MHz of that, and a
+* second search after the release, where the gates hold their charge and a
+* move acts at once, brings the frequency within 1 MHz of 1895 MHz.
+let target    = 1895 * 1.004
+let tolerance = 2
+let final_target    = 1895
+let final_tolerance = 1
 let settle    = 0.1
 let guess     = 120
 let cycles    = 10
@@ -137,6 +147,10 @@ while $again = 1
   let opening = 0
   let closing = 0
   let moved   = 0
+  let fine    = 0
+  let wait    = 5
+  let fine_moves = 0
+  let released = -1
 
   while (stage < 4) & (failed = 0)
     let now = time[length(time) - 1]
@@ -297,7 +311,7 @@ while $again = 1
     * The tail gate must have settled under the bypass since the last move.
     * A search that ends too late starts a new transient at its Vtune, which
     * is then found at once.
-    if stage = 2
+    if (stage = 2) & (fine = 0)
       let bypass = v(xdut.xbias.bypass)[length(time) - 1]
       if bypass < half
         let released = -1
@@ -322,9 +336,67 @@ while $again = 1
               echo search: bypass released before the search settled, again at Vtune $vstart V
             end
           else
+            let fine  = 1
+            let polls = 0
+            let wait  = 5
+            let vlast = -1
+          end
+        end
+      end
+    end
+
+    * ------------------------------------------------------------------------
+    * Search after the release
+    * ------------------------------------------------------------------------
+    * A point is read over the last 1.7 ns, 5 ns after the release, once the
+    * reset's step has passed, and 3 ns after a move, once vtune has settled
+    * through the loop-filter resistance. The first move takes the guess and
+    * later ones the secant of their own points.
+    if (stage = 2) & (fine = 1)
+      let polls = polls + 1
+      if polls >= wait
+        let from  = now - 1.7n
+        let first = -1
+        let last  = -1
+        meas tran first when v(xdut.tank_p)=v(xdut.tank_n) rise=1 from=$&from > /dev/null
+        meas tran last  when v(xdut.tank_p)=v(xdut.tank_n) rise=3 from=$&from > /dev/null
+        if (first < 0) | (last <= first)
+          let failed = 1
+          set reason = no_oscillation
+        else
+          let fnow  = 2 / (last - first) / 1e6
+          let fmeas = fnow
+          echo search: after the release, Vtune $&vset V gives $&fnow MHz
+          if abs(fnow - final_target) <= final_tolerance
             let stage   = 3
-            let opening = released + guard
+            let opening = now + poll
+            if opening < released + guard
+              let opening = released + guard
+            end
             let closing = opening + (cycles + 0.25) / (fmeas * 1e6)
+          else
+            let slope = guess
+            if (vlast >= 0) & (abs(vset - vlast) > 1m)
+              let slope = (fnow - flast) / (vset - vlast)
+            end
+            if slope <= 0
+              let failed = 1
+              set reason = not_monotonic
+            end
+            let fine_moves = fine_moves + 1
+            if fine_moves > 4
+              let failed = 1
+              set reason = too_many_steps
+            end
+            if failed = 0
+              let vnext = vset + (final_target - fnow) / slope
+              let vlast = vset
+              let flast = fnow
+              alter vtset dc = $&vnext
+              let vset  = vnext
+              let polls = 0
+              let wait  = 3
+            end
           end
         end
       end
@@ -350,7 +422,7 @@ while $again = 1
     end
     if (stage < 4) & (failed = 0)
       let next = now + poll
-      if stage = 2
+      if (stage = 2) & (fine = 0)
         let next = limit
       end
       if (stage = 3) & (closing > next)
@@ -362,7 +434,7 @@ while $again = 1
       else
         delete all
         stop when time > $&next
-        if stage = 2
+        if (stage = 2) & (fine = 0)
           stop when v(xdut.xbias.bypass) < $&half
         end
         resume

@@ -436,3 +436,16 @@ tank's DC over 2 ns.
 8.8 Slow corners out of codes. Raising vb by 47 mV (8.6) and the fixed
 capacitance by 23 fF moved both slow corners to code 0, the last one. The
 fixed capacitance was cut to 17.7 um a side.
+
+8.9 Quad search fought the gates' relaxation. With the reset closed through
+the search, the gates relax for some 36 ns after every Vtune move, so the
+search took points that were still moving: not_monotonic at ff_hot,
+too_many_steps at ss_hot, and at tt and ff_hot the window after the release
+read 8 MHz under 1.895 GHz. The search under the bypass now aims 0.4 % high
+and stops within 2 MHz, and a second search after the release, where a move
+acts within 3 ns, takes the frequency within 1 MHz.
+
+8.10 Wake windows too close to the release. Each wake ended 13 ns after the
+release, but the release now moves the frequency by about 0.4 % over 3 ns,
+so at ss_cold and ff_hot the last 20 cycles were not yet settled. Each wake
+now runs 16 ns past its release.
