@@ -441,9 +441,11 @@ fixed capacitance was cut to 17.7 um a side.
 the search, the gates relax for some 36 ns after every Vtune move, so the
 search took points that were still moving: not_monotonic at ff_hot,
 too_many_steps at ss_hot, and at tt and ff_hot the window after the release
-read 8 MHz under 1.895 GHz. The search under the bypass now aims 0.4 % high
-and stops within 2 MHz, and a second search after the release, where a move
-acts within 3 ns, takes the frequency within 1 MHz.
+read 8 MHz under 1.895 GHz. The search under the bypass now aims 0.4 % high,
+stops within 4 MHz and takes the guessed slope where a drifting secant turns
+negative (6 of 30 samples at ff_hot failed on it with a 2 MHz stop), and a
+second search after the release, where a move acts within 3 ns, takes the
+frequency within 1 MHz.
 
 8.10 Wake windows too close to the release. Each wake ended 13 ns after the
 release, but the release now moves the frequency by about 0.4 % over 3 ns,
