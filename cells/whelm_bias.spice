@@ -105,23 +105,23 @@ XMbinvn   bypass_n     bypass      vss          vss sky130_fd_pr__nfet_01v8 w=1 
 * varactor and bank reference
 * The always-on string keeps vb (0.72 of vdd) and vmid (0.6) in power-down,
 * so the varactor gates and off bank nodes need no settling at wake-up. While
-* enabled, a stiff string of the same ratio drives both lines, because the
-* gate reset carries the tank's rectified charge at wake-up and the always-on
-* string's 0.5 MOhm would hold that charge as an offset on vb.
+* enabled, stiff strings of about the same ratios drive the two lines,
+* because the gate reset carries the tank's rectified charge at wake-up and
+* the always-on string's 0.5 MOhm would hold that charge as an offset on vb.
 XRref1    vdd          vb           vss sky130_fd_pr__res_high_po w=0.35 l=776                                                          $ 2.7 MOhm string, 0.73 uA at 1.98 V
-XRref2    vb           vmid         vss sky130_fd_pr__res_high_po w=0.35 l=332
-XRref3    vmid         vss          vss sky130_fd_pr__res_high_po w=0.35 l=1663
+XRref2    vb           vmid         vss sky130_fd_pr__res_high_po w=0.35 l=332                                                          $ 0.12 of the string
+XRref3    vmid         vss          vss sky130_fd_pr__res_high_po w=0.35 l=1663                                                         $ 0.6 of the string
 XCvb      vb           vss          sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                                $ 0.8 pF against switching kicks
-XCvmid    vmid         vss          sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvmid    vmid         vss          sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                                $ 0.8 pF, same for vmid
 
 XMstrp    strong_top   en_n         vdd          vdd sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2  ad=5.8   as=5.8   pd=42.32  ps=42.32   $ stiff string on only while enabled
 XRstr1    strong_top   vb           vss sky130_fd_pr__res_high_po w=1.41 l=5.8                                                          $ 6 kOhm, 300 uA at 1.8 V, 1.2 kOhm at vb
-XRstr2    vb           strong_bot   vss sky130_fd_pr__res_high_po w=1.41 l=18
-XMstrn    strong_bot   en_buf       vss          vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 nf=2  ad=2.9   as=2.9   pd=21.16  ps=21.16
+XRstr2    vb           strong_bot   vss sky130_fd_pr__res_high_po w=1.41 l=18                                                           $ 0.72 of the string
+XMstrn    strong_bot   en_buf       vss          vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 nf=2  ad=2.9   as=2.9   pd=21.16  ps=21.16   $ bottom switch, 20 mV at 300 uA
 XMmidp    mid_top      en_n         vdd          vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ own string, so neither tap loads the other in power-down
 XRmid1    mid_top      vmid         vss sky130_fd_pr__res_high_po w=1.41 l=32.9                                                         $ 20 kOhm, 90 uA at 1.8 V
-XRmid2    vmid         mid_bot      vss sky130_fd_pr__res_high_po w=1.41 l=52
-XMmidn    mid_bot      en_buf       vss          vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XRmid2    vmid         mid_bot      vss sky130_fd_pr__res_high_po w=1.41 l=52                                                           $ 0.6 of the string
+XMmidn    mid_bot      en_buf       vss          vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ bottom switch
 
 * vcm replica
 XMrep     vcm          vbn_cml     vss          vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58   ps=5.58    $ quarter CML unit

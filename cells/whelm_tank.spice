@@ -11,7 +11,7 @@
 * the tank through Cc and sits at vb on average, so VGS spans vb - vtune plus
 * the coupled swing and never the tank's vdd + 0.6 V.
 XCc_p    tank_p  gate_p  sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8                                                $ 2.74 pF, four times Cv in inversion
-XCc_n    tank_n  gate_n  sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XCc_n    tank_n  gate_n  sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8                                                $ mirror of the p side
 XMvar_p  vtune   gate_p vtune vss sky130_fd_pr__nfet_01v8 w=145  l=0.5  nf=29 ad=42.05 as=42.05 pd=306.82 ps=306.82 $ 0.68 pF in inversion, L = 0.5 um for Q
 XMvar_n  vtune   gate_n vtune vss sky130_fd_pr__nfet_01v8 w=145  l=0.5  nf=29 ad=42.05 as=42.05 pd=306.82 ps=306.82
 
