@@ -148,7 +148,7 @@ while $again = 1
   let closing = 0
   let moved   = 0
   let fine    = 0
-  let wait    = 5
+  let due     = 0
   let fine_moves = 0
   let released = -1
 
@@ -338,8 +338,7 @@ while $again = 1
             end
           else
             let fine  = 1
-            let polls = 0
-            let wait  = 5
+            let due   = released + 5n
             let vlast = -1
           end
         end
@@ -353,57 +352,53 @@ while $again = 1
     * reset's step has passed, and 3 ns after a move, once vtune has settled
     * through the loop-filter resistance. The first move takes the guess and
     * later ones the secant of their own points.
-    if (stage = 2) & (fine = 1)
-      let polls = polls + 1
-      if polls >= wait
-        let from  = now - 1.7n
-        let first = -1
-        let last  = -1
-        meas tran first when v(xdut.tank_p)=v(xdut.tank_n) rise=1 from=$&from > /dev/null
-        meas tran last  when v(xdut.tank_p)=v(xdut.tank_n) rise=3 from=$&from > /dev/null
-        if (first < 0) | (last <= first)
-          let failed = 1
-          set reason = no_oscillation
-        else
-          let fnow  = 2 / (last - first) / 1e6
-          let fmeas = fnow
-          echo search: after the release, Vtune $&vset V gives $&fnow MHz
-          * Near the flat top of a code the slope can vanish, so the guess
-          * stands in for a secant that is not positive, and after four moves
-          * any point within 4 MHz is taken.
-          let accept = abs(fnow - final_target) <= final_tolerance
-          if (fine_moves >= 4) & (abs(fnow - final_target) <= 4)
-            let accept = 1
+    if (stage = 2) & (fine = 1) & (now >= due - 1p)
+      let from  = now - 1.7n
+      let first = -1
+      let last  = -1
+      meas tran first when v(xdut.tank_p)=v(xdut.tank_n) rise=1 from=$&from > /dev/null
+      meas tran last  when v(xdut.tank_p)=v(xdut.tank_n) rise=3 from=$&from > /dev/null
+      if (first < 0) | (last <= first)
+        let failed = 1
+        set reason = no_oscillation
+      else
+        let fnow  = 2 / (last - first) / 1e6
+        let fmeas = fnow
+        echo search: after the release, Vtune $&vset V gives $&fnow MHz
+        * Near the flat top of a code the slope can vanish, so the guess
+        * stands in for a secant that is not positive, and after four moves
+        * any point within 4 MHz is taken.
+        let accept = abs(fnow - final_target) <= final_tolerance
+        if (fine_moves >= 4) & (abs(fnow - final_target) <= 4)
+          let accept = 1
+        end
+        if accept
+          let stage   = 3
+          let opening = now
+          if opening < released + guard
+            let opening = released + guard
           end
-          if accept
-            let stage   = 3
-            let opening = now + poll
-            if opening < released + guard
-              let opening = released + guard
-            end
-            let closing = opening + (cycles + 0.25) / (fmeas * 1e6)
-          else
+          let closing = opening + (cycles + 0.25) / (fmeas * 1e6)
+        else
+          let slope = guess
+          if (vlast >= 0) & (abs(vset - vlast) > 1m)
+            let slope = (fnow - flast) / (vset - vlast)
+          end
+          if slope <= 0
             let slope = guess
-            if (vlast >= 0) & (abs(vset - vlast) > 1m)
-              let slope = (fnow - flast) / (vset - vlast)
-            end
-            if slope <= 0
-              let slope = guess
-            end
-            let fine_moves = fine_moves + 1
-            if fine_moves > 4
-              let failed = 1
-              set reason = too_many_steps
-            end
-            if failed = 0
-              let vnext = vset + (final_target - fnow) / slope
-              let vlast = vset
-              let flast = fnow
-              alter vtset dc = $&vnext
-              let vset  = vnext
-              let polls = 0
-              let wait  = 3
-            end
+          end
+          let fine_moves = fine_moves + 1
+          if fine_moves > 4
+            let failed = 1
+            set reason = too_many_steps
+          end
+          if failed = 0
+            let vnext = vset + (final_target - fnow) / slope
+            let vlast = vset
+            let flast = fnow
+            alter vtset dc = $&vnext
+            let vset  = vnext
+            let due   = now + 3n
           end
         end
       end
@@ -431,6 +426,9 @@ while $again = 1
       let next = now + poll
       if (stage = 2) & (fine = 0)
         let next = limit
+      end
+      if (stage = 2) & (fine = 1)
+        let next = due
       end
       if (stage = 3) & (closing > next)
         let next = closing
