@@ -451,6 +451,7 @@ frequency within 1 MHz.
 release, but the release now moves the frequency by about 0.4 % over 3 ns,
 so at ss_cold and ff_hot the last 20 cycles were not yet settled. Each wake
 now runs 16 ns past its release.
+
 ## 9. Core against the noise over the cycle
 
 Each candidate below was judged by the model bench's estimate over the cycle
