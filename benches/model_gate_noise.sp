@@ -6,7 +6,7 @@ WHELM varactor gate noise at the tuning point
 * ============================================================================
 * Operating point
 * ============================================================================
-.param vtune    = 0.7
+.param vtune    = 0.5
 .param code     = 3
 
 * ============================================================================

@@ -7,7 +7,7 @@ WHELM quadrature at 1.895 GHz, band code and Vtune found in one transient
 * Operating point
 * ============================================================================
 .param code  = 3
-.param vtune = 0.7
+.param vtune = 0.5
 
 * ============================================================================
 * Supplies
