@@ -246,12 +246,11 @@ def test_wake_bench_figures(simulate, tmp_path, capsys):
     assert figure["idd_overshoot_low20_pct"] == pytest.approx(10.0, abs=0.2)
     assert figure["idd_overshoot_pct"] == pytest.approx(15.0, abs=0.2)
 
-    # tank 1.8 + 0.55 V settled, tail 1.1 V, vtune 1.0 V; during the bumps 0.2 V more, highest
+    # tank 1.8 + 0.55 V settled, tail 1.1 V; during the bumps 0.2 V more, highest
     # as the last run's bump ends 5 tau in: 1.8 + 0.55 (1 - exp(-5)) + 0.2
     assert figure["vds_pair_settled_max_v"] == pytest.approx(1.25, abs=2e-3)
     assert figure["vds_pair_wake_max_v"] == pytest.approx(1.4463, abs=2e-3)
-    assert figure["vgs_varactor_settled_max_v"] == pytest.approx(1.35, abs=2e-3)
-    assert figure["vgs_varactor_wake_max_v"] == pytest.approx(1.5463, abs=2e-3)
+    assert "vgs_varactor_settled_max_v" not in figure
 
 
 def test_wake_bench_fails_without_its_settled_run(simulate, tmp_path, capsys):

@@ -70,23 +70,21 @@ def lo_figures(time, traces, freq, stop=None, cycles=MEASURE_CYCLES, points=64):
 # Peak device voltages
 # -----------------------------------------------------------------------------
 
-STRESS_NODES = TANK_NODES + ["v(xdut.xcore.tail)", "v(vtune)"]
+STRESS_NODES = TANK_NODES + ["v(xdut.xcore.tail)"]
 
 
 def stress(time, traces, start, stop):
-    """Peak terminal voltages of the pair and the varactors between start and stop."""
+    """Peak terminal voltages of the pair between start and stop."""
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 16:
         raise measure.MeasureError(f"no samples between {start:g} and {stop:g} s")
     tank_p, tank_n = traces["v(xdut.tank_p)"][keep], traces["v(xdut.tank_n)"][keep]
     common = traces["v(xdut.xcore.tail)"][keep]
-    vtune = traces["v(vtune)"][keep]
     # cross-coupling makes the pair's peak VGS and peak VDS the same node pair
     pair = max(np.max(tank_p - common), np.max(tank_n - common))
     return {
         "vds_pair":     pair,
         "vgs_pair":     pair,
-        "vgs_varactor": max(np.max(tank_p - vtune), np.max(tank_n - vtune)),
     }
 
 
