@@ -6,7 +6,7 @@ WHELM core and tank noise frozen at points of the oscillation cycle
 * ============================================================================
 * Operating point and frequencies
 * ============================================================================
-.param vtune    = 0.5
+.param vtune    = 0.4
 .param code     = 3
 .param f_ac     = 1.895g
 .param f_offset = 1meg

@@ -6,7 +6,7 @@ WHELM varactor gate noise at the tuning point
 * ============================================================================
 * Operating point
 * ============================================================================
-.param vtune    = 0.5
+.param vtune    = 0.4
 .param code     = 3
 
 * ============================================================================

@@ -6,7 +6,7 @@ WHELM impulse sensitivity of the core and tank at the tuning point
 * ============================================================================
 * Operating point
 * ============================================================================
-.param vtune = 0.5
+.param vtune = 0.4
 .param code  = 3
 
 * The impulse trains below are written by the model bench from the tuning

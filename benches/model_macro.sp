@@ -7,7 +7,7 @@ WHELM macro at the tuning point, with Vtune and tail-current steps
 * Operating point
 * ============================================================================
 * Vtune for 1.895 GHz at code 3 and tt
-.param vtune = 0.5
+.param vtune = 0.4
 .param code  = 3
 
 * The run holds the tuning point until settle, then steps Vtune by -step and

@@ -7,7 +7,7 @@ WHELM quadrature at 1.895 GHz, band code and Vtune found in one transient
 * Operating point
 * ============================================================================
 .param code  = 3
-.param vtune = 0.5
+.param vtune = 0.4
 
 * ============================================================================
 * Supplies
@@ -365,9 +365,9 @@ while $again = 1
         let fnow  = 2 / (last - first) / 1e6
         let fmeas = fnow
         echo search: after the release, Vtune $&vset V gives $&fnow MHz
-        * Near the flat top of a code the slope can vanish, so the guess
-        * stands in for a secant that is not positive, and after four moves
-        * any point within 4 MHz is taken.
+        * Near the flat end of a code the slope can vanish, so the guess
+        * stands in for a secant that is not positive, Vtune stays inside
+        * 0.2 to 1.6 V, and after four moves any point within 4 MHz is taken.
         let accept = abs(fnow - final_target) <= final_tolerance
         if (fine_moves >= 4) & (abs(fnow - final_target) <= 4)
           let accept = 1
@@ -394,6 +394,12 @@ while $again = 1
           end
           if failed = 0
             let vnext = vset + (final_target - fnow) / slope
+            if vnext > 1.6
+              let vnext = 1.6
+            end
+            if vnext < 0.2
+              let vnext = 0.2
+            end
             let vlast = vset
             let flast = fnow
             alter vtset dc = $&vnext

@@ -7,7 +7,7 @@ WHELM wake-up from enable, after a short power-down, and settled
 * Operating point
 * ============================================================================
 * Vtune for 1.895 GHz at code 3 and tt
-.param vtune = 0.5
+.param vtune = 0.4
 .param code  = 3
 
 * ============================================================================

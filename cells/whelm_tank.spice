@@ -44,8 +44,8 @@ XMsw_n   sw_n    bypass_n vb    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2
 * ----------------------------------------------------------------------------
 * Fixed band capacitance
 * ----------------------------------------------------------------------------
-XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55                                               $ puts code 3 at 1.895 GHz near Vtune 0.5 V, where the noise is lowest
-XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
+XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=16    l=16                                                  $ puts code 3 at 1.895 GHz near Vtune 0.4 V, where the noise is lowest
+XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=16    l=16
 
 * ----------------------------------------------------------------------------
 * Band bank

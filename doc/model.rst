@@ -227,17 +227,18 @@ The terms that the frozen points cannot see are added as powers:
   K_push the frequency change per ampere of the tail-current step. Its three
   parts (tail device, filter resistor, bias chain) are printed, and the
   project's bias_phase_noise row holds the sum (lf_pn_dbc).
-* varactor gate bias, for AC-coupled varactors whose gates are biased
-  through Rb: the gate sees 4kT Rb/(1 + (2 pi fm Rb (Cc + Cv))^2), about
-  sqrt(4kT/Rb)/(2 pi fm (Cc + Cv)) above the corner, through each side's
-  df/dVgate (half the KVCO), and the two sides add as powers. The present
-  tank cell puts each varactor gate on its tank node, so it has no Rb, the
-  term is left out and the bench prints gate_bias_mohm = 0. A varactor gate
-  on a node of its own stops the bench until its Rb and Cc + Cv are read.
+* varactor gate noise. ``.noise`` of the sum of both varactor gates'
+  voltages, with the macro at its operating point at the tuning point
+  (``benches/model_gate_noise.sp``), over the offsets of the curve. Each
+  side's Rb adds to that sum as a power, and noise common to both gates (the
+  vb reference) adds in amplitude. It acts through each side's df/dVgate,
+  half the DC slope of the macro run, because a step of Vtune moves both
+  gates' VGS: L = (K_side v_sum)^2/(2 fm^2). Above the gates' corner near
+  11 kHz, v_sum falls as 1/fm.
 
 The same terms from 10 kHz to 10 MHz give the curve of the datasheet. Its
 terms are the frozen-point sum (cycle), the pair flicker, the loop filter,
-the pushing and, where the cell has one, the gate bias.
+the pushing and the varactor gate noise.
 
 4.4 Results
 -----------
