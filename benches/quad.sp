@@ -44,12 +44,18 @@ Ren     enset   en      1k
 Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 
 * Arm the vbn_core bypass part way up the one-shot's ramp. It then holds the
-* tail gate for 28 to 45 ns while the tank grows and the search runs, against
-* 108 to 150 ns from the foot of the ramp. Unarmed, the growing swing lifts the
+* tail gate while the tank grows and the search runs, against 108 to 150 ns
+* from the foot of the ramp. Unarmed, the growing swing lifts the
 * filtered tail gate by up to 8 mV (ss_hot) and moves the I/Q phase by
 * 0.02 degree. After the release this start and one from the foot agree within
 * 0.0022 degree a sample at every corner.
 .ic v(xdut.xbias.ramp) = 0.73
+
+* Once the search has held its Vtune for the tail gate's settling, a bench
+* current charges the ramp to the detector's trip within a few ns, so the
+* sample does not idle until the ramp gets there on its own (up to 45 ns).
+* The search turns it off at the release.
+Irelease 0      xdut.xbias.ramp dc 0
 
 * ============================================================================
 * Run
@@ -114,6 +120,7 @@ while $again = 1
     reset
     delete all
   end
+  alter irelease dc = 0
   let count = $runs + 1
   set runs = "$&count"
   stop when time > 1n
@@ -151,6 +158,7 @@ while $again = 1
   let due     = 0
   let fine_moves = 0
   let released = -1
+  let fired    = 0
 
   while (stage < 4) & (failed = 0)
     let now = time[length(time) - 1]
@@ -312,9 +320,14 @@ while $again = 1
     * The tail gate must have settled under the bypass since the last move.
     * A search that ends too late starts a new transient at its Vtune, which
     * is then found at once.
+    if (stage = 2) & (fine = 0) & (fired = 0) & (now >= moved + hold + 1n)
+      alter irelease dc = 200u
+      let fired = 1
+    end
     if (stage = 2) & (fine = 0)
       let bypass = v(xdut.xbias.bypass)[length(time) - 1]
       if bypass < half
+        alter irelease dc = 0
         let released = -1
         meas tran released when v(xdut.xbias.bypass)=$&half fall=1 > /dev/null
         if released < 0
@@ -432,6 +445,9 @@ while $again = 1
       let next = now + poll
       if (stage = 2) & (fine = 0)
         let next = limit
+        if fired = 0
+          let next = moved + hold + 1n
+        end
       end
       if (stage = 2) & (fine = 1)
         let next = due

@@ -327,9 +327,10 @@ read by one reviewer. Its findings are listed in the following table.
 The release with every row built was read and rerun: a clean-clone CI, the
 netlists and benches against the device ratings, the model against its
 equations, the layout, and the core's noise over the cycle. Its findings are
-V1 to V12. The two that concern the benches' windows and the sign-off's run
-time are covered below. The others (V1 to V6 and V8 to V11) are open and
-are taken by the later steps of this release.
+V1 to V12. Those that concern the device ratings, the phase-noise estimate,
+the benches' windows and the sign-off's run time are covered below. The
+others (V4 to V6 and V8 to V11) are open and are taken by the later steps of
+this release.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +341,48 @@ are taken by the later steps of this release.
      - Severity
      - Fix
      - Covered by
+   * - V1
+     - The varactor gates sat on the tank and their channel on vtune, so
+       the settled VGS reached 2.36 V at ff_hot, code 0, Vtune 0.2 V (2.17 V
+       at tt) on every cycle, above the 1.95 V to which nfet_01v8 is
+       characterised.
+     - serious
+     - Each varactor gate hangs on its tank node through a 2.74 pF MIM and
+       is biased through 4 MOhm from vb, an always-on string at 0.72 vdd in
+       whelm_bias. A reset switch from vb, closed while the one-shot
+       bypasses vbn_core, puts the gates' average at vb when it releases.
+       The varactor was resized (W = 145 um) and the fixed capacitance
+       re-centred so that every tuning end keeps at least 10 MHz.
+     - ``startup`` prints every 1.8 V device's peak terminal voltages and
+       junction bias, settled and at wake-up, naming the device. The
+       project's rows device_stress (at most 2.05 V) and junction_forward
+       (at most 0.3 V) hold them at every corner, and the crossings are in
+       the WHELM verification, section 5.
+   * - V2
+     - Off bank nodes held at vdd swung to 2.43 V at ff_hot, so the off
+       switches saw 2.43 V from drain to gate and source, and the PMOS
+       holders' drains rose 0.45 V above their n-well.
+     - serious
+     - Each off node is held at vmid (0.6 vdd, from the same always-on
+       string) through a PMOS whose gate is its own bit, so it swings about
+       mid-rail and no code draws static current.
+     - The same rows, whose device table holds every bank switch and
+       holder. ``pd`` runs codes 0 and 7 at ff_hot.
+   * - V3
+     - The phase-noise row rested on a closed-form noise factor that
+       assumes a tail of high impedance at f0, while the core's tail held
+       5.4 pF. Weighted over the cycle, the estimate was at or over
+       -118 dBc/Hz at tt.
+     - serious
+     - The model sums every source's frozen-point ``.noise`` at f0 over the
+       cycle, weighted by the measured ISF (WHELM model, section 4). The
+       core was redesigned against that sum: the tail capacitor doubled to
+       10.8 pF, and the nominal point moved to Vtune 0.4 V, where the
+       varactor's amplitude-to-phase conversion is least (WHELM failures,
+       section 9).
+     - ``model`` bench, phase_noise row at tt, ss_cold and ss_hot, and the
+       hand-computed cases of ``tests/test_model.py``. The breakdown is in
+       the WHELM verification, section 7.
    * - V7
      - At ss_cold the bypass one-shot releases up to 175 ns after en, while
        ``macro`` measured from 140 ns and ``startup`` from 110 ns, so their
@@ -369,3 +412,78 @@ are taken by the later steps of this release.
        (7,929 and 3,118 core-seconds, 39.3 %), in the README's run-time
        table. The figures each change had to keep are in the WHELM
        verification, section 6.
+
+5. Review of the revised plan for this release
+===============================================
+
+The architecture's sections 5 to 13, revised after V1 to V12, were read by a
+reviewer who had no part in them. Its findings are Q1 to Q5, each fixed in
+the plan before the circuits changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - An AC-coupled varactor gate settles over microseconds. At wake-up
+       the coils' drop and the rectified swing would put the frequency
+       0.15 to 0.25 % off past the 200 ns row, and a Vtune step couples a
+       fifth of itself onto the gate, so a staircase reads KVCO low and a
+       search lands off its DC state.
+     - serious
+     - The one-shot closes a reset from vb to each gate while the
+       amplitude settles. ``tune`` reads each window at the Vtune that puts
+       the gates' average at vb (the DC slope) and prints the slope above
+       the gates' corner and that corner. ``quad`` searches again after the
+       release, where a move acts at once.
+     - ``wake`` prints the gates' average less vb at the end of each wake,
+       in MHz (gate_offset_mhz), and the wakeup row holds. ``tune`` prints
+       kvco_mhz_v (DC), kvco_hf_mhz_v and gate_corner_khz.
+   * - Q2
+     - A 1.95 V rule cannot pass at ff_hot, where every logic-driven gate
+       sees the 1.98 V supply, and a vb that scales with vdd gives the
+       depleted varactor a VGB near 2.0 V.
+     - serious
+     - The rule is 2.05 V, VGB counts only while no channel is formed
+       (VGS and VGD both under 0.4 V), and vb is 0.72 vdd. Tuning was
+       rechecked at ss_cold, where the C-V transition moves down.
+     - device_stress and junction_forward at every corner, the tune rows
+       at ss_cold.
+   * - Q3
+     - Leeson with a ratio F drops the measured ISF, a separate 2f0 tail
+       term counts the tail twice, and a source holding the tail node
+       shorts its noise.
+     - serious
+     - The direct sum over sources with the measured Gamma, the
+       differential and common-mode ISFs together through each node, no
+       separate tail term, and the tail node's DC held through 1 H.
+     - ``tests/test_model.py``: a cosine-shifted Gamma reads 3.01 dB
+       higher, a tail-only case counts once, the coil alone gives Leeson
+       with F = 1, a factor of 2 in q_max moves 6.02 dB, and one node's
+       source gives the same total through its node ISF as through the
+       differential, common-mode and cross terms.
+   * - Q4
+     - The core budget did not close: without the tail capacitor the swing
+       falls, and a -120 dBc/Hz target at ss_hot needs F near 2.8 where
+       the method measured 4 to 8.
+     - serious
+     - Candidates judged by the estimate (WHELM failures, section 9): a
+       4.5 mA tail, no tail capacitor, a larger one, a resistor in series
+       with it or in the tail gates, a wider pair. The doubled tail
+       capacitor and the lower nominal point were kept.
+     - ``model`` at tt, ss_cold and ss_hot. The margins are in the WHELM
+       verification, section 7.
+   * - Q5
+     - ff_hot's image rejection had 0.44 dB of margin on a nominal I/Q
+       phase that cancels the tank's third harmonic, which a core or tank
+       change reshapes.
+     - serious
+     - The core and tank that were kept, and the nominal point, were run on
+       the whole macro at ff_hot, nominal sample, and kept only with the
+       I/Q phase within 0.1 degree of 90.
+     - ``quad`` at ff_hot, nominal sample and 30 samples.
