@@ -47,14 +47,15 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 10p 0 4.4u 0)
 * tail gate while the tank grows and the search runs, against 108 to 150 ns
 * from the foot of the ramp. Unarmed, the growing swing lifts the
 * filtered tail gate by up to 8 mV (ss_hot) and moves the I/Q phase by
-* 0.02 degree. After the release this start and one from the foot agree within
-* 0.0022 degree a sample at every corner.
+* 0.02 degree.
 .ic v(xdut.xbias.ramp) = 0.73
 
 * Once the search has held its Vtune for the tail gate's settling, a bench
 * current charges the ramp to the detector's trip within a few ns, so the
 * sample does not idle until the ramp gets there on its own (up to 45 ns).
-* The search turns it off at the release.
+* The search turns it off at the release. On the nominal sample the I/Q phase
+* moved by at most 0.001 degree against a release left to the ramp, at every
+* corner.
 Irelease 0      xdut.xbias.ramp dc 0
 
 * ============================================================================
