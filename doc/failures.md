@@ -491,3 +491,19 @@ at 1 MHz reaches the tail current, and lf_pn_dbc rose from -129.7 to
 9.6 A wider pair lost swing. With 300 um a device in place of 200 um, the
 swing fell from 1.122 to 1.057 V at ss_hot and the frequency by 70 MHz, so
 the pair stays at 200 um, which the loop-gain row needs as it is.
+
+9.7 The varactor set the noise along Vtune. With the AC-coupled tank and the
+doubled tail capacitor, code 3 at tt gave -117.7 dBc/Hz at Vtune 1.0 V,
+-118.18 at 0.7 V, -119.37 at 0.5 V and -120.4 at 0.3 V. Gamma_rms fell from
+0.92 to 0.80 and the pushing from -34 to -20 MHz/mA over that range, because
+the varactor's amplitude-to-phase conversion changes sign across its C-V
+transition and at low Vtune cancels part of the pair's. The fixed
+capacitance was cut from 17.7 to 16 um a side, so code 3 holds 1.895 GHz near
+Vtune 0.4 V at tt (-119.12 dBc/Hz there). A first cut at 16.55 um (0.5 V) put
+ff_hot's 1.895 GHz on the flat foot of code 3, where 9 of its 30 quad
+samples failed the search, one asking for a Vtune below 0.2 V.
+
+9.8 The doubled tail capacitor raised the wake-up current's overshoot. It
+charges through the pair as the tail current starts, and the supply's
+per-cycle peak during the wake-up rose from under 2 % to 5 to 8 % over its
+settled value, against the 10 % row.
