@@ -92,7 +92,7 @@ let settle    = 0.1
 let guess     = 120
 let cycles    = 10
 let poll      = 1n
-let hold      = 6n
+let hold      = 3n
 let guard     = 5n
 let limit     = 90n
 let finish    = 120n

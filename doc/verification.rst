@@ -37,15 +37,29 @@ ss_cold. Every bench whose run holds the one-shot reads the release from the
 bypass node in its own run and measures only after it. Its script fails
 with no figure when a window would open before the release plus a guard
 (1 ns for ``macro``, ``startup`` and ``wake``, 5 ns for ``quad``), and prints
-the release and the window start. ``macro``, ``startup`` and the three wakes
-of ``wake`` pause when the bypass falls and stop 13 or 14 ns later. ``quad``
-and the settled run of ``wake`` start with en high at the operating point and
-the one-shot's ramp preset to 0.73 and 0.75 V by an initial condition, so the
-bypass holds the tail gate for 26 to 45 ns while the oscillation builds.
+the release and the window start. ``macro`` and ``startup`` pause when the bypass falls and stop 13 or 14 ns
+later, and the three wakes of ``wake`` 16 ns later. ``quad`` and the settled
+run of ``wake`` start with en high at the operating point and the one-shot's
+ramp preset to 0.73 and 0.75 V by an initial condition, so the bypass holds
+the tail gate while the oscillation builds (26 to 41 ns in ``wake``). In
+``quad`` a bench current of 200 uA into the ramp trips the one-shot once the
+search has held its Vtune for 4 ns, and is turned off at the release.
 Without it the growing swing lifts the filtered tail gate by up to 8.4 mV
 (ss_hot) for some 100 us. ``tune`` and ``model`` start unarmed, and their
 figures were shown once to lie within a tenth of each row's margin of armed
-runs read after the release (section 6). The benches of the whelm
+runs read after the release (section 6).
+
+The varactor gates hang on the tank through MIM and hold their charge for
+some 10 us (a 4 MOhm bias from vb, corner near 11 kHz). While the one-shot
+bypasses vbn_core, a reset from vb takes their average to vb, so a run that
+wakes or is armed reaches the gates' DC state at the release. A run that
+starts unarmed, or moves Vtune after the release, leaves the gates off vb:
+the build-up rectifies the swing by a few millivolts, and a Vtune step
+couples about a fifth of itself onto them. A gates' average delta above vb
+acts as Vtune lowered by delta, so ``tune`` and ``model`` take each window as
+the point at Vtune less delta and read the curve back at the set Vtunes.
+``quad`` searches under the bypass 0.4 % high (the reset path holds the
+frequency there) and again after the release within 1 MHz. The benches of the whelm
 configuration are listed in the following table.
 
 .. list-table::
@@ -55,50 +69,61 @@ configuration are listed in the following table.
      - Circuit
      - Figures (rows)
    * - macro
-     - whole macro, code 3, Vtune 1.0 V, from en at 0.5 ns to 13 ns after
+     - whole macro, code 3, Vtune 0.4 V, from en at 0.5 ns to 13 ns after
        the bypass release, figures over the last 11.5 ns
      - f_ghz, iq_phase_deg (function_typical), lo_amp_v (function_corners),
        idd_ma (supply_current), irr_db, tank_amp_v, release_ns, window_ns,
-       settled and wake-up peak voltages
+       settled and wake-up peak voltages of the pair
    * - startup
      - whole macro, Vtune 0.2 and 1.6 V at codes 0 and 7, each from en to
        14 ns after its bypass release, figures over the last 12.5 ns
      - min_amp_v (startup), release_ns and window_ns (latest of the four),
-       settled and wake-up peak voltages
+       stress_settled_v (device_stress), forward_settled_v
+       (junction_forward), wake_excess_v (wake_stress), each device
+       group's peaks and the worst device by name (section 5)
    * - tune
      - whole macro from its operating point, one transient per band code:
        Vtune at 0.2 V, then 1.6 V, then down to 0.3 V in 0.1 V steps, each
-       read over 20 cycles; a code whose ends leave less than 10 MHz of room
-       stops after the two ends
-     - f_low_ghz (tuning_low), f_high_ghz (tuning_high), kvco_mhz_v (kvco),
-       code
+       read over 20 cycles at the Vtune that the gates' average stands for;
+       a code whose ends leave less than 10 MHz of room stops after the two
+       ends; an AC probe of the varactor gate
+     - f_low_ghz (tuning_low), f_high_ghz (tuning_high), kvco_mhz_v (kvco,
+       the DC slope), kvco_hf_mhz_v (the slope above the gates' corner),
+       gate_corner_khz, code
    * - quad
      - whole macro from its operating point, bypass armed by the ramp
-       preset, code and Vtune searched in one paused transient to within
-       0.5 MHz of 1.895 GHz, ten cycles read 5 ns after the release,
-       30 samples
+       preset, code and Vtune searched in one paused transient under the
+       bypass, the one-shot tripped by a bench current, a second search
+       after the release to within 1 MHz of 1.895 GHz, ten cycles read at
+       least 5 ns after the release, 30 samples
      - irr_db (image_rejection and its stretch row), iq_phase_deg, f_ghz,
        code, vtune_v, h3_filter_in_db, release_ns, search_steps
    * - wake
-     - whole macro, code 3, Vtune 1.0 V, a settled run from the operating
+     - whole macro, code 3, Vtune 0.4 V, a settled run from the operating
        point (read from 1.5 ns after its release) and three wakes (from
-       power-down, after 20 ns and 100 ns low), each to 13 ns after its
-       release
+       power-down, after 20 ns and 100 ns low), each to 16 ns after its
+       release, and a Vtune step of the settled run for the gates'
+       sensitivity
      - settle_ns (wakeup), idd_overshoot_pct (wake_overshoot), release and
-       window of each run, settled and wake-up peak voltages
+       window of each run, the gates' average less vb at the end of each
+       wake in mV and MHz (gate_offset_mhz), peak voltages of the pair
    * - pd
-     - whole macro, en low, code 7, Vtune 0.2 V, reference sink on
-     - idd_ua (powerdown_current)
+     - whole macro, en low, codes 0 and 7, Vtune 0.2 V, reference sink on;
+       code 0 holds every bank node from the always-on reference
+     - idd_ua (powerdown_current, the larger of the two)
    * - model
-     - whole macro at code 3 and Vtune 1.0 V from its operating point
+     - whole macro at code 3 and Vtune 0.4 V from its operating point
        (unarmed, read from 10.5 ns), with Vtune steps of 14 ns and extra
-       tail current for 15 ns, then the block simulations of
-       the model (coil, tank cell, core, followers, ``.noise`` of the pair
-       and of the tail current) driven by its tank waveform
+       tail current for 15 ns, then the block simulations of the model
+       (coil, tank cell, core, followers, ``.noise`` of the pair at its
+       balanced point and of the tail current)
+       driven by its tank waveform, the impulse runs for the ISF, the
+       frozen-point ``.noise`` of the core and tank, and ``.noise`` of the
+       varactor gates (WHELM model, section 4)
      - pn_1mhz_dbc (phase_noise and its stretch row), f_mid_err_pct
-       (model_agreement), lf_pn_dbc (bias_phase_noise), the four noise
-       terms and their parts, noise factors, model and transistor
-       frequencies, KVCO
+       (model_agreement), lf_pn_dbc (bias_phase_noise), each source's share,
+       Gamma_rms, F over the cycle beside the closed form and the raw
+       balanced-point ratio, model and transistor frequencies, KVCO
    * - loop_gain
      - whole macro at its balanced operating point, code 7, Vtune 0.2 V,
        differential tank admittance by ``.ac``
@@ -109,9 +134,11 @@ configuration are listed in the following table.
      - noise_pa, start_noise_ua (no row)
 
 The rows wake_overshoot (at most 10 % at every corner), bias_phase_noise (at
-most -126 dBc/Hz at tt, ss_cold and ss_hot) and core_loop_gain (at least 3
-at ss_hot) are the project's own, in ``signoff/whelm.toml``. The others are
-the specification's locked rows.
+most -126 dBc/Hz at tt, ss_cold and ss_hot), core_loop_gain (at least 3
+at ss_hot), device_stress (at most 2.05 V), junction_forward (at most 0.3 V)
+and wake_stress (wake-up peaks at most 0.1 V over the settled ones), the last
+three at every corner, are the project's own, in ``signoff/whelm.toml``. The
+others are the specification's locked rows.
 
 Two circuit faults are planted as patches that signoff applies to a copy.
 ``tests/faults/crossed_q_chain.patch`` crosses the inputs of the first Q
