@@ -99,8 +99,8 @@ let finish    = 120n
 let supply    = @vdd[dc]
 let half      = supply / 2
 
-* Vectors do not survive reset, so what a new band code carries over is
-* kept in shell variables.
+* Vectors and the save list do not survive reset, so what a new band code
+* carries over is kept in shell variables and the saves are given again.
 let start_code = floor((@vb0[dc] + 2 * @vb1[dc] + 4 * @vb2[dc]) / supply + 0.5)
 set code    = "$&start_code"
 set nominal = -1
@@ -120,6 +120,8 @@ while $again = 1
     alterparam vtune = $vstart
     reset
     delete all
+    save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.tank_p) v(xdut.tank_n)
+    save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
   end
   alter irelease dc = 0
   let count = $runs + 1

@@ -85,14 +85,14 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 .csparam sense_stretch   = 9n
 
 .control
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
-save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
-save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
-
 * settled reference, en high at the operating point
+* reset drops the save list, so each run gives it again after its reset
 alterparam armed = 0
 alterparam ramp_start = 0.75
 reset
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
+save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 stop when v(xdut.xbias.bypass) < $&half_vdd
 tran 2p 100n 0 8p
 let run_end = time[length(time) - 1] + settled_stretch
@@ -129,6 +129,9 @@ foreach run 1 2 3
   alterparam en_mid = $mids[$run]
   alterparam t_end = $t_ends[$run]
   reset
+  save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
+  save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+  save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 
   * en rises, the one-shot fires and releases
   stop when time > $t_ends[$run]
