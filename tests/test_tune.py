@@ -153,6 +153,20 @@ def test_search_moves_down_when_high_end_is_too_low(monkeypatch):
     assert calls == [(3, False), (2, False)] and code == 2
 
 
+@pytest.mark.parametrize("start, table, expected", [
+    # low end 41 MHz over 1.87 GHz: 51 MHz with the margin, three codes up
+    (3, {3: (1.911e9, 2.035e9), 6: (1.8537e9, 1.969e9)}, 6),
+    # high end 42 MHz under 1.92 GHz: 52 MHz with the margin, three codes down
+    (4, {4: (1.768e9, 1.878e9), 1: (1.83e9, 1.94e9)}, 1),
+])
+def test_search_jumps_by_the_miss(monkeypatch, start, table, expected):
+    sweep, calls = fake_sweeps(table)
+    monkeypatch.setattr(tune, "NOMINAL_CODE", start)
+    monkeypatch.setattr(tune, "sweep", sweep)
+    code, _ = tune.choose(None, None)
+    assert calls == [(start, False), (expected, False)] and code == expected
+
+
 @pytest.mark.parametrize("order", [(3, 4), (4, 3)])
 def test_search_keeps_least_miss_in_either_order(monkeypatch, order):
     # neither code covers; code 4 misses by 5 MHz, code 3 by 10 MHz

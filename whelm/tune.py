@@ -30,6 +30,7 @@ F_HIGH_LIMIT = 1.92e9
 NOMINAL_CODE = 3
 MAX_RUNS = 4
 MARGIN = 10e6
+CODE_STEP = 20e6         # both ends move by 18 to 25 MHz a code
 
 VTUNE_STEPS = [round(0.2 + 0.1 * k, 2) for k in range(15)]
 FIRST_HOLD = 22.5e-9     # start-up from the operating point and the 0.2 V window
@@ -131,11 +132,18 @@ def margins(freqs):
     return F_LOW_LIMIT - freqs[0], freqs[-1] - F_HIGH_LIMIT
 
 
+def codes_for(miss):
+    """Band codes that move an end by miss, at least one."""
+    return max(1, round(miss / CODE_STEP))
+
+
 def search(root, folder):
     """Covering code with the widest margin at its worse end, else the one that misses least.
 
-    A covering code with less than MARGIN at one end is followed by one more
-    run at the neighbour on that side, because a higher code lowers both ends.
+    A code that misses an end moves by as many codes as the miss and MARGIN
+    take at CODE_STEP each.  A covering code with less than MARGIN at one end
+    is followed by one more run at the neighbour on that side, because a
+    higher code lowers both ends.
     """
     results = {}
     code = NOMINAL_CODE
@@ -150,9 +158,9 @@ def search(root, folder):
                 break
             step = 1 if low_room < high_room else -1
         elif high_room >= 0:
-            step = 1
+            step = codes_for(MARGIN - low_room)
         elif low_room >= 0:
-            step = -1
+            step = -codes_for(MARGIN - high_room)
         else:
             break
         code += step
