@@ -22,8 +22,14 @@ therefore holds over the RC spread of the resistor and capacitor corners and
 temperature, and image rejection needs no trim. The tail's bias line runs
 through a 2 MOhm, 21.6 pF low-pass that keeps the bias chain's noise off the
 tail. A one-shot bypasses the low-pass for 120 to 175 ns after en rises to
-keep the filter from slowing the wake-up. The followers and filter (whelm_quad)
-are drawn common-centroid in Magic from the PDK's generators.
+keep the filter from slowing the wake-up. The varactors hang on the tank
+through 2.74 pF MIM capacitors, with their gates biased through 4 MOhm from
+vb, an always-on reference at 0.72 vdd, and a reset from vb closes while the
+one-shot runs, so the gates reach their DC state when it releases. The off
+bank nodes sit at vmid (0.6 vdd). Every 1.8 V device therefore stays within
+2.05 V between its terminals in the settled oscillation. The followers and
+filter (whelm_quad) are drawn common-centroid in Magic from the PDK's
+generators.
 
 The signal path and the bias lines are shown below.
 
@@ -31,8 +37,8 @@ The signal path and the bias lines are shown below.
 
     iref --> whelm_bias --vbn_core--> whelm_core (pair, degenerated tail, tail cap) <--> tank_p / tank_n <-- whelm_coil x2 (to vdd)
      en  -->    |  (vbn_core low-pass,                 ^
-                |   one-shot bypass)                   |
-                |                                      +-- whelm_tank (varactors, 3-bit bank) <-- vtune, b0 b1 b2
+                |   one-shot bypass,                   |
+                |   always-on vb, vmid) --vb, vmid-->  +-- whelm_tank (AC-coupled varactors, 3-bit bank) <-- vtune, b0 b1 b2
                 +--vbn_sf---> whelm_quad (followers, 3-stage polyphase filter) <-- tank_p / tank_n
                 |                  | i_p i_n q_p q_n (AC-coupled, rebiased at vcm)
                 +--vbn_cml, vcm--> whelm_cml x3 (I) --> lo_ip lo_in --> mixer switch pair
@@ -288,10 +294,12 @@ every corner.
 
 The tank tunes over 1.87 to 1.92 GHz with Vtune from 0.2 to 1.6 V at one band
 code. The tune bench starts the whole macro from its operating point once
-per band code and steps Vtune through the 1 kOhm in 0.1 V steps. Its search
-starts at code 3 and moves one code at a time toward the side that misses or
-has less room. The code it chose at each corner is listed in the following
-table (extracted, CI).
+per band code and steps Vtune through the 1 kOhm in 0.1 V steps. The
+varactor gates hold their charge over such a step, so each window is taken
+at the Vtune that puts the gates' average at vb, and the figures are those
+of the DC tuning curve. The search starts at code 3 and moves by as many
+codes as an end misses by, at about 20 MHz a code. The code it chose at each
+corner is listed in the following table (extracted, CI).
 
 .. list-table::
    :header-rows: 1
@@ -300,27 +308,43 @@ table (extracted, CI).
      - Band code
      - f at 0.2 V (GHz)
      - f at 1.6 V (GHz)
-     - Largest KVCO (MHz/V)
+     - Largest KVCO, DC (MHz/V)
+     - Largest slope above the corner (MHz/V)
    * - tt
-     - 3
-     - 1.839
-     - 1.958
-     - 143.3
-   * - ss_cold
-     - 2
-     - 1.825
-     - 1.948
-     - 151.6
-   * - ss_hot
-     - 2
-     - 1.813
-     - 1.931
-     - 141.6
-   * - ff_hot
      - 4
-     - 1.853
-     - 1.963
-     - 144.8
+     - 1.8551
+     - 1.9705
+     - 162.3
+     - 145.0
+   * - ss_cold
+     - 3
+     - 1.8479
+     - 1.9548
+     - 174.8
+     - 159.2
+   * - ss_hot
+     - 3
+     - 1.8322
+     - 1.9420
+     - 161.8
+     - 146.5
+   * - ff_hot
+     - 6
+     - 1.8537
+     - 1.9729
+     - 157.6
+     - 138.6
+
+Every end keeps at least 14.9 MHz of room (tt's low end). The tuning port
+has two slopes. Below the varactor gates' corner, 1/(2 pi Rb (Cc + Cv)),
+which the tune bench measures at 9.1 to 13.8 kHz over the four corners, the
+gates sit at vb and the port has its DC slope. Above it the gates hold their
+charge, a step of Vtune moves each gate by Cv/(Cc + Cv) of itself, and the
+slope falls to 0.85 to 0.9 of the DC value. At code 3 and Vtune 0.4 V the DC
+slope is 129 MHz/V and the slope above the corner 110 MHz/V at tt (model
+bench, CI). A loop filter whose bandwidth lies above the corner sees the
+second slope, and one that holds Vtune for longer than about 100 us sees
+the first.
 
 The model's frequency against Vtune at every band code at tt is shown below,
 with the tune bench's two transistor points at the chosen code.
@@ -332,26 +356,24 @@ tune bench's points at 0.2 and 1.6 V.
 
 .. image:: plots/tuning_corners.png
 
-The model meets the transistors at the tuning point (0.024 to 0.158 %) but
+The model meets the transistors at the tuning point (0.010 to 0.101 %) but
 spans a wider range, because it holds the swing and harmonics of the tuning
-point at every Vtune while the real amplitude grows by some 10 % from 0.2 to
-1.6 V. Its ends lie 0.68 to 0.82 % below the transistor frequency at 0.2 V
-and 0.57 to 0.81 % above it at 1.6 V at the chosen codes, and its KVCO at the
-tuning point is 155 to 178 MHz/V against 125 to 142 MHz/V on transistors.
-The model's curves therefore show which codes cover the range but do not
-replace the tune bench. The full curves at every code and corner are in
-"WHELM model records", section 1, written by ``make records`` from the same
-run.
+point at every Vtune. Its ends lie 0.34 to 0.73 % below the transistor
+frequency at 0.2 V and 0.48 to 0.74 % above it at 1.6 V at the chosen codes,
+and its KVCO at the tuning point is 85 to 205 MHz/V against a DC slope of 65
+to 169 MHz/V on transistors. The model's curves therefore show which codes
+cover the range but do not replace the tune bench. The full curves at every
+code and corner are in "WHELM model records", section 1, written by ``make
+records`` from the same run.
 
-At the five crossing corners the chosen codes run from 2 to 5 and every
-corner covers the range (WHELM verification, section 4).
+CROSS_TUNE_SENTENCE
 
-The varactor gates sit at the tank, whose common mode is vdd, so the supply
-moves the frequency as Vtune does with the opposite sign. The macro bench at
-tt, code 3 and Vtune 1.0 V gives the frequencies listed in the following
-table (extracted, ``signoff sim signoff/whelm.toml macro --corner tt --at
-vdd=1.62,1.98`` and the CI run at 1.80 V). Its 8 ps step reads every
-frequency about 0.06 % low, which leaves the slope unchanged.
+The varactor gates sit at vb, 0.72 vdd, so the supply moves the frequency as
+Vtune does with the opposite sign, by the share of vdd that vb takes. The
+macro bench at tt, code 3 and Vtune 0.4 V gives the frequencies listed in
+the following table (extracted, ``signoff sim signoff/whelm.toml macro
+--corner tt --at vdd=1.62,1.98`` and the CI run at 1.80 V). Its 8 ps step
+reads every frequency about 0.06 % low, which leaves the slope unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -360,18 +382,19 @@ frequency about 0.06 % low, which leaves the slope unchanged.
      - Frequency (GHz)
      - Supply current (mA)
    * - 1.62
-     - 1.9160
-     - 21.74
+     - 1.9086
+     - 22.07
    * - 1.80
-     - 1.8937
-     - 22.69
+     - 1.8930
+     - 23.06
    * - 1.98
-     - 1.8735
-     - 23.42
+     - 1.8824
+     - 23.83
 
-The supply pushing is therefore about -118 MHz/V (-124 MHz/V below 1.8 V and
--112 MHz/V above), close to the KVCO at the tuning point, and noise on vdd
-enters the phase noise as noise on Vtune would.
+The supply pushing is therefore about -73 MHz/V (-87 MHz/V below 1.8 V and
+-59 MHz/V above), against -118 MHz/V when the varactor gates sat on the tank
+at vdd. Noise on vdd still enters the phase noise as noise on Vtune would,
+at about 0.6 of the DC slope at the tuning point.
 
 5. Quadrature
 =============
@@ -440,30 +463,40 @@ the 30 dB and 36 dB lines.
 6. Phase noise
 ==============
 
-Phase noise is the model's Leeson estimate, a ``.noise``-based figure. ngspice
-has no periodic noise analysis, so no figure in this section is a noise
-simulation of the oscillating circuit. The estimate adds four terms, each
-built as described in "WHELM model", section 4, and listed with the source of
-its parameters in the following table.
+Phase noise is the model's estimate over the oscillation cycle, a
+``.noise``-based figure. ngspice has no periodic noise analysis, so no figure
+in this section is a noise simulation of the oscillating circuit. The
+estimate follows Hajimiri and Lee, "A general theory of phase noise in
+electrical oscillators", section IV: the impulse sensitivity function of the
+core and tank is measured by charge impulses at 16 phases of the settled
+cycle, differential and common-mode, every device's noise current into the
+tank comes from ``.noise`` at f0 with the core and tank frozen at 16 points
+of the cycle, and the sum over sources and over the cycle gives the figure.
+The terms that frozen points cannot see are added as powers. The sources
+are listed in the following table ("WHELM model", section 4).
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - Source of its parameters
-   * - tank and pair, noise factor 1 + 4 gamma I R_side / (pi V0)
-     - tank loss from the block simulations, swing and tail current of the
-       macro run, gamma of a pair device from ``.noise`` at the balanced
-       point
-   * - tail noise commutated at 2f0, (4/9) gamma gm_tail R_side
-     - tail-current ``.noise`` at 2f0 where it enters the pair
+   * - core and tank over the cycle (pair, tail, degeneration and bias,
+       coil, tank cell, followers)
+     - impulse runs of the whole macro for Gamma, frozen-point ``.noise``
+       at f0 with the tail node's DC held through 1 H
+   * - pair flicker through the ISF's DC value
+     - frozen-point ``.noise`` at 1 MHz
    * - loop-filter resistance, 1 kOhm through KVCO
-     - KVCO of the macro run at the tuning point
+     - KVCO of the macro run at the tuning point, above the gates' corner
+   * - varactor gate noise through each side's slope
+     - ``.noise`` of the two varactor gates at the tuning point, half the
+       DC slope a side
    * - tail-current noise through pushing
      - tail-current ``.noise`` with whelm_bias and the vbn_core low-pass,
        times the pushing of the macro run
 
-The estimate at 1 MHz offset is listed in the following table (model, CI).
+The estimate at 1 MHz offset, code 3 and Vtune 0.4 V is listed in the
+following table (model, CI).
 
 .. list-table::
    :header-rows: 1
@@ -473,76 +506,96 @@ The estimate at 1 MHz offset is listed in the following table (model, CI).
      - ss_cold
      - ss_hot
      - ff_hot
-   * - tank and pair (dBc/Hz)
-     - -124.51
-     - -125.50
-     - -123.24
-     - -123.65
-   * - tail at 2f0 (dBc/Hz)
-     - -126.46
-     - -128.08
-     - -130.17
-     - -125.28
+   * - core and tank over the cycle (dBc/Hz)
+     - -120.08
+     - -122.65
+     - -120.82
+     - -118.30
+   * - of which the pair (dBc/Hz)
+     - -122.29
+     - -124.98
+     - -122.76
+     - -120.46
+   * - of which the tail (dBc/Hz)
+     - -128.45
+     - -132.12
+     - -132.72
+     - -126.27
+   * - of which the coil (dBc/Hz)
+     - -126.31
+     - -128.09
+     - -126.36
+     - -124.98
    * - loop filter (dBc/Hz)
-     - -127.77
-     - -128.99
-     - -127.40
-     - -128.11
+     - -130.00
+     - -128.26
+     - -127.90
+     - -135.72
+   * - varactor gate noise (dBc/Hz)
+     - -133.82
+     - -133.64
+     - -133.38
+     - -137.80
    * - tail current through pushing (dBc/Hz)
-     - -129.61
-     - -132.51
-     - -132.90
-     - -128.47
+     - -129.98
+     - -134.74
+     - -134.78
+     - -127.25
    * - total (dBc/Hz)
-     - -120.67
-     - -122.08
-     - -120.95
-     - -119.89
-   * - noise factor of tank and pair
-     - 2.18
-     - 2.15
-     - 2.27
-     - 2.20
-   * - noise factor of the tail at 2f0
-     - 1.39
-     - 1.19
-     - 0.46
-     - 1.52
+     - -119.12
+     - -121.14
+     - -119.71
+     - -117.67
+   * - Gamma_rms, differential
+     - 0.835
+     - 0.769
+     - 0.754
+     - 0.881
+   * - F over the cycle
+     - 4.11
+     - 3.40
+     - 3.45
+     - 4.55
+   * - F, closed form (Rael and Abidi)
+     - 2.64
+     - 2.55
+     - 2.42
+     - 2.72
    * - raw ratio at the balanced point
-     - 9.21
-     - 9.90
-     - 8.61
+     - 9.18
+     - 9.79
      - 8.52
-   * - gamma of a pair device
-     - 1.43
-     - 1.48
-     - 1.60
-     - 1.38
-   * - loaded Q
-     - 4.96
-     - 4.93
-     - 4.82
-     - 4.99
+     - 8.64
    * - differential tank amplitude (V)
-     - 1.189
-     - 1.160
-     - 1.130
-     - 1.191
+     - 1.194
+     - 1.161
+     - 1.129
+     - 1.213
 
 The limit is -118 dBc/Hz at tt, ss_cold and ss_hot, and it is met with
-2.7 dB to spare at the worst of them (tt). ff_hot is printed but not held. The
-stretch goal of -123 dBc/Hz is missed at every corner, because the tank and
-pair term alone sits at -123.2 to -125.5 dBc/Hz with a noise factor near 2.2,
-and the pair contributes gamma to it, which no sizing of the pair removes.
-The raw ratio of the core's noise at its balanced point to the tank's own
-(8.5 to 9.9) would give some 6 dB more in the tank and pair term. It is printed beside the weighted factor
-and is not used, because the pair is balanced only near the zero crossings.
+1.12 dB to spare at the worst of them (tt), 3.14 dB at ss_cold and 1.71 dB
+at ss_hot. ff_hot is printed but not held. The stretch goal of -123 dBc/Hz
+is missed at every corner. The pair, which works in triode into the tail
+capacitor near the peaks of the swing, carries the largest share, and the
+measured Gamma peaks about 45 degrees from the zero crossings, so
+Gamma_rms^2 is about 0.70 at tt rather than the 0.5 of a sinusoid. The
+closed form assumes a quiet switched pair and reads the noise factor low,
+and the raw balanced-point ratio reads it high. Both are printed beside the
+figure and neither is used.
+
+The figure depends on the tuning point through the varactor's
+amplitude-to-phase conversion. On the same circuit at tt and code 3 it was
+-117.7 dBc/Hz at Vtune 1.0 V, -118.2 at 0.7 V and -119.4 at 0.5 V (model,
+scratch runs with 17.7 um of fixed capacitance a side), which is why code 3
+holds 1.895 GHz near Vtune 0.4 V at tt. A loop that settles higher on the
+tuning curve of its code sees more, 1.4 dB at Vtune 1.0 V. The estimate was
+not run above 1.0 V.
 
 The estimate from 10 kHz to 10 MHz is shown below at tt and ss_hot. Below
 about 300 kHz the tail-current term takes over with the flicker noise of the
-tail device and of the bias chain, and it reaches -52 dBc/Hz at 10 kHz (tt).
-The specification sets no limit below 1 MHz. The curve at tt, ss_cold and
-ss_hot is tabulated in "WHELM model records", section 2.
+tail device and of the bias chain. The specification sets no limit below
+1 MHz. The curve at tt, ss_cold and ss_hot is tabulated in "WHELM model
+records", section 2.
 
 .. image:: plots/phase_noise_tt.png
 
@@ -554,67 +607,74 @@ ss_hot is tabulated in "WHELM model records", section 2.
 Wake-up is timed from the rising edge of en until the frequency stays within
 0.1 % and the I and Q amplitudes above 90 % of their settled values. The
 settled values come from a separate run started with en high at the
-operating point, read just after its own bypass release. The wake bench runs at code 3 and Vtune 1.0 V, and wakes
-the macro from a held power-down and after 20 ns and 100 ns low. The slowest
-of the three is reported. It is at most 132.5 ns (ss_cold, extracted, CI)
-and at most 104.3 ns over the crossings (extracted, crossings). The supply current per LO cycle
-rises to its settled value with at most 1.20 % overshoot.
+operating point, read just after its own bypass release. The wake bench runs
+at code 3 and Vtune 0.4 V, and wakes the macro from a held power-down and
+after 20 ns and 100 ns low. The slowest of the three is reported. While the
+one-shot holds the bias, the varactor gate reset also holds the frequency
+about 0.4 % above its final value, so the wake-up ends 2 to 3 ns after the
+one-shot releases, at WAKE_MAX ns at most (ss_cold, extracted, CI). At the
+end of each wake the varactor gates' average lies within GATE_MV mV of vb,
+GATE_MHZ MHz of frequency. The supply current per LO cycle rises to its
+settled value with at most OVERSHOOT % overshoot, most of it the 10.8 pF tail
+capacitor charging through the pair.
 
 The wake from power-down at tt is shown below.
 
 .. image:: plots/wake_tt.png
 
 With en low the bias gates are pulled to vdd, every tail is clamped and the
-reference leg is opened. The power-down current is 0.240 uA at ff_hot, code 7
-and Vtune 0.2 V with the reference sink on (extracted, CI).
+reference leg is opened. The always-on string that sets vb and vmid stays on
+and draws 0.73 uA at 1.98 V. The power-down current is PD_UA uA at ff_hot,
+the larger of codes 0 and 7, with Vtune 0.2 V and the reference sink on
+(extracted, CI).
 
 8. Device stress
 ================
 
-The varactor gates sit at the tank, which swings about vdd, while their
-channel sits at Vtune. The varactor VGS therefore reaches vdd plus the tank
-swing minus Vtune. This is above the 1.95 V to which the PDK's nfet_01v8 models are
-characterised, and the topology cannot avoid it. The pair's VDS equals its
-VGS, because the pair is cross-coupled. The peaks from the start-up bench
-(codes 0 and 7, Vtune 0.2 and 1.6 V) are listed in the following table
-(WHELM verification, section 5).
+Every 1.8 V device stays within 2.05 V across any two of gate, source and
+drain in the settled oscillation, within 2.05 V from gate to body while no
+channel is formed, and has no junction forward-biased by more than 0.3 V, at
+every corner, codes 0 and 7 and Vtune 0.2 and 1.6 V. The limit is 5 % over
+the 1.95 V to which the PDK's models are characterised, because every off
+CMOS gate already sees the 1.98 V supply. The varactor gates hang on the
+tank through MIM and sit at vb (0.72 vdd) on average, and the off bank nodes
+at vmid (0.6 vdd), so neither follows the tank's swing about vdd. The peaks
+from the start-up bench are listed in the following table (extracted, CI,
+WHELM verification, section 5).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Varactor VGS, settled (V)
-     - Varactor VGS, wake-up (V)
-     - Pair VDS, settled (V)
-     - Pair VDS, wake-up (V)
-     - Run
+     - Settled peak (V)
+     - Device
+     - Settled forward bias (V)
+     - Wake-up peak (V)
    * - tt
-     - 2.173
-     - 2.173
-     - 1.302
-     - 1.302
-     - CI
+     - 1.917
+     - varactor, VGB with the channel off
+     - 0.052
+     - 1.896
+   * - ss_cold
+     - 1.740
+     - varactor, VGB
+     - 0.049
+     - 1.728
+   * - ss_hot
+     - 1.744
+     - varactor, VGB
+     - 0.039
+     - 1.731
    * - ff_hot
-     - 2.363
-     - 2.362
-     - 1.314
-     - 1.313
-     - CI
-   * - ss_cold_high_vdd
-     - 2.369
-     - 2.368
-     - 1.332
-     - 1.332
-     - crossings
-   * - ff_cold
-     - 2.368
-     - 2.368
-     - 1.322
-     - 1.322
-     - crossings
+     - 2.011
+     - varactor, VGB
+     - 0.030
+     - 2.030
 
-Every row is extracted. Wake-up adds nothing to the settled peaks, because
-the bias kick releases without overshoot.
+The five crossing corners are given in the WHELM verification, section 5.
+Before the varactors were AC-coupled, their VGS reached 2.363 V at ff_hot,
+the off bank switches 2.465 V and the bank holders' drains 0.485 V over
+their n-well.
 
 9. Layout
 =========
@@ -661,12 +721,14 @@ gap leaves open.
        (``signoff sim`` of ``start_noise``, schematic). The seed was left at
        4.4 uA, and no row judges ``start_noise``.
    * - Short bypass hold in the quad bench
-     - The quad bench presets the one-shot's ramp to 0.73 V, so the bypass
-       holds vbn_core for 28 to 45 ns instead of the 108 to 150 ns that a
-       ramp from its foot gives. With 30 samples at every corner, each
-       sample's I/Q phase lies within 0.0022 degree of a run armed from the
-       foot of the ramp, and mean minus three sigma within 0.045 dB (WHELM
-       verification, section 6).
+     - The quad bench presets the one-shot's ramp to 0.73 V and trips it
+       with a bench current 4 ns after the search's last move, so the bypass
+       holds vbn_core for 11 to 30 ns instead of the 108 to 150 ns that a
+       ramp from its foot gives. On the nominal sample the I/Q phase moved
+       by at most 0.003 degree against a release left to the ramp at every
+       corner. The 30-sample comparison with a run armed from the foot of
+       the ramp (``checks/quad_armed.toml``) was made on the previous tank
+       and core (within 0.0022 degree a sample) and was not repeated.
    * - Model tuning curves
      - The model holds the swing of the tuning point at every code and
        Vtune, so its curves miss the transistors by up to 0.82 % at the ends
@@ -675,8 +737,15 @@ gap leaves open.
      - The phase-noise estimate takes vdd as noiseless. Supply noise reaches
        the frequency through the supply pushing of section 4.
    * - Flicker noise near the carrier
-     - The upconversion of the pair's flicker noise is not modelled. Below
-       1 MHz the estimate holds only the tail-current term's flicker noise.
+     - The pair's flicker noise enters through the ISF's DC value from
+       ``.noise`` at 1 MHz at the frozen points, and the tail's through
+       pushing. Away from 1 MHz the pair's term is scaled as 1/f noise,
+       and the tail's comes from a ``.noise`` sweep from 10 kHz to 10 MHz.
+   * - Phase noise along the tuning curve
+     - The estimate is taken at code 3 and Vtune 0.4 V only. At tt it was
+       1.4 dB higher at Vtune 1.0 V (model, scratch run on the same tank
+       with 17.7 um of fixed capacitance), and it was not run above 1.0 V
+       or at other codes.
    * - Periodic noise
      - ngspice has no periodic noise analysis. Phase noise is a ``.noise``
        based estimate from the model.

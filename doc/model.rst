@@ -53,6 +53,10 @@ The inputs are listed in the following table.
      - ``model_frozen_noise.sp``
      - ``.noise`` at 1.895 GHz and 1 MHz with the tank frozen at 16 points
        of the cycle
+   * - noise of the two varactor gates
+     - ``model_gate_noise.sp``
+     - ``.noise`` of the sum of both gates from 10 kHz to 10 MHz, whole
+       macro at its operating point at the tuning point
    * - gamma of a pair device, noise of the core at its balanced point
      - ``model_pair_noise.sp``
      - ``.noise`` at 1.895 GHz, for the closed-form comparison only
@@ -244,8 +248,8 @@ the pushing and the varactor gate noise.
 -----------
 
 The breakdown at 1 MHz at each corner is given in the following table, in
-dBc/Hz (model, from ``signoff sim signoff/whelm.toml model --corner CORNER``
-with the schematic core and tank and the extracted whelm_quad). The
+dBc/Hz (model, CI run of ``signoff run signoff/whelm.toml`` with the
+schematic core and tank and the extracted whelm_quad). The
 specification's phase-noise row holds tt, ss_cold and ss_hot.
 
 .. list-table::
@@ -258,97 +262,115 @@ specification's phase-noise row holds tt, ss_cold and ss_hot.
      - ss_hot
      - ff_hot
    * - pn_1mhz_dbc (total)
-     - -118.27
-     - -120.55
-     - -119.06
-     - -117.44
+     - -119.12
+     - -121.14
+     - -119.71
+     - -117.67
    * - frozen-point sum
-     - -119.16
-     - -121.56
-     - -119.97
-     - -118.22
+     - -120.08
+     - -122.65
+     - -120.82
+     - -118.30
    * - pair
-     - -122.75
-     - -125.27
-     - -122.62
-     - -121.71
+     - -122.29
+     - -124.98
+     - -122.76
+     - -120.46
    * - tail
-     - -123.88
-     - -126.71
-     - -127.23
-     - -123.08
+     - -128.45
+     - -132.12
+     - -132.72
+     - -126.27
    * - degeneration and bias
-     - -137.20
-     - -140.92
-     - -140.66
-     - -135.60
+     - -141.74
+     - -146.27
+     - -146.10
+     - -138.78
    * - coil
-     - -126.16
-     - -127.69
-     - -126.09
-     - -125.28
+     - -126.31
+     - -128.09
+     - -126.36
+     - -124.98
    * - tank cell
-     - -143.04
-     - -143.87
-     - -140.94
-     - -142.27
+     - -142.79
+     - -143.67
+     - -140.59
+     - -141.73
    * - follower load
-     - -147.61
-     - -148.93
-     - -147.21
-     - -146.90
+     - -147.74
+     - -149.31
+     - -147.47
+     - -146.58
    * - the rest
-     - -141.54
-     - -143.58
-     - -142.64
-     - -141.75
+     - -149.43
+     - -152.34
+     - -150.51
+     - -147.65
    * - pair flicker
-     - -163.18
-     - -164.69
-     - -159.38
-     - -152.07
+     - -164.32
+     - -164.81
+     - -162.21
+     - -148.61
    * - loop filter
-     - -127.77
-     - -128.99
-     - -127.40
-     - -128.11
+     - -130.00
+     - -128.26
+     - -127.90
+     - -135.72
+   * - varactor gate noise
+     - -133.82
+     - -133.64
+     - -133.38
+     - -137.80
    * - pushing (lf_pn_dbc)
-     - -129.61
-     - -132.51
-     - -132.90
-     - -128.47
+     - -129.98
+     - -134.74
+     - -134.78
+     - -127.25
    * - Gamma_rms, differential
-     - 0.856
-     - 0.807
-     - 0.785
-     - 0.856
+     - 0.835
+     - 0.769
+     - 0.754
+     - 0.881
    * - Gamma_rms, common-mode
-     - 0.277
-     - 0.247
-     - 0.234
-     - 0.290
+     - 0.307
+     - 0.263
+     - 0.259
+     - 0.328
    * - F over the cycle
-     - 4.92
-     - 4.01
-     - 3.96
-     - 4.98
+     - 4.11
+     - 3.40
+     - 3.45
+     - 4.55
    * - F, closed form
-     - 3.57
-     - 3.33
-     - 2.73
-     - 3.72
+     - 2.64
+     - 2.55
+     - 2.42
+     - 2.72
    * - raw balanced-point ratio
-     - 9.21
-     - 9.90
-     - 8.61
+     - 9.18
+     - 9.79
      - 8.52
+     - 8.64
+   * - KVCO above the gates' corner, DC (MHz/V)
+     - 110, 129
+     - 152, 169
+     - 128, 145
+     - 52, 65
+   * - differential tank amplitude (V)
+     - 1.194
+     - 1.161
+     - 1.129
+     - 1.213
 
 Gamma peaks about 45 degrees from the zero crossings of the tank voltage,
-towards the peaks, so Gamma_rms^2 is about 0.73 at tt against the 0.5 of a
-sinusoid. The pair and the tail together carry more noise than the coil at
-every corner. tt has 0.27 dB of margin to the row. The pair flicker cancels
-between the two zero crossings, where the differential ISF has opposite
-signs, and stays more than 30 dB below the total.
+towards the peaks, so Gamma_rms^2 is about 0.70 at tt against the 0.5 of a
+sinusoid. The pair carries more noise than the coil at every corner, mostly
+near the peaks, where the device that is on works in triode into the tail
+capacitor. The estimate depends on the tuning point through the varactor's
+amplitude-to-phase conversion (WHELM failures, section 9.7), and the bench
+takes it at code 3 and Vtune 0.4 V, where code 3 gives 1.895 GHz at tt. The
+pair flicker cancels between the two zero crossings, where the differential
+ISF has opposite signs, and stays more than 30 dB below the total.
 
 5. Agreement
 ============
@@ -365,6 +387,7 @@ alone with Gamma = -sin x gives Leeson's figure with F = 1, a tail alone
 appears once in the total, twice q_max reads 6.02 dB lower, a source into one
 node gives the same total through the node ISF as through the differential,
 common-mode and cross terms, the flicker weight takes the ISF's DC value, and
-the gate-bias term follows Rb and the slope. The ISF readout recovers a known
+the gate-noise term adds two independent sides as powers and a source common
+to both gates in amplitude. The ISF readout recovers a known
 Gamma from synthetic runs, the impulses carry their charge, and bench output
 that is missing or garbled fails.

@@ -16,10 +16,14 @@ filter (`whelm_quad`) are drawn common-centroid in Magic from the kit's
 generators, and every bench simulates their extracted netlist. The tail's
 bias line runs through a 2 MOhm, 21.6 pF low-pass that a one-shot bypasses
 for 120 to 175 ns after enable, so the bias chain's noise stays off the tail
-without slowing the wake-up. A Python model (`whelm/model.py`) gives the
-frequency against Vtune and band code, image rejection from I/Q error and
-the phase noise at 1 MHz, from block simulations at each corner. The
-datasheet is `doc/datasheet.rst`.
+without slowing the wake-up. The varactors hang on the tank through MIM with
+their gates biased from an always-on reference at 0.72 vdd, and the off bank
+nodes sit at 0.6 vdd, so every 1.8 V device stays within 2.05 V between its
+terminals in the settled oscillation. A Python model (`whelm/model.py`) gives
+the frequency against Vtune and band code, image rejection from I/Q error and
+the phase noise at 1 MHz, summed over the oscillation cycle from a measured
+impulse sensitivity and `.noise` at frozen points of the cycle. The datasheet
+is `doc/datasheet.rst`.
 
 ![whelm_quad layout](doc/whelm_quad_layout.png)
 
@@ -30,8 +34,8 @@ The signal path and the bias lines are shown below.
 ```
  iref ──► whelm_bias ──vbn_core──► whelm_core (pair, degenerated tail, tail cap) ◄──► tank_p / tank_n ◄── whelm_coil x2 (to vdd)
   en  ──►    │  (vbn_core low-pass,                 ▲
-             │   one-shot bypass)                   │
-             │                                      └── whelm_tank (varactors, 3-bit bank) ◄── vtune, b0 b1 b2
+             │   one-shot bypass,                   │
+             │   always-on vb, vmid) ──vb, vmid──►  └── whelm_tank (AC-coupled varactors, 3-bit bank) ◄── vtune, b0 b1 b2
              ├──vbn_sf───► whelm_quad (followers, 3-stage polyphase filter) ◄── tank_p / tank_n
              │                  │ i_p i_n q_p q_n (AC-coupled, rebiased at vcm)
              └──vbn_cml, vcm──► whelm_cml x3 (I) ──► lo_ip lo_in ──► mixer switch pair

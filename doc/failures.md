@@ -507,3 +507,10 @@ samples failed the search, one asking for a Vtune below 0.2 V.
 charges through the pair as the tail current starts, and the supply's
 per-cycle peak during the wake-up rose from under 2 % to 5 to 8 % over its
 settled value, against the 10 % row.
+
+9.9 The crossings missed the phase-noise estimate at two corners. At
+ff_hot_low_vdd and ss_hot_rc_low the model bench's fixed point (code 3,
+Vtune 0.4 V) lies at 1.941 and 1.949 GHz, and the estimate reads -117.13
+and -117.82 dBc/Hz, against -118 at the corners that the row holds. The
+bench does not yet move to the code and Vtune that give 1.895 GHz at each
+corner, so the figure there at 1.895 GHz is not known.
