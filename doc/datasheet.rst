@@ -704,9 +704,12 @@ gap leaves open.
    * - Item
      - Status
    * - model and loop_gain at the crossing corners
-     - Run once outside CI (WHELM verification, section 4). Phase noise is
-       at most -119.32 dBc/Hz and the model's error at most 0.183 % there.
-       The loop gain at ff_hot_low_vdd is 3.05, held by no row.
+     - Run once outside CI (WHELM verification, section 4). The model's
+       error is at most 0.100 % there. The phase-noise estimate at code 3
+       and Vtune 0.4 V reads -117.13 dBc/Hz at ff_hot_low_vdd and
+       -117.82 dBc/Hz at ss_hot_rc_low, where that point lies at 1.94 to
+       1.95 GHz, and was not run at the code and Vtune that give 1.895 GHz
+       there. The loop gain at ff_hot_low_vdd is 3.14, held by no row.
    * - One-shot pulse under mismatch
      - Not run from en. The 121.6 to 174.7 ns pulse after en comes from a
        trial deck of bias, core and reference sink at the nominal sample
