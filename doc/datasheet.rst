@@ -366,7 +366,9 @@ cover the range but do not replace the tune bench. The full curves at every
 code and corner are in "WHELM model records", section 1, written by ``make
 records`` from the same run.
 
-CROSS_TUNE_SENTENCE
+At the five crossing corners the chosen codes run from 3 to 7, and every
+corner covers the range with at least 21 MHz to spare at its worse end
+(WHELM verification, section 4).
 
 The varactor gates sit at vb, 0.72 vdd, so the supply moves the frequency as
 Vtune does with the opposite sign, by the share of vdd that vb takes. The
