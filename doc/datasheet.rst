@@ -124,128 +124,168 @@ listed in the following table.
      - Unit
      - Source
      - Run
-   * - LO frequency, code 3, Vtune 1.0 V
-     - 1.8601
-     - 1.8947
-     - 1.9051
+   * - LO frequency, code 3, Vtune 0.4 V
+     - 1.8545
+     - 1.8942
+     - 1.9188
      -
      - GHz
      - extracted
      - CI
    * - I/Q phase at the mixer-switch gates
-     - 89.48
-     - 89.48
-     - 90.16
+     - 89.35
+     - 89.35
+     - 90.14
      - 87 to 93 at tt
      - deg
      - extracted
      - CI
    * - LO amplitude, smaller of I and Q, peak differential
-     - 0.675
-     - 0.813
-     - 0.883
+     - 0.676
+     - 0.814
+     - 0.884
      - at least 0.4
      - V
      - extracted
      - CI
    * - Tank amplitude, peak differential
-     - 1.122
-     - 1.187
-     - 1.190
+     - 1.120
+     - 1.191
+     - 1.211
      -
      - V
      - extracted
      - CI
    * - Supply current, enabled
-     - 21.11
-     - 22.69
-     - 23.77
+     - 21.41
+     - 23.06
+     - 24.23
      - at most 40 at tt
      - mA
      - extracted
      - CI
    * - Start-up, smallest LO amplitude at codes 0 and 7, Vtune 0.2 and 1.6 V
-     - 0.672
-     - 0.810
-     - 0.879
+     - 0.674
+     - 0.809
+     - 0.877
      - at least 0.4
      - V
      - extracted
      - CI
    * - Frequency at Vtune 0.2 V, chosen band code
-     - 1.813
-     - 1.839
-     - 1.853
+     - 1.8322
+     - 1.8551
+     - 1.8551
      - at most 1.87
      - GHz
      - extracted
      - CI
    * - Frequency at Vtune 1.6 V, chosen band code
-     - 1.931
-     - 1.958
-     - 1.963
+     - 1.9420
+     - 1.9705
+     - 1.9729
      - at least 1.92
      - GHz
      - extracted
      - CI
-   * - Largest KVCO, 0.2 to 1.6 V
-     - 141.6
-     - 143.3
-     - 151.6
+   * - Largest KVCO, DC, 0.2 to 1.6 V
+     - 157.6
+     - 162.3
+     - 174.8
      - at most 250
      - MHz/V
      - extracted
      - CI
+   * - Largest tuning slope above the gates' corner
+     - 138.6
+     - 145.0
+     - 159.2
+     -
+     - MHz/V
+     - extracted
+     - CI
+   * - Varactor gates' corner, 1/(2 pi Rb (Cc + Cv))
+     - 9.1
+     - 11.4
+     - 13.8
+     -
+     - kHz
+     - extracted
+     - CI
    * - Image rejection, mean minus three sigma of 30 samples
-     - 32.06
-     - 40.46
-     - 40.46
+     - 38.22
+     - 40.23
+     - 41.93
      - at least 30 (stretch 36)
      - dB
      - extracted
      - CI
    * - Image rejection at the filter outputs, tt, ss_cold and ff_hot
      - 52.31
-     - 64.37
-     - 64.37
+     - 64.35
+     - 64.35
      - at least 30
      - dB
      - extracted
      - CI, drawn block
    * - Wake-up to 0.1 % of frequency and 90 % of amplitude
-     - 86.1
-     - 102.1
-     - 132.5
+     - 126.1
+     - 149.8
+     - 178.1
      - at most 200
      - ns
      - extracted
      - CI
    * - Supply overshoot at wake-up
-     - 0.57
-     - 0.80
-     - 1.20
+     - 1.58
+     - 4.96
+     - 7.47
      - at most 10
      - %
      - extracted
      - CI
-   * - Power-down current, ff_hot
+   * - Varactor gates' offset from vb at the end of a wake, as frequency
+     - 0.09
+     - 0.09
+     - 0.51
+     -
+     - MHz
+     - extracted
+     - CI
+   * - Power-down current, ff_hot, codes 0 and 7
      -
      -
-     - 0.240
+     - 1.046
      - at most 5 at ff_hot
      - uA
      - extracted
      - CI
+   * - Largest settled terminal voltage of a 1.8 V device
+     - 1.740
+     - 1.917
+     - 2.011
+     - at most 2.05
+     - V
+     - extracted
+     - CI
+   * - Largest settled junction forward bias
+     - 0.029
+     - 0.052
+     - 0.052
+     - at most 0.3
+     - V
+     - extracted
+     - CI
    * - Low-frequency tail noise through pushing, 1 MHz, tt, ss_cold and ss_hot
-     - -132.9
-     - -129.6
-     - -129.6
+     - -134.78
+     - -129.98
+     - -129.98
      - at most -126
      - dBc/Hz
      - model
      - CI
    * - Core loop gain, code 7, Vtune 0.2 V, ss_hot
-     - 3.11
+     - 3.21
      -
      -
      - at least 3 at ss_hot
@@ -253,33 +293,41 @@ listed in the following table.
      - extracted
      - CI
    * - Phase noise at 1 MHz, tt, ss_cold and ss_hot
-     - -122.08
-     - -120.67
-     - -120.67
+     - -121.14
+     - -119.12
+     - -119.12
      - at most -118 (stretch -123)
      - dBc/Hz
      - model
      - CI
    * - Model mid-tune frequency error against its macro run
-     - 0.024
-     - 0.048
-     - 0.158
+     - 0.010
+     - 0.010
+     - 0.101
      - at most 0.5
      - %
      - model
      - CI
-   * - KVCO at the tuning point, code 3, Vtune 1.0 V
-     - 125.8
-     - 143.1
-     - 143.1
+   * - KVCO at the tuning point above the gates' corner, code 3, Vtune 0.4 V
+     - 52.1
+     - 109.9
+     - 152.2
      -
      - MHz/V
      - extracted
      - CI
-   * - Frequency pushing by the tail current, code 3, Vtune 1.0 V
-     - -25.79
-     - -25.67
-     - -18.86
+   * - KVCO at the tuning point, DC, code 3, Vtune 0.4 V
+     - 65.0
+     - 129.3
+     - 169.0
+     -
+     - MHz/V
+     - extracted
+     - CI
+   * - Frequency pushing by the tail current, code 3, Vtune 0.4 V
+     - -29.67
+     - -24.86
+     - -15.92
      -
      - MHz/mA
      - extracted
@@ -402,13 +450,14 @@ at about 0.6 of the DC slope at the tuning point.
 =============
 
 Image rejection is measured on the whole macro in the quad bench. The deck
-finds the band code and Vtune for 1.895 GHz within 0.5 MHz, and the post
-script reads the I and Q phasors at the mixer-switch gates over ten cycles
-that start 5 ns after the vbn_core bypass releases.
-Each of the 30 fixed-seed samples carries the mismatch of the oscillator,
-bias, followers, filter and limiters. The statistics at each corner are
-listed in the following table (extracted, CI). Every sample of every corner
-landed at code 3.
+searches the band code and Vtune for 1.895 GHz while the one-shot holds the
+bias, trips the one-shot, searches again after the release to within 1 MHz,
+and the post script reads the I and Q phasors at the mixer-switch gates over
+ten cycles that start at least 5 ns after the vbn_core bypass releases. Each
+of the 30 fixed-seed samples carries the mismatch of the oscillator, bias,
+followers, filter and limiters. The statistics at each corner are listed in
+the following table (extracted, CI). Every sample landed at code 3, except
+at ff_hot, where every sample landed at code 4.
 
 .. list-table::
    :header-rows: 1
@@ -421,41 +470,38 @@ landed at code 3.
      - Mean minus three sigma (dB)
      - Worst sample (dB)
    * - tt
-     - 89.47
-     - 0.061
-     - 45.69
-     - 1.74
-     - 40.46
-     - 40.79
+     - 89.34
+     - 0.074
+     - 44.27
+     - 1.35
+     - 40.23
+     - 39.98
    * - ss_cold
-     - 89.57
-     - 0.083
-     - 46.73
-     - 2.60
-     - 38.93
-     - 40.07
+     - 89.67
+     - 0.093
+     - 48.84
+     - 3.54
+     - 38.22
+     - 40.32
    * - ss_hot
-     - 90.06
-     - 0.066
-     - 55.91
-     - 7.58
-     - 33.16
-     - 42.98
+     - 90.13
+     - 0.073
+     - 52.46
+     - 3.51
+     - 41.93
+     - 42.50
    * - ff_hot
-     - 90.04
-     - 0.045
-     - 56.69
-     - 8.21
-     - 32.06
-     - 41.95
+     - 90.00
+     - 0.053
+     - 58.44
+     - 6.21
+     - 39.82
+     - 46.93
 
-Where the mean phase lies within a few hundredths of a degree of 90, each
-sample's image rejection is set by its random error alone and spreads widely
-in dB. Mean minus three sigma then falls far below the worst sample, which is
-why the ss_hot and ff_hot figures miss the 36 dB stretch while every sample
-there exceeds 41.9 dB. At the crossings with the lowest and highest RC the
-statistic is 38.11 dB (ff_cold) and 39.05 dB (ss_cold_high_vdd), from the
-crossings mismatch run.
+The stretch row (36 dB) is now met at every corner, where the previous tank
+and core missed it at ss_hot and ff_hot (33.16 and 32.06 dB). At the
+crossings with the lowest and highest RC the statistic is 38.35 dB (ff_cold)
+and 38.80 dB (ss_cold_high_vdd), from the crossings mismatch run.
 
 The samples at each corner are shown below, with mean minus three sigma and
 the 30 dB and 36 dB lines.
@@ -595,8 +641,10 @@ not run above 1.0 V.
 
 The estimate from 10 kHz to 10 MHz is shown below at tt and ss_hot. Below
 about 300 kHz the tail-current term takes over with the flicker noise of the
-tail device and of the bias chain. The specification sets no limit below
-1 MHz. The curve at tt, ss_cold and ss_hot is tabulated in "WHELM model
+tail device and of the bias chain, and below about 100 kHz the varactor gate
+noise rises as fast, because the gate bias resistors' noise flattens below
+the gates' corner near 11 kHz. A loop bandwidth above a few hundred
+kilohertz suppresses both. The specification sets no limit below 1 MHz. The curve at tt, ss_cold and ss_hot is tabulated in "WHELM model
 records", section 2.
 
 .. image:: plots/phase_noise_tt.png
@@ -614,10 +662,10 @@ at code 3 and Vtune 0.4 V, and wakes the macro from a held power-down and
 after 20 ns and 100 ns low. The slowest of the three is reported. While the
 one-shot holds the bias, the varactor gate reset also holds the frequency
 about 0.4 % above its final value, so the wake-up ends 2 to 3 ns after the
-one-shot releases, at WAKE_MAX ns at most (ss_cold, extracted, CI). At the
-end of each wake the varactor gates' average lies within GATE_MV mV of vb,
-GATE_MHZ MHz of frequency. The supply current per LO cycle rises to its
-settled value with at most OVERSHOOT % overshoot, most of it the 10.8 pF tail
+one-shot releases, at 178.1 ns at most (ss_cold, extracted, CI). At the
+end of each wake the varactor gates' average lies within 3.0 mV of vb,
+0.51 MHz of frequency. The supply current per LO cycle rises to its
+settled value with at most 7.47 % overshoot, most of it the 10.8 pF tail
 capacitor charging through the pair.
 
 The wake from power-down at tt is shown below.
@@ -626,7 +674,7 @@ The wake from power-down at tt is shown below.
 
 With en low the bias gates are pulled to vdd, every tail is clamped and the
 reference leg is opened. The always-on string that sets vb and vmid stays on
-and draws 0.73 uA at 1.98 V. The power-down current is PD_UA uA at ff_hot,
+and draws 0.73 uA at 1.98 V. The power-down current is 1.046 uA at ff_hot,
 the larger of codes 0 and 7, with Vtune 0.2 V and the reference sink on
 (extracted, CI).
 

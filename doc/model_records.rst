@@ -22,141 +22,141 @@ Corner tt.
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 Vtune (V)  code 0  code 1  code 2  code 3  code 4  code 5  code 6  code 7
 =========  ======  ======  ======  ======  ======  ======  ======  ======
-     0.20  1.9018  1.8751  1.8486  1.8240  1.7985  1.7758  1.7530  1.7318
-     0.30  1.9035  1.8766  1.8501  1.8254  1.7999  1.7771  1.7543  1.7331
-     0.40  1.9057  1.8788  1.8522  1.8275  1.8019  1.7790  1.7561  1.7348
-     0.50  1.9095  1.8824  1.8557  1.8308  1.8051  1.7820  1.7591  1.7377
-     0.60  1.9163  1.8889  1.8619  1.8368  1.8108  1.7876  1.7645  1.7429
-     0.70  1.9275  1.8997  1.8723  1.8468  1.8204  1.7968  1.7733  1.7514
-     0.80  1.9430  1.9145  1.8865  1.8604  1.8335  1.8095  1.7855  1.7632
-     0.90  1.9612  1.9320  1.9032  1.8765  1.8489  1.8243  1.7998  1.7769
-     1.00  1.9809  1.9509  1.9213  1.8938  1.8655  1.8403  1.8152  1.7918
-     1.10  2.0013  1.9704  1.9400  1.9118  1.8827  1.8568  1.8310  1.8071
-     1.20  2.0215  1.9897  1.9584  1.9295  1.8996  1.8731  1.8467  1.8221
-     1.30  2.0401  2.0075  1.9754  1.9457  1.9152  1.8880  1.8610  1.8359
-     1.40  2.0551  2.0218  1.9891  1.9588  1.9277  1.9000  1.8725  1.8470
-     1.50  2.0656  2.0318  1.9986  1.9679  1.9364  1.9084  1.8805  1.8547
-     1.60  2.0721  2.0380  2.0045  1.9736  1.9418  1.9135  1.8855  1.8595
+     0.20  1.9556  1.9270  1.8988  1.8725  1.8456  1.8213  1.7973  1.7748
+     0.30  1.9648  1.9358  1.9073  1.8807  1.8534  1.8289  1.8045  1.7817
+     0.40  1.9803  1.9507  1.9216  1.8944  1.8666  1.8415  1.8167  1.7935
+     0.50  2.0007  1.9702  1.9402  1.9123  1.8837  1.8580  1.8326  1.8088
+     0.60  2.0236  1.9922  1.9612  1.9324  1.9030  1.8765  1.8504  1.8259
+     0.70  2.0474  2.0149  1.9829  1.9532  1.9229  1.8956  1.8687  1.8436
+     0.80  2.0702  2.0366  2.0037  1.9731  1.9419  1.9139  1.8862  1.8604
+     0.90  2.0898  2.0554  2.0215  1.9902  1.9582  1.9295  1.9012  1.8748
+     1.00  2.1043  2.0692  2.0347  2.0027  1.9702  1.9411  1.9123  1.8854
+     1.10  2.1136  2.0780  2.0431  2.0107  1.9779  1.9484  1.9193  1.8922
+     1.20  2.1185  2.0827  2.0476  2.0150  1.9820  1.9523  1.9230  1.8958
+     1.30  2.1208  2.0848  2.0496  2.0170  1.9838  1.9541  1.9248  1.8974
+     1.40  2.1217  2.0857  2.0505  2.0178  1.9846  1.9548  1.9254  1.8981
+     1.50  2.1220  2.0860  2.0508  2.0181  1.9849  1.9551  1.9257  1.8983
+     1.60  2.1224  2.0864  2.0511  2.0184  1.9852  1.9554  1.9260  1.8986
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
-Codes covering the range at tt: 2, 3, 4.
+Codes covering the range at tt: 4, 5, 6.
 
 Corner ss_cold.
 
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 Vtune (V)  code 0  code 1  code 2  code 3  code 4  code 5  code 6  code 7
 =========  ======  ======  ======  ======  ======  ======  ======  ======
-     0.20  1.8683  1.8388  1.8105  1.7835  1.7573  1.7325  1.7085  1.6855
-     0.30  1.8712  1.8416  1.8131  1.7860  1.7597  1.7348  1.7107  1.6877
-     0.40  1.8771  1.8473  1.8185  1.7912  1.7647  1.7396  1.7153  1.6921
-     0.50  1.8881  1.8578  1.8286  1.8009  1.7739  1.7485  1.7238  1.7003
-     0.60  1.9036  1.8726  1.8427  1.8144  1.7869  1.7609  1.7357  1.7118
-     0.70  1.9217  1.8899  1.8592  1.8302  1.8020  1.7754  1.7497  1.7252
-     0.80  1.9413  1.9085  1.8770  1.8472  1.8182  1.7910  1.7646  1.7395
-     0.90  1.9616  1.9278  1.8954  1.8647  1.8350  1.8070  1.7800  1.7543
-     1.00  1.9817  1.9470  1.9136  1.8821  1.8517  1.8229  1.7952  1.7689
-     1.10  2.0002  1.9645  1.9303  1.8980  1.8668  1.8374  1.8091  1.7822
-     1.20  2.0144  1.9780  1.9432  1.9103  1.8785  1.8486  1.8198  1.7924
-     1.30  2.0238  1.9869  1.9516  1.9183  1.8862  1.8559  1.8268  1.7991
-     1.40  2.0289  1.9918  1.9562  1.9227  1.8904  1.8599  1.8306  1.8028
-     1.50  2.0311  1.9939  1.9582  1.9246  1.8922  1.8617  1.8323  1.8044
-     1.60  2.0319  1.9946  1.9589  1.9252  1.8928  1.8622  1.8328  1.8049
+     0.20  1.9330  1.9007  1.8700  1.8406  1.8127  1.7858  1.7600  1.7352
+     0.30  1.9516  1.9185  1.8870  1.8568  1.8282  1.8006  1.7742  1.7489
+     0.40  1.9742  1.9400  1.9075  1.8764  1.8469  1.8185  1.7914  1.7654
+     0.50  1.9982  1.9628  1.9292  1.8972  1.8667  1.8375  1.8095  1.7828
+     0.60  2.0220  1.9854  1.9507  1.9176  1.8862  1.8561  1.8274  1.7999
+     0.70  2.0431  2.0054  1.9697  1.9357  1.9035  1.8726  1.8432  1.8150
+     0.80  2.0590  2.0205  1.9840  1.9494  1.9165  1.8850  1.8550  1.8263
+     0.90  2.0690  2.0300  1.9930  1.9579  1.9246  1.8928  1.8624  1.8334
+     1.00  2.0742  2.0349  1.9977  1.9623  1.9288  1.8968  1.8663  1.8371
+     1.10  2.0763  2.0369  1.9996  1.9641  1.9306  1.8984  1.8678  1.8385
+     1.20  2.0770  2.0376  2.0002  1.9647  1.9311  1.8990  1.8683  1.8390
+     1.30  2.0773  2.0378  2.0004  1.9649  1.9313  1.8991  1.8685  1.8392
+     1.40  2.0773  2.0378  2.0005  1.9650  1.9313  1.8992  1.8685  1.8392
+     1.50  2.0773  2.0379  2.0005  1.9650  1.9314  1.8992  1.8685  1.8392
+     1.60  2.0774  2.0379  2.0005  1.9650  1.9314  1.8992  1.8686  1.8392
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
-Codes covering the range at ss_cold: 0, 1, 2, 3.
+Codes covering the range at ss_cold: 3, 4.
 
 Corner ss_hot.
 
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 Vtune (V)  code 0  code 1  code 2  code 3  code 4  code 5  code 6  code 7
 =========  ======  ======  ======  ======  ======  ======  ======  ======
-     0.20  1.8574  1.8285  1.8007  1.7743  1.7485  1.7242  1.7005  1.6780
-     0.30  1.8601  1.8312  1.8032  1.7767  1.7508  1.7264  1.7027  1.6801
-     0.40  1.8646  1.8355  1.8073  1.7806  1.7546  1.7300  1.7062  1.6834
-     0.50  1.8719  1.8424  1.8140  1.7870  1.7607  1.7359  1.7118  1.6889
-     0.60  1.8830  1.8530  1.8241  1.7967  1.7700  1.7448  1.7204  1.6971
-     0.70  1.8977  1.8671  1.8376  1.8096  1.7824  1.7567  1.7318  1.7081
-     0.80  1.9149  1.8835  1.8533  1.8246  1.7968  1.7705  1.7450  1.7208
-     0.90  1.9335  1.9012  1.8702  1.8408  1.8123  1.7853  1.7593  1.7345
-     1.00  1.9524  1.9193  1.8874  1.8572  1.8280  1.8004  1.7737  1.7484
-     1.10  1.9705  1.9364  1.9037  1.8728  1.8429  1.8147  1.7874  1.7615
-     1.20  1.9862  1.9514  1.9180  1.8864  1.8559  1.8271  1.7993  1.7729
-     1.30  1.9983  1.9628  1.9289  1.8968  1.8658  1.8366  1.8084  1.7816
-     1.40  2.0065  1.9706  1.9363  1.9039  1.8725  1.8430  1.8145  1.7875
-     1.50  2.0114  1.9753  1.9408  1.9081  1.8766  1.8469  1.8183  1.7911
-     1.60  2.0140  1.9778  1.9431  1.9104  1.8787  1.8490  1.8202  1.7930
+     0.20  1.9153  1.8842  1.8544  1.8260  1.7986  1.7725  1.7474  1.7233
+     0.30  1.9280  1.8963  1.8659  1.8370  1.8092  1.7827  1.7571  1.7327
+     0.40  1.9459  1.9134  1.8822  1.8526  1.8241  1.7970  1.7709  1.7459
+     0.50  1.9668  1.9333  1.9013  1.8708  1.8415  1.8136  1.7868  1.7612
+     0.60  1.9888  1.9543  1.9212  1.8898  1.8597  1.8311  1.8035  1.7772
+     0.70  2.0100  1.9743  1.9403  1.9081  1.8771  1.8477  1.8195  1.7925
+     0.80  2.0283  1.9917  1.9569  1.9238  1.8921  1.8621  1.8332  1.8057
+     0.90  2.0422  2.0050  1.9694  1.9358  1.9036  1.8730  1.8436  1.8157
+     1.00  2.0515  2.0138  1.9778  1.9438  1.9112  1.8803  1.8506  1.8223
+     1.10  2.0570  2.0190  1.9828  1.9485  1.9156  1.8845  1.8547  1.8262
+     1.20  2.0598  2.0217  1.9853  1.9509  1.9179  1.8867  1.8568  1.8282
+     1.30  2.0611  2.0229  1.9865  1.9520  1.9190  1.8877  1.8577  1.8292
+     1.40  2.0616  2.0234  1.9869  1.9525  1.9194  1.8881  1.8581  1.8295
+     1.50  2.0619  2.0236  1.9872  1.9527  1.9196  1.8883  1.8583  1.8297
+     1.60  2.0621  2.0238  1.9873  1.9528  1.9198  1.8885  1.8584  1.8298
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
-Codes covering the range at ss_hot: 0, 1, 2.
+Codes covering the range at ss_hot: 2, 3.
 
 Corner ff_hot.
 
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 Vtune (V)  code 0  code 1  code 2  code 3  code 4  code 5  code 6  code 7
 =========  ======  ======  ======  ======  ======  ======  ======  ======
-     0.20  1.9346  1.9107  1.8863  1.8640  1.8395  1.8188  1.7976  1.7782
-     0.30  1.9358  1.9119  1.8874  1.8651  1.8406  1.8199  1.7986  1.7791
-     0.40  1.9372  1.9133  1.8887  1.8664  1.8419  1.8211  1.7997  1.7802
-     0.50  1.9391  1.9151  1.8905  1.8681  1.8435  1.8226  1.8012  1.7817
-     0.60  1.9418  1.9177  1.8930  1.8705  1.8458  1.8249  1.8034  1.7838
-     0.70  1.9462  1.9219  1.8971  1.8745  1.8496  1.8286  1.8070  1.7873
-     0.80  1.9536  1.9291  1.9040  1.8811  1.8560  1.8348  1.8130  1.7931
-     0.90  1.9652  1.9402  1.9147  1.8915  1.8660  1.8444  1.8223  1.8021
-     1.00  1.9809  1.9553  1.9292  1.9056  1.8795  1.8575  1.8349  1.8144
-     1.10  1.9995  1.9733  1.9465  1.9222  1.8955  1.8730  1.8499  1.8288
-     1.20  2.0198  1.9928  1.9653  1.9403  1.9129  1.8898  1.8661  1.8445
-     1.30  2.0408  2.0130  1.9847  1.9590  1.9308  1.9071  1.8828  1.8607
-     1.40  2.0615  2.0329  2.0038  1.9774  1.9485  1.9241  1.8992  1.8765
-     1.50  2.0804  2.0511  2.0212  1.9942  1.9646  1.9396  1.9141  1.8910
-     1.60  2.0960  2.0661  2.0356  2.0080  1.9778  1.9524  1.9264  1.9028
+     0.20  1.9853  1.9598  1.9339  1.9103  1.8845  1.8626  1.8401  1.8196
+     0.30  1.9893  1.9637  1.9376  1.9139  1.8880  1.8659  1.8433  1.8227
+     0.40  1.9965  1.9707  1.9444  1.9204  1.8942  1.8719  1.8492  1.8284
+     0.50  2.0087  1.9824  1.9556  1.9312  1.9047  1.8820  1.8589  1.8378
+     0.60  2.0262  1.9992  1.9718  1.9469  1.9197  1.8965  1.8729  1.8513
+     0.70  2.0477  2.0199  1.9917  1.9660  1.9381  1.9143  1.8901  1.8679
+     0.80  2.0711  2.0424  2.0133  1.9868  1.9580  1.9336  1.9086  1.8859
+     0.90  2.0944  2.0648  2.0348  2.0075  1.9778  1.9527  1.9270  1.9036
+     1.00  2.1157  2.0853  2.0544  2.0264  1.9959  1.9701  1.9438  1.9198
+     1.10  2.1333  2.1021  2.0705  2.0418  2.0107  1.9843  1.9575  1.9330
+     1.20  2.1459  2.1142  2.0821  2.0530  2.0214  1.9946  1.9674  1.9426
+     1.30  2.1541  2.1221  2.0896  2.0602  2.0283  2.0012  1.9738  1.9487
+     1.40  2.1589  2.1266  2.0940  2.0644  2.0323  2.0051  1.9774  1.9523
+     1.50  2.1620  2.1296  2.0969  2.0671  2.0349  2.0076  1.9799  1.9546
+     1.60  2.1652  2.1327  2.0998  2.0700  2.0376  2.0102  1.9824  1.9570
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
-Codes covering the range at ff_hot: 3, 4, 5, 6.
+Codes covering the range at ff_hot: 5, 6, 7.
 
 2. Phase noise against offset
 =============================
 
-The model's phase noise in dBc/Hz, with its four terms, is listed for each
+The model's phase noise in dBc/Hz, with its terms, is listed for each
 corner of the phase-noise row in the following tables.
 
 Corner tt.
 
-===========  ======  ======  ========  ===========  =======
-Offset (Hz)   total    tank  tail_2f0  loop_filter  pushing
-===========  ======  ======  ========  ===========  =======
-      1e+04   -52.1   -84.5     -86.5        -87.8    -52.1
-   3.16e+04   -75.5   -94.5     -96.5        -97.8    -75.6
-      1e+05   -96.3  -104.5    -106.5       -107.8    -98.0
-   3.16e+05  -110.1  -114.5    -116.5       -117.8   -116.3
-      1e+06  -120.7  -124.5    -126.5       -127.8   -129.6
-   3.16e+06  -130.8  -134.5    -136.5       -137.8   -140.8
-      1e+07  -140.8  -144.5    -146.5       -147.8   -151.2
-===========  ======  ======  ========  ===========  =======
+===========  ======  ======  =======  ===========  =======  =========
+Offset (Hz)   total   cycle  flicker  loop_filter  pushing  gate_bias
+===========  ======  ======  =======  ===========  =======  =========
+      1e+04   -51.4   -80.1   -104.3        -90.0    -52.5      -57.9
+   3.16e+04   -72.2   -90.1   -119.3       -100.0    -76.0      -74.8
+      1e+05   -92.0  -100.1   -134.3       -110.0    -98.4      -94.3
+   3.16e+05  -107.8  -110.1   -149.3       -120.0   -116.7     -114.2
+      1e+06  -119.1  -120.1   -164.3       -130.0   -130.0     -133.8
+   3.16e+06  -129.3  -130.1   -179.3       -140.0   -141.1     -151.1
+      1e+07  -139.4  -140.1   -194.3       -150.0   -151.6     -163.7
+===========  ======  ======  =======  ===========  =======  =========
 
 Corner ss_cold.
 
-===========  ======  ======  ========  ===========  =======
-Offset (Hz)   total    tank  tail_2f0  loop_filter  pushing
-===========  ======  ======  ========  ===========  =======
-      1e+04   -54.8   -85.5     -88.1        -89.0    -54.8
-   3.16e+04   -78.2   -95.5     -98.1        -99.0    -78.4
-      1e+05   -98.7  -105.5    -108.1       -109.0   -101.0
-   3.16e+05  -111.7  -115.5    -118.1       -119.0   -119.3
-      1e+06  -122.1  -125.5    -128.1       -129.0   -132.5
-   3.16e+06  -132.2  -135.5    -138.1       -139.0   -143.7
-      1e+07  -142.2  -145.5    -148.1       -149.0   -154.1
-===========  ======  ======  ========  ===========  =======
+===========  ======  ======  =======  ===========  =======  =========
+Offset (Hz)   total   cycle  flicker  loop_filter  pushing  gate_bias
+===========  ======  ======  =======  ===========  =======  =========
+      1e+04   -54.0   -82.7   -104.8        -88.3    -57.0      -57.0
+   3.16e+04   -73.4   -92.7   -119.8        -98.3    -80.6      -74.4
+      1e+05   -92.9  -102.7   -134.8       -108.3   -103.2      -94.0
+   3.16e+05  -109.3  -112.7   -149.8       -118.3   -121.5     -114.0
+      1e+06  -121.1  -122.7   -164.8       -128.3   -134.7     -133.6
+   3.16e+06  -131.4  -132.7   -179.8       -138.3   -145.9     -151.4
+      1e+07  -141.4  -142.7   -194.8       -148.3   -156.3     -164.3
+===========  ======  ======  =======  ===========  =======  =========
 
 Corner ss_hot.
 
-===========  ======  ======  ========  ===========  =======
-Offset (Hz)   total    tank  tail_2f0  loop_filter  pushing
-===========  ======  ======  ========  ===========  =======
-      1e+04   -59.4   -83.2     -90.2        -87.4    -59.5
-   3.16e+04   -82.2   -93.2    -100.2        -97.4    -82.7
-      1e+05   -99.4  -103.2    -110.2       -107.4   -104.2
-   3.16e+05  -110.8  -113.2    -120.2       -117.4   -120.6
-      1e+06  -121.0  -123.2    -130.2       -127.4   -132.9
-   3.16e+06  -131.0  -133.2    -140.2       -137.4   -143.7
-      1e+07  -141.0  -143.2    -150.2       -147.4   -154.0
-===========  ======  ======  ========  ===========  =======
+===========  ======  ======  =======  ===========  =======  =========
+Offset (Hz)   total   cycle  flicker  loop_filter  pushing  gate_bias
+===========  ======  ======  =======  ===========  =======  =========
+      1e+04   -55.3   -80.8   -102.2        -87.9    -61.3      -56.5
+   3.16e+04   -73.7   -90.8   -117.2        -97.9    -84.6      -74.1
+      1e+05   -92.7  -100.8   -132.2       -107.9   -106.0      -93.8
+   3.16e+05  -108.3  -110.8   -147.2       -117.9   -122.5     -113.7
+      1e+06  -119.7  -120.8   -162.2       -127.9   -134.8     -133.4
+   3.16e+06  -129.9  -130.8   -177.2       -137.9   -145.6     -150.8
+      1e+07  -139.9  -140.8   -192.2       -147.9   -155.8     -163.5
+===========  ======  ======  =======  ===========  =======  =========

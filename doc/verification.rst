@@ -438,7 +438,8 @@ leaves 21 to 27 MHz under 1.87 GHz at Vtune 0.2 V.
 The quad bench ran 30 samples at the lowest and highest RC of the crossings
 (``make crossings_mismatch``), where the crossings configuration holds its
 own row image_rejection_crossings (at least 30 dB, mean minus three sigma).
-It gave 38.16 dB at ff_cold and 39.07 dB at ss_cold_high_vdd.
+On the present tank and core it gave 38.35 dB at ff_cold and 38.80 dB at
+ss_cold_high_vdd, both above the 36 dB stretch as well.
 
 The first crossing run found one block that stopped working. At
 ss_hot_rc_low the RC one-shot of whelm_bias ended 75 ns after en, before

@@ -53,7 +53,7 @@ NOISE_TERMS = {
 }
 # drawn only when the tank cell has varactor gate bias resistors
 OPTIONAL_TERMS = {
-    "gate_bias":   "varactor gate bias",
+    "gate_bias":   "varactor gate noise",
 }
 
 FIGURE_SIZE = (7.0, 4.5)   # 700 x 450 px at 100 dpi

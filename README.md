@@ -72,44 +72,52 @@ caught.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| LO frequency at code 3, Vtune 1.0 V (GHz) | | 1.8947 | 1.8845 | 1.8601 | 1.9051 |
-| I/Q phase, macro (deg) | 87 to 93 at tt | 89.48 | 89.65 | 90.16 | 90.06 |
-| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.813 | 0.857 | 0.883 | 0.675 |
-| Tank amplitude (V peak diff.) | | 1.187 | 1.154 | 1.122 | 1.190 |
-| Supply current (mA) | <= 40 at tt | 22.69 | 21.11 | 21.50 | 23.77 |
-| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.810 | 0.853 | 0.879 | 0.672 |
-| Band code used for tuning | | 3 | 2 | 2 | 4 |
-| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.839 | 1.825 | 1.813 | 1.853 |
-| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.958 | 1.948 | 1.931 | 1.963 |
-| Largest KVCO (MHz/V) | <= 250 | 143.3 | 151.6 | 141.6 | 144.8 |
-| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.46 | 38.93 | 33.16 | 32.06 |
-| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 102.1 | 132.5 | 112.2 | 86.1 |
-| Supply overshoot at wake-up (%) | <= 10 | 0.80 | 0.57 | 0.75 | 1.20 |
-| Power-down current (uA) | <= 5 at ff_hot | | | | 0.240 |
-| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -120.67 | -122.08 | -120.95 | -119.89 |
-| Model mid-tune frequency error (%) | <= 0.5 | 0.048 | 0.125 | 0.158 | 0.024 |
-| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -129.6 | -132.5 | -132.9 | -128.5 |
-| Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.11 | |
+| LO frequency at code 3, Vtune 0.4 V (GHz) | | 1.8942 | 1.8780 | 1.8545 | 1.9188 |
+| I/Q phase, macro (deg) | 87 to 93 at tt | 89.35 | 89.74 | 90.14 | 89.97 |
+| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.814 | 0.857 | 0.884 | 0.676 |
+| Tank amplitude (V peak diff.) | | 1.191 | 1.154 | 1.120 | 1.211 |
+| Supply current (mA) | <= 40 at tt | 23.06 | 21.41 | 21.79 | 24.23 |
+| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.809 | 0.851 | 0.877 | 0.674 |
+| Band code used for tuning | | 4 | 3 | 3 | 6 |
+| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.855 | 1.848 | 1.832 | 1.854 |
+| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.971 | 1.955 | 1.942 | 1.973 |
+| Largest KVCO, DC (MHz/V) | <= 250 | 162.3 | 174.8 | 161.8 | 157.6 |
+| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.23 | 38.22 | 41.93 | 39.82 |
+| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 149.8 | 178.1 | 174.1 | 126.1 |
+| Supply overshoot at wake-up (%) | <= 10 | 4.96 | 6.05 | 7.47 | 1.58 |
+| Power-down current, codes 0 and 7 (uA) | <= 5 at ff_hot | | | | 1.046 |
+| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -119.12 | -121.14 | -119.71 | -117.67 |
+| Model mid-tune frequency error (%) | <= 0.5 | 0.010 | 0.086 | 0.101 | 0.084 |
+| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -130.0 | -134.7 | -134.8 | -127.3 |
+| Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.21 | |
+| Largest settled device voltage (V) | <= 2.05 | 1.917 | 1.740 | 1.744 | 2.011 |
+| Largest settled junction forward bias (V) | <= 0.3 | 0.052 | 0.049 | 0.038 | 0.029 |
 
-At ss_hot and ff_hot the image-rejection statistic is set by the spread of
-very good samples. The nominal phase there lies within 0.05 degree of 90, so
-each sample's image rejection in dB is large and widely spread (42 to 81 dB
-at ff_hot, sigma 8.2 dB), and mean minus three sigma falls to 32.1 dB while
-the worst of the 30 samples gives 41.9 dB. The stretch row (36 dB) is
-missed at those two corners for the same reason.
+The image-rejection statistic now meets the 36 dB stretch row at every
+corner, where the previous tank and core gave 33.2 and 32.1 dB at ss_hot and
+ff_hot. The samples' spread in dB fell from 7.58 to 3.51 dB at ss_hot, where
+the mean phase moved from 90.06 to 90.13 degrees, and from 8.21 to 6.21 dB
+at ff_hot.
 
 The drawn block's own configuration, `signoff/whelm_quad.toml`, ended SIGNOFF
 PASS in the same run. Its figures are listed in the following table.
 
 | Figure | Row limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Image rejection at the filter outputs (dB) | >= 30 | 64.37 | 59.90 | 52.31 |
+| Image rejection at the filter outputs (dB) | >= 30 | 64.35 | 59.91 | 52.31 |
 | DRC (Magic and KLayout), LVS | clean, matched | pass | | |
 | Area (um2) | | 40,509 | | |
 
-Phase noise is held at tt, ss_cold and ss_hot (ff_hot is printed). The
-stretch row of -123 dBc/Hz is missed at every corner, because the tank and
-pair term alone lies between -123.2 and -125.5 dBc/Hz.
+Phase noise is the model's sum over the oscillation cycle at code 3 and
+Vtune 0.4 V, held at tt, ss_cold and ss_hot (ff_hot is printed). The
+stretch row of -123 dBc/Hz is missed at every corner, because the core and
+tank alone lie between -120.1 and -122.7 dBc/Hz there, most of it the
+pair's noise near the peaks of the swing. Every 1.8 V device stays within
+2.05 V between its terminals in the settled oscillation and has no junction
+forward-biased by more than 0.3 V (rows device_stress and junction_forward,
+start-up bench, every corner). The tuning port has a DC slope and, above the
+varactor gates' corner near 11 kHz, a slope 0.85 to 0.9 times as large
+(datasheet, section 4).
 
 ## 3. Set-up and use
 
