@@ -183,13 +183,16 @@ filter and limiters. The kit's device models take their mismatch from the
 sample's seed, and res_high_po and cap_mim_m3_1 carry mismatch terms too. A
 run keeps its mismatch across ``alterparam`` and ``reset``, so the search, a
 new transient at another band code and the final window see the same
-sample. At tt, 30 samples gave a frequency at code 3 and Vtune 1.0 V spread with a sigma of 1.6 MHz, a
-chosen Vtune sigma of 16.5 mV and a phase sigma of 0.067 degree (``signoff
-sim`` of ``quad`` with 30 samples, extracted whelm_quad, before the fixed tank
-capacitor was reduced).
+sample. At tt, 30 samples gave a frequency at code 3 and Vtune 1.0 V spread
+with a sigma of 1.6 MHz, a chosen Vtune sigma of 16.5 mV and a phase sigma of
+0.067 degree (``signoff sim`` of ``quad`` with 30 samples, extracted
+whelm_quad, on the first release's tank). On the present tank the frequency
+under the bypass at code 3 and Vtune 0.4 V spread with a sigma of 1.8 MHz at
+tt (CI).
 
 The statistics of the ``signoff run`` in CI are listed in the following table
-(extracted whelm_quad). Every sample of every corner landed at code 3.
+(extracted whelm_quad). Every sample landed at code 3, except at ff_hot,
+where every sample landed at code 4.
 
 .. list-table::
    :header-rows: 1
@@ -202,41 +205,42 @@ The statistics of the ``signoff run`` in CI are listed in the following table
      - Mean minus three sigma (dB)
      - Worst sample (dB)
    * - tt
-     - 89.47
-     - 0.061
-     - 45.69
-     - 1.74
-     - 40.46
-     - 40.79
+     - 89.34
+     - 0.074
+     - 44.27
+     - 1.35
+     - 40.23
+     - 39.98
    * - ss_cold
-     - 89.57
-     - 0.083
-     - 46.73
-     - 2.60
-     - 38.93
-     - 40.07
+     - 89.67
+     - 0.093
+     - 48.84
+     - 3.54
+     - 38.22
+     - 40.32
    * - ss_hot
-     - 90.06
-     - 0.066
-     - 55.91
-     - 7.58
-     - 33.16
-     - 42.98
+     - 90.13
+     - 0.073
+     - 52.46
+     - 3.51
+     - 41.93
+     - 42.50
    * - ff_hot
-     - 90.04
-     - 0.045
-     - 56.69
-     - 8.21
-     - 32.06
-     - 41.95
+     - 90.00
+     - 0.053
+     - 58.44
+     - 6.21
+     - 39.82
+     - 46.93
 
 Where the mean phase lies within a few hundredths of a degree of 90, the
 image rejection of each sample is set by its random error alone and spreads
-widely in dB, so mean minus three sigma falls well below the worst sample.
-The row is met at ff_hot with 2.06 dB to spare on that statistic, while every
-sample there exceeds 41.9 dB. The systematic error is largest at ss_cold
-(0.43 degree), where the third harmonic at the follower outputs is highest
-(-28.6 dB). The statistics before this release's bench changes and against a
+widely in dB, so mean minus three sigma falls below the worst sample, as at
+ff_hot (sigma 6.21 dB). The stretch row (36 dB) is met at every corner, with
+2.22 dB to spare at ss_cold. The systematic error is largest at tt
+(0.66 degree), while the third harmonic at the follower outputs is highest at
+ss_cold (-29.0 dB against -31.7 dB at tt, in sample 1). The statistics
+before the previous step's bench changes and against a
 bench armed from the foot of the one-shot's ramp are in section 6.
 
 4. Crossing corners
