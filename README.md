@@ -165,36 +165,43 @@ sequence), and settling time.
 Every bench runs one ngspice thread, and every Python script one BLAS thread.
 The whole of `.ci/run` was timed with `/usr/bin/time` (user plus system) in a
 clean clone with an empty HOME, on one host (AMD EPYC, CPU family 25 model 1,
-8 cores under KVM), before and after the sign-off was shortened. The figures
-are listed in the following table.
+8 cores under KVM), before and after the sign-off was shortened, and again
+once the tank was AC-coupled and the phase noise taken over the cycle. The
+figures are listed in the following table.
 
 | Run | Core-seconds | Wall time on 8 cores |
 |---|---|---|
-| `.ci/run` before | 7,929 | 20 min 25 s |
-| `.ci/run` now | 3,118 (39.3 %) | 8 min 34 s |
+| `.ci/run` before the shortening | 7,929 | 20 min 25 s |
+| `.ci/run` after the shortening | 3,118 (39.3 %) | 8 min 34 s |
+| `.ci/run` now | 3,229 (103.6 % of 3,118) | 8 min 45 s |
 
-The time of each bench is the sum of its runs' times in the same CI runs,
-each run on one core with up to eight side by side, and is listed in the
-following table.
+The time of each bench was measured before the shortening and after it as
+the sum of its runs' times in the CI runs. Now it was measured with
+`signoff sim` of that bench at its corners in the clean clone of the CI run,
+four runs side by side and two benches at a time, and a planted fault's
+reruns are taken as the same bench's share of its corners. The figures are
+listed in the following table.
 
-| Bench | Before (s) | Now (s) | Runs per sign-off |
-|---|---|---|---|
-| quad | 4,473 | 1,688 | 30 samples at 4 corners |
-| wake | 1,231 | 361 | 4 corners |
-| startup | 563 | 329 | 4 corners |
-| tune | 495 | 275 | 4 corners, one to three codes each |
-| model | 706 | 245 | 4 corners, and at tt, ss_cold and ss_hot once more for its planted fault |
-| macro | 266 | 114 | 4 corners, and once more at tt for its planted fault |
-| pd | 89 | 2 | ff_hot |
-| loop_gain | 1 | 1 | ss_hot |
-| filter | 45 | 40 | tt, ss_cold, ff_hot, drawn block |
+| Bench | Before (s) | After the shortening (s) | Now (s) | Runs per sign-off |
+|---|---|---|---|---|
+| quad | 4,473 | 1,688 | 1,536 | 30 samples at 4 corners |
+| wake | 1,231 | 361 | 394 | 4 corners |
+| startup | 563 | 329 | 378 | 4 corners |
+| tune | 495 | 275 | 307 | 4 corners, one to three codes each |
+| model | 706 | 245 | 272 + about 204 | 4 corners, and at tt, ss_cold and ss_hot once more for its planted fault |
+| macro | 266 | 114 | 107 + about 27 | 4 corners, and once more at tt for its planted fault |
+| pd | 89 | 2 | 6 | ff_hot, codes 0 and 7 |
+| loop_gain | 1 | 1 | 4 | ss_hot |
+| filter | 45 | 40 | about 40 | tt, ss_cold, ff_hot, drawn block |
 
-The quad bench is now about half of the sign-off, at some 14 s a sample
-(about 50 ns of transient at a 4 ps step). The budget is at most 45 % of the
-figure before, on the same host. A slower host of this kind took 21,883
-core-seconds for the version before, 2.8 times this host's, so the present
-sign-off needs about 8,600 core-seconds there, some 72 minutes on two cores
-against CI's 120. `start_noise`
+The quad bench is about half of the sign-off, at some 13 s a sample (30 to
+45 ns of transient at a 4 ps step). It now trips the bias one-shot with a
+bench current once its search has held Vtune for 4 ns, which paid for the
+model bench's phase noise over the cycle. The budget is at most 110 % of the
+3,118 core-seconds after the shortening, on the same host. A slower host of
+this kind took 21,883 core-seconds for the version before the shortening,
+2.8 times this host's, so the present sign-off needs about 9,000
+core-seconds there, some 75 minutes on two cores against CI's 120. `start_noise`
 holds no row and is run by hand with `make bench BENCH=start_noise`, and
 the crossings and the armed quad comparison (`checks/quad_armed.toml`) run
 outside CI.
