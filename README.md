@@ -194,7 +194,7 @@ listed in the following table.
 | loop_gain | 1 | 1 | 4 | ss_hot |
 | filter | 45 | 40 | about 40 | tt, ss_cold, ff_hot, drawn block |
 
-The quad bench is about half of the sign-off, at some 13 s a sample (30 to
+The quad bench is about half of the sign-off, at some 13 s a sample (20 to
 45 ns of transient at a 4 ps step). It now trips the bias one-shot with a
 bench current once its search has held Vtune for 4 ns, which paid for the
 model bench's phase noise over the cycle. The budget is at most 110 % of the
