@@ -783,7 +783,10 @@ moves by as many codes as an end misses by. Run side by side on the nominal
 sample at the four corners (``signoff sim ... quad --samples 0``), the early
 trip took 54.8 core-seconds against 76.9, and the shorter hold 50.8, while
 the I/Q phase moved by at most 0.003 degree and the image rejection by at
-most 0.05 dB at every corner.
+most 0.05 dB at every corner. The whole of ``.ci/run`` then took 3,229
+core-seconds and 8 min 45 s in a clean clone on the same host, 103.6 % of
+3,118, against 3,941 core-seconds for ``signoff run signoff/whelm.toml``
+alone before these two changes (same host, not a clean clone).
 
 7. Phase noise over the cycle
 =============================
