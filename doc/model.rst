@@ -12,12 +12,15 @@ WHELM model
 The model is ``whelm/model.py``, a set of relations in numpy and scipy, and
 ``whelm/model_bench.py``, the command bench ``model`` that feeds it. At each
 corner the bench first runs the whole macro on transistors at the tuning
-point (code 3, Vtune 1.0 V), started from its operating point, for 22.5 ns.
+point (code 3, Vtune 0.4 V), started from its operating point, for 22.5 ns.
 It then steps Vtune by 50 mV either side of the tuning point for 14 ns each,
 and adds 200 uA to the tail current for 15 ns. The tank waveform before the steps, its DC level and five
 harmonics on each side, is the swing that drives the block simulations. No
 parameter of the model is fitted, and no result passes between benches, so
 every input below is simulated again in the same run and at the same corner.
+The varactor gates hold their charge through these steps, so each window is
+taken at the Vtune that puts the gates' average at vb, and the transistor
+frequency that the model is judged against is that of the DC state.
 
 The inputs are listed in the following table.
 
@@ -87,8 +90,9 @@ Three effects of the real swing move the frequency by more than the 0.5 %
 that the model must meet, so the varactor, core and followers are driven
 with the simulated waveform itself. The second harmonic of the tank common
 mode (about 40 mV) lowers the core's capacitance by some 45 fF. The even
-harmonics also bounce the vtune node through the 1 kOhm, which removes about
-12 fF from the varactors at 1.0 V.
+harmonics also bounce the vtune node through the 1 kOhm, which removed about
+12 fF from the varactors at 1.0 V on the first release's tank, whose gates
+sat on the tank nodes.
 
 The model keeps the swing of the tuning point at every code and Vtune. The
 real amplitude rises from 0.569 V to 0.624 V (single-ended, tt, code 3) from
