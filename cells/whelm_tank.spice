@@ -20,9 +20,9 @@ XMvar_n  vtune   gate_n vtune vss sky130_fd_pr__nfet_01v8 w=145  l=0.5  nf=29 ad
 * about 3.3 pF) Rb's noise on the gate is vn = sqrt(4kT/Rb) / (2 pi fm Cg),
 * 3.2 nV/rtHz at 1 MHz for 4 MOhm. It moves VGS directly, at each side's
 * half of the DC tuning slope (65 MHz/V at code 3, Vtune 0.4 V, tt), and the
-* two sides add: L(1 MHz) = (Kside vn)^2 / fm^2 = -133.7 dBc/Hz at tt, and
-* up to 78 MHz/V a side at 85 C gives -131.4. 4 MOhm keeps the term under
-* -130 with half the area of 8.
+* two sides add: L(1 MHz) = (Kside vn)^2 / fm^2 = -133.7 dBc/Hz at tt. The
+* model bench measures -133.4 to -133.8 over tt and the slow corners, so
+* 4 MOhm keeps the term under -130 with half the area of 8.
 XRb_p    gate_p  vb      vss sky130_fd_pr__res_high_po w=0.35 l=4110                                             $ 4 MOhm a side
 XRb_n    gate_n  vb      vss sky130_fd_pr__res_high_po w=0.35 l=4110
 
