@@ -10,6 +10,9 @@ WHELM wake-up from enable, after a short power-down, and settled
 .param vtune = 0.4
 .param code  = 3
 
+* wakes run: 3 for all three below, 1 for the wake from power-down alone
+.param wakes = 3
+
 * ============================================================================
 * Enable sequence
 * ============================================================================
@@ -83,6 +86,7 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 .csparam stretch         = 16n
 .csparam settled_stretch = 15.5n
 .csparam sense_stretch   = 9n
+.csparam wake_count      = {wakes}
 
 .control
 * settled reference, en high at the operating point
@@ -92,7 +96,7 @@ alterparam ramp_start = 0.75
 reset
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
 save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
-save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb) v(xdut.vmid) v(b0) v(b1) v(b2)
 stop when v(xdut.xbias.bypass) < $&half_vdd
 tran 2p 100n 0 8p
 let run_end = time[length(time) - 1] + settled_stretch
@@ -100,7 +104,7 @@ delete all
 stop when time > $&run_end
 resume
 delete all
-write wake_settled.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+write wake_settled.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb) v(xdut.vmid) v(b0) v(b1) v(b2)
 
 * gate sensitivity
 * A Vtune step of 50 mV moves the varactors' VGS by its share across Cc,
@@ -122,35 +126,38 @@ set starts = ( 0       1        1 )
 set mids   = ( 1       0        0 )
 set t_ends = ( 6.005n  25.005n  105.005n )
 
+echo "wakes = $&wake_count" > wake_runs.txt
 alterparam armed = 1
 alterparam ramp_start = 0
 foreach run 1 2 3
-  alterparam en_start = $starts[$run]
-  alterparam en_mid = $mids[$run]
-  alterparam t_end = $t_ends[$run]
-  reset
-  save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
-  save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
-  save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+  if $run <= wake_count
+    alterparam en_start = $starts[$run]
+    alterparam en_mid = $mids[$run]
+    alterparam t_end = $t_ends[$run]
+    reset
+    save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch
+    save v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+    save v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
 
-  * en rises, the one-shot fires and releases
-  stop when time > $t_ends[$run]
-  tran 2p 400n 0 8p
-  delete all
-  stop when v(xdut.xbias.bypass) > $&half_vdd
-  resume
-  delete all
-  stop when v(xdut.xbias.bypass) < $&half_vdd
-  resume
+    * en rises, the one-shot fires and releases
+    stop when time > $t_ends[$run]
+    tran 2p 400n 0 8p
+    delete all
+    stop when v(xdut.xbias.bypass) > $&half_vdd
+    resume
+    delete all
+    stop when v(xdut.xbias.bypass) < $&half_vdd
+    resume
 
-  * settled stretch
-  let run_end = time[length(time) - 1] + stretch
-  delete all
-  stop when time > $&run_end
-  resume
-  delete all
+    * settled stretch
+    let run_end = time[length(time) - 1] + stretch
+    delete all
+    stop when time > $&run_end
+    resume
+    delete all
 
-  write wake_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+    write wake_{$names[$run]}.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb)
+  end
 end
 .endc
 .end

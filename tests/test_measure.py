@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from whelm import measure, post, stress, waveform
+from whelm import gate_state, measure, post, stress, waveform
 
 F_CASE = 1.895e9
 
@@ -201,20 +201,34 @@ def test_cycle_average_rejects_garbled_input():
 # Wake bench, end to end
 # -----------------------------------------------------------------------------
 
-def wake_folder(simulate, tmp_path):
+def wake_folder(simulate, tmp_path, monkeypatch, dc_level=-1e-3, runs=("cold", "low20", "low100")):
+    # the gates' DC state stands in for the tank-cell run, which needs the PDK
     folder = tmp_path / "bench"
     folder.mkdir()
-    for run in ("settled", "cold", "low20", "low100", "sense"):
+    for run in ("settled", "sense") + tuple(runs):
         simulate(f"wake_{run}").rename(folder / f"wake_{run}.raw")
+    (folder / "wake_runs.txt").write_text(f"wakes = {len(runs)}\n")
+    monkeypatch.setattr(gate_state, "dc_level", lambda root, work, settled, stop: dc_level)
     return folder
 
 
-def test_wake_bench_figures(simulate, tmp_path, capsys):
-    folder = wake_folder(simulate, tmp_path)
-    assert post.main(["post", "wake", str(folder)]) == 0
+def figures(capsys):
     lines = capsys.readouterr().out.splitlines()
     printed = dict(line.split(" = ") for line in lines if not line.startswith("* "))
-    figure = {name: float(value) for name, value in printed.items()}
+    return {name: float(value) for name, value in printed.items()}
+
+
+def test_wake_bench_figures(simulate, tmp_path, capsys, monkeypatch):
+    folder = wake_folder(simulate, tmp_path, monkeypatch)
+    assert post.main(["post", "wake", str(folder)]) == 0
+    figure = figures(capsys)
+
+    # settled run 1 mV above vb and DC state 1 mV below it, at -151.2 MHz/V:
+    # the final frequency lies 0.3024 MHz above the settled run's
+    assert figure["gate_settled_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figure["gate_dc_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert figure["dc_shift_mhz"] == pytest.approx(0.3024, rel=0.01)
+    assert figure["f_final_ghz"] - figure["f_settled_ghz"] == pytest.approx(0.3024e-3, rel=0.01)
 
     # gate offsets of 2, -3 and 1 mV at -151.2 MHz/V; the worst is after 20 ns low
     assert figure["gate_sensitivity_mhz_v"] == pytest.approx(-151.2, rel=0.01)
@@ -253,22 +267,54 @@ def test_wake_bench_figures(simulate, tmp_path, capsys):
     assert "vgs_varactor_settled_max_v" not in figure
 
 
-def test_wake_bench_fails_without_its_settled_run(simulate, tmp_path, capsys):
-    folder = wake_folder(simulate, tmp_path)
+@pytest.mark.parametrize("dc_level", [-20e-3, 22e-3])
+def test_wake_bench_fails_against_a_distant_dc_state(simulate, tmp_path, capsys, monkeypatch, dc_level):
+    # 21 mV either way at -151.2 MHz/V moves the final frequency by 0.168 %,
+    # so wakes that settle on the settled run's frequency never settle
+    folder = wake_folder(simulate, tmp_path, monkeypatch, dc_level=dc_level)
+    assert post.main(["post", "wake", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    sign = "-" if dc_level < 0 else "+"
+    assert f"lies {sign}0.16" in captured.err
+
+
+def test_wake_bench_runs_one_wake(simulate, tmp_path, capsys, monkeypatch):
+    folder = wake_folder(simulate, tmp_path, monkeypatch, runs=("cold",))
+    assert post.main(["post", "wake", str(folder)]) == 0
+    figure = figures(capsys)
+    assert figure["settle_ns"] == pytest.approx(23.03, abs=0.7)
+    assert figure["gate_offset_mhz"] == pytest.approx(0.3024, rel=0.01)
+    assert "settle_low20_ns" not in figure
+
+
+@pytest.mark.parametrize("text", [None, "wakes = 4\n", "wakes = two\n", "3\n"])
+def test_wake_bench_needs_its_wake_count(simulate, tmp_path, capsys, monkeypatch, text):
+    folder = wake_folder(simulate, tmp_path, monkeypatch)
+    if text is None:
+        (folder / "wake_runs.txt").unlink()
+    else:
+        (folder / "wake_runs.txt").write_text(text)
+    assert post.main(["post", "wake", str(folder)]) == 1
+    assert "wake_runs.txt" in capsys.readouterr().err
+
+
+def test_wake_bench_fails_without_its_settled_run(simulate, tmp_path, capsys, monkeypatch):
+    folder = wake_folder(simulate, tmp_path, monkeypatch)
     (folder / "wake_settled.raw").unlink()
     assert post.main(["post", "wake", str(folder)]) == 1
     assert "=" not in capsys.readouterr().out
 
 
-def test_wake_bench_fails_on_a_garbled_run(simulate, tmp_path, capsys):
-    folder = wake_folder(simulate, tmp_path)
+def test_wake_bench_fails_on_a_garbled_run(simulate, tmp_path, capsys, monkeypatch):
+    folder = wake_folder(simulate, tmp_path, monkeypatch)
     (folder / "wake_low20.raw").write_bytes((CASES / "garbled_raw.txt").read_bytes())
     assert post.main(["post", "wake", str(folder)]) == 1
     assert "=" not in capsys.readouterr().out
 
 
-def test_wake_bench_fails_when_the_release_falls_in_the_settled_cycles(simulate, tmp_path, capsys):
-    folder = wake_folder(simulate, tmp_path)
+def test_wake_bench_fails_when_the_release_falls_in_the_settled_cycles(simulate, tmp_path, capsys, monkeypatch):
+    folder = wake_folder(simulate, tmp_path, monkeypatch)
     simulate("wake_late").rename(folder / "wake_cold.raw")
     assert post.main(["post", "wake", str(folder)]) == 1
     captured = capsys.readouterr()

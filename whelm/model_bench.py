@@ -471,8 +471,8 @@ def load_admittance(path):
 # Decks
 # -----------------------------------------------------------------------------
 
-def drive_lines(side, node, phasors):
-    """Series sine sources that play one side's simulated waveform at F_AC."""
+def drive_lines(side, node, phasors, frequency=F_AC):
+    """Series sine sources that play one side's simulated waveform at frequency."""
     lines = []
     previous = node
     for order in range(1, len(phasors)):
@@ -481,19 +481,19 @@ def drive_lines(side, node, phasors):
         offset = phasors[0].real if order == 1 else 0.0
         phase = math.degrees(np.angle(value)) + 90.0
         lines.append(f"V{side}{order:<6d} {previous:<8s} {following:<8s} "
-                     f"sin({offset:.7f} {abs(value):.7f} {order * F_AC:.6g} 0 0 {phase:.4f})")
+                     f"sin({offset:.7f} {abs(value):.7f} {order * frequency:.6g} 0 0 {phase:.4f})")
         previous = following
     return "\n".join(lines)
 
 
-def ramped_drive(side, node, phasors, rise=RAMP):
+def ramped_drive(side, node, phasors, rise=RAMP, frequency=F_AC):
     """Drive of one side whose swing grows from zero over rise, about the DC of phasors.
 
     The varactor gates take their charge at the operating point, so the swing
     must start from the mean tank voltage, as it does in the macro.
     """
     swing = [0.0] + list(phasors[1:])
-    return "\n".join([drive_lines(side, f"swing_{side}", swing),
+    return "\n".join([drive_lines(side, f"swing_{side}", swing, frequency),
                       f"B{side}      {node:<8s} 0        V = {phasors[0].real:.7f} + v(swing_{side}) * min(time / {rise:.4g}, 1)"])
 
 

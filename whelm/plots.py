@@ -175,6 +175,7 @@ def load_quad(run, corners):
 def load_wake(run, corner):
     folder = bench_folder(run, "wake", corner)
     settle = read_figure(folder / "post.log", "settle_cold_ns") * 1e-9
+    final = read_figure(folder / "post.log", "f_final_ghz") * 1e9
     code = deck_parameter(folder / "run.sp", "code")
     vtune = deck_parameter(folder / "run.sp", "vtune")
     finals, idd_settled, _ = post.settled_reference(folder)
@@ -187,12 +188,13 @@ def load_wake(run, corner):
                                                             enable)
         tracks[name] = (ends - enable, frequencies, amplitudes)
 
-    # Frequency of the I chain is averaged as the settling figure averages it.
-    # Cycles below a tenth of the final amplitude are noise crossings and are
-    # left blank.
+    # Frequency of the I chain is averaged as the settling figure averages it,
+    # and set against the frequency at the varactor gates' DC state, as the
+    # settling figure is. Cycles below a tenth of the final amplitude are noise
+    # crossings and are left blank.
     ends, frequencies, amplitudes = tracks["i"]
     smooth = np.convolve(frequencies, np.ones(FREQUENCY_CYCLES) / FREQUENCY_CYCLES, "valid")
-    error = 100.0 * (smooth / finals["i"][0] - 1.0)
+    error = 100.0 * (smooth / final - 1.0)
     error[amplitudes[FREQUENCY_CYCLES - 1:] < 0.1 * finals["i"][1]] = np.nan
 
     period = 1.0 / finals["i"][0]

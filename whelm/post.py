@@ -10,13 +10,16 @@ one-shot has released vbn_core, ends with a non-zero exit and no figure.
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from whelm import measure, waveform
+from whelm import gate_state, measure, waveform
 from whelm import stress as rating
+
+ROOT = Path(__file__).resolve().parent.parent
 
 LO_NODES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
 TANK_NODES = ["v(xdut.tank_p)", "v(xdut.tank_n)"]
@@ -191,6 +194,7 @@ def startup(folder):
 
 WAKE_NODES = LO_NODES + STRESS_NODES + RELEASE_NODES + ["v(en)", "i(vdd)"]
 WAKES = ("cold", "low20", "low100")   # from power-down, after 20 ns low, after 100 ns low
+WAKE_COUNT = re.compile(r"^wakes = (\S+)\s*$")
 CHAINS = {"i": LO_NODES[0:2], "q": LO_NODES[2:4]}
 
 SETTLED_WINDOW = 14e-9   # wake: 24 cycles of the settled run and more
@@ -231,17 +235,37 @@ def settled_reference(folder):
     return settled_values(time, traces, start)
 
 
-def wake(folder):
-    time, traces, released, start = settled_run(folder)
-    finals, idd_settled, settled_peaks = settled_values(time, traces, start)
-    period = 1.0 / finals["i"][0]
-    emit("release_settled_ns", released * 1e9)
-    emit("window_settled_ns", start * 1e9)
-    emit("f_settled_ghz", finals["i"][0] / 1e9)
-    emit("idd_settled_ma", idd_settled * 1e3)
+def wake_runs(folder):
+    """Names of the wakes that the deck ran, from the count it wrote."""
+    path = folder / "wake_runs.txt"
+    if not path.is_file():
+        raise measure.MeasureError("wake_runs.txt is missing")
+    match = WAKE_COUNT.match(path.read_text())
+    try:
+        count = float(match.group(1)) if match else math.nan
+    except ValueError:
+        count = math.nan
+    if count not in range(1, len(WAKES) + 1):
+        raise measure.MeasureError(f"wake_runs.txt: unreadable count '{path.read_text().strip()}'")
+    return WAKES[:int(count)]
 
+
+def unsettled(time, diff, enable, final_freq, period, run):
+    """Error that states how far the end of an unsettled wake lies from its final frequency."""
+    try:
+        end = measure.frequency(time, diff, time[-1] - FINAL_CYCLES * period, time[-1], FINAL_CYCLES - 1)
+    except measure.MeasureError:
+        return measure.MeasureError(f"wake {run}: not settled before its final window")
+    return measure.MeasureError(f"wake {run}: not settled before its final window, where the frequency "
+                                f"lies {100.0 * (end / final_freq - 1.0):+.3f} % from its final value "
+                                f"({final_freq / 1e9:.6f} GHz)")
+
+
+def wake(folder, runs, finals, idd_settled):
+    """Settling, supply overshoot and peaks of each wake against the final values."""
+    period = 1.0 / finals["i"][0]
     settle, overshoot, wake_peaks = {}, {}, {}
-    for run in WAKES:
+    for run in runs:
         time, traces = waveform.read(folder / f"wake_{run}.raw", WAKE_NODES)
         enable = last_rising_edge(time, traces["v(en)"])
 
@@ -255,8 +279,13 @@ def wake(folder):
         chain_settle = {}
         for name, (plus, minus) in CHAINS.items():
             diff = traces[plus] - traces[minus]
-            chain_settle[name] = measure.settling_time(time, diff, enable, final=finals[name],
-                                                       final_cycles=FINAL_CYCLES)
+            try:
+                chain_settle[name] = measure.settling_time(time, diff, enable, final=finals[name],
+                                                           final_cycles=FINAL_CYCLES)
+            except measure.MeasureError as error:
+                if "not settled" not in str(error):
+                    raise
+                raise unsettled(time, diff, enable, finals[name][0], period, run) from None
         _, settle[run] = measure.worst(chain_settle, "max")
         emit(f"settle_{run}_ns", settle[run] * 1e9)
 
@@ -270,7 +299,7 @@ def wake(folder):
     emit("settle_ns", slowest * 1e9)
     _, largest = measure.worst(overshoot, "max")
     emit("idd_overshoot_pct", largest)
-    emit_peaks(settled_peaks, wake_peaks)
+    return wake_peaks
 
 
 # -----------------------------------------------------------------------------
@@ -369,26 +398,56 @@ def gate_sensitivity(folder):
     return measure.gate_sensitivity(time, tank, gate - traces["v(vtune)"], centres[crossing])
 
 
-def gate_offsets(folder, sensitivity, period):
+def end_offset(path, period):
+    """Gates' average less vb over the last settled cycles of one run."""
+    time, traces = waveform.read(path, GATE_NODES)
+    _, offset = gate_mean(traces)
+    stop = time[-1]
+    return measure.cycle_mean(time, offset, 1.0 / period, stop - FINAL_CYCLES * period, stop)
+
+
+def gate_offsets(folder, sensitivity, period, runs=WAKES):
     """Gate offset from vb over the last settled cycles of each wake, in volts and in Hz."""
     offsets = {}
-    for run in WAKES:
-        time, traces = waveform.read(folder / f"wake_{run}.raw", GATE_NODES)
-        _, offset = gate_mean(traces)
-        stop = time[-1]
-        volts = measure.cycle_mean(time, offset, 1.0 / period, stop - FINAL_CYCLES * period, stop)
+    for run in runs:
+        volts = end_offset(folder / f"wake_{run}.raw", period)
         offsets[run] = (volts, sensitivity * volts)
     return offsets
 
 
 def wake_with_gate(folder):
-    wake(folder)
-    _, _, _, start = settled_run(folder)
-    time, traces = waveform.read(folder / "wake_settled.raw", WAKE_NODES)
-    finals, _, _ = settled_values(time, traces, start)
+    runs = wake_runs(folder)
+    time, traces, released, start = settled_run(folder)
+    finals, idd_settled, settled_peaks = settled_values(time, traces, start)
+    period = 1.0 / finals["i"][0]
+    emit("release_settled_ns", released * 1e9)
+    emit("window_settled_ns", start * 1e9)
+    emit("f_settled_ghz", finals["i"][0] / 1e9)
+    emit("idd_settled_ma", idd_settled * 1e3)
+
+    # The settled run is read just after its own release, where the reset has
+    # left the gates. Its frequency is carried to the gates' DC state, which
+    # they reach only over some 10 us, and every wake is judged against that.
     sensitivity = gate_sensitivity(folder)
     emit("gate_sensitivity_mhz_v", sensitivity / 1e6)
-    offsets = gate_offsets(folder, sensitivity, 1.0 / finals["i"][0])
+    settled_level = end_offset(folder / "wake_settled.raw", period)
+    dc_level = gate_state.dc_level(ROOT, folder, folder / "wake_settled.raw", time[-1])
+    shift = sensitivity * (dc_level - settled_level)
+    final = finals["i"][0] + shift
+    finals = {name: (final, amplitude) for name, (_, amplitude) in finals.items()}
+    emit("gate_settled_mv", settled_level * 1e3)
+    emit("gate_dc_mv", dc_level * 1e3)
+    emit("dc_shift_mhz", shift / 1e6)
+    emit("f_final_ghz", final / 1e9)
+
+    try:
+        wake_peaks = wake(folder, runs, finals, idd_settled)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{error}, with the gates' DC state {dc_level * 1e3:+.1f} mV "
+                                   f"from vb against {settled_level * 1e3:+.1f} mV in the settled run") from None
+    emit_peaks(settled_peaks, wake_peaks)
+
+    offsets = gate_offsets(folder, sensitivity, period, runs)
     for run, (volts, hertz) in offsets.items():
         emit(f"gate_offset_{run}_mv", volts * 1e3)
         emit(f"gate_offset_{run}_mhz", hertz / 1e6)

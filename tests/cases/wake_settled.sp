@@ -25,9 +25,18 @@ Btn  xdut.tank_n 0 V = 1.8 - (0.55 * (1 - exp(-max(time - t_en, 0) / tau)) + 0.2
 Vtail xdut.xcore.tail 0 1.1
 Vtune vtune 0 1.0
 
+* varactor gates 1 mV above vb, references and band code 3
+Bgp  xdut.xtank.gate_p 0 V = 1.3 + 1m + 0.45 * sin(2 * pi * f_lo * time)
+Bgn  xdut.xtank.gate_n 0 V = 1.3 + 1m - 0.45 * sin(2 * pi * f_lo * time)
+Vvb  xdut.vb 0 1.3
+Vmid xdut.vmid 0 1.08
+Vb0  b0 0 1.8
+Vb1  b1 0 1.8
+Vb2  b2 0 0
+
 .control
 set num_threads=1
 tran 2p 150n
-write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd)
+write case.raw v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) vdd#branch v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.tail) v(vtune) v(xdut.xbias.bypass) v(vdd) v(xdut.xtank.gate_p) v(xdut.xtank.gate_n) v(xdut.vb) v(xdut.vmid) v(b0) v(b1) v(b2)
 .endc
 .end
