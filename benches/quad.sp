@@ -78,13 +78,13 @@ save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 * its end starts it again, so every pause must lie before finish.
 *
 * The varactor gate reset is closed until the one-shot releases, and its
-* loss and switch capacitance hold the frequency 0.36 to 0.43 % above its
-* open value (nominal sample at tt, ss_cold and ff_hot), while the gates
-* relax after every move with a 12 ns time constant. The search under the
-* bypass therefore aims 0.4 % high and stops within 4 MHz of that, and a
-* second search after the release, where the gates hold their charge and a
-* move acts at once, brings the frequency within 1 MHz of 1895 MHz.
-let target    = 1895 * 1.004
+* loss and switch capacitance hold the frequency 0.06 to 0.09 % above its
+* open value (wake bench at the four corners), while the gates relax after
+* every move with a 30 ns time constant. The search under the bypass
+* therefore aims 0.09 % high and stops within 4 MHz of that, and a second
+* search after the release, where the gates hold their charge and a move
+* acts at once, brings the frequency within 1 MHz of 1895 MHz.
+let target    = 1895 * 1.0009
 let tolerance = 4
 let final_target    = 1895
 let final_tolerance = 1

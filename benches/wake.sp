@@ -80,8 +80,8 @@ Inoise  xdut.tank_p xdut.tank_n dc 0 trrandom(2 20p 0 3.11u 0)
 * ============================================================================
 * Every run ends a fixed stretch after its own one-shot releases vbn_core, so
 * the cycles that the measurement reads follow the release. The release also
-* opens the varactor gate reset, which moves the frequency by about 0.4 %
-* within 3 ns, so each wake runs 16 ns past it.
+* opens the varactor gate reset, which moves the frequency by up to 0.12 %
+* within a few ns, and each wake runs 16 ns past it.
 .csparam half_vdd        = {vdd / 2}
 .csparam stretch         = 16n
 .csparam settled_stretch = 15.5n

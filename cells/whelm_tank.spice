@@ -28,19 +28,19 @@ XRb_n    gate_n  vb      vss sky130_fd_pr__res_high_po w=0.35 l=4110
 
 * gate reset while the one-shot holds the bias
 * The reset takes the gates' average to vb while the swing builds up, so the
-* gates hold their DC state when the one-shot releases. The linear resistor
-* takes most of the coupled swing, so the switch conducts nearly
-* symmetrically and the average settles within 2 mV of vb instead of where
-* the switch's square law would rectify it (20 mV with no resistor). At
-* ss_cold vb is 1.17 V, which leaves a standard-threshold switch so little
-* overdrive that the gates sat 45 mV low, so the switch is low-threshold.
-* Its channel charge puts 2 to 6 mV on the gates at the release.
-* While closed, the path's loss and the switch node's capacitance move the
-* frequency by 0.2 to 0.45 %, so the oscillator settles at the release.
-XRs_p    gate_p  sw_p    vss sky130_fd_pr__res_high_po w=1.41 l=12                                               $ 3 kOhm, 12 ns with Cg
-XRs_n    gate_n  sw_n    vss sky130_fd_pr__res_high_po w=1.41 l=12
-XMsw_p   sw_p    bypass_n vb    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ low threshold, vb is only 1.17 V at ss_cold
-XMsw_n   sw_n    bypass_n vb    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* gates are at their DC state when the one-shot releases. Open, the switch's
+* sw terminal follows the gate, whose peaks reach vdd at 1.62 V, so the
+* switch conducts near VGS = 0 at every peak and rectifies the swing. It has
+* the standard threshold, because a low-threshold switch drew enough there
+* (85 nA a side at ff and 85 C) to hold the gates' DC state 64 mV under vb.
+* Closed, its overdrive is smallest at ss_cold (vb 1.17 V), so it is wide,
+* and the resistor takes most of the coupled swing, so the switch conducts
+* nearly symmetrically and the gates settle within 3 mV of vb. With its
+* channel charge the release leaves them within 4.5 mV of vb.
+XRs_p    gate_p  sw_p    vss sky130_fd_pr__res_high_po w=1.41 l=36                                               $ 8.6 kOhm, 30 ns with Cg
+XRs_n    gate_n  sw_n    vss sky130_fd_pr__res_high_po w=1.41 l=36
+XMsw_p   sw_p    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48  $ 360 Ohm closed at ss_cold
+XMsw_n   sw_n    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * ----------------------------------------------------------------------------
 * Fixed band capacitance

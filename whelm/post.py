@@ -253,7 +253,8 @@ def wake_runs(folder):
 def unsettled(time, diff, enable, final_freq, period, run):
     """Error that states how far the end of an unsettled wake lies from its final frequency."""
     try:
-        end = measure.frequency(time, diff, time[-1] - FINAL_CYCLES * period, time[-1], FINAL_CYCLES - 1)
+        end = measure.frequency(time, diff, time[-1] - (FINAL_CYCLES + 0.5) * period, time[-1],
+                                FINAL_CYCLES - 2)
     except measure.MeasureError:
         return measure.MeasureError(f"wake {run}: not settled before its final window")
     return measure.MeasureError(f"wake {run}: not settled before its final window, where the frequency "
