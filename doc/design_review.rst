@@ -418,7 +418,8 @@ this release.
 
 The architecture's sections 5 to 13, revised after V1 to V12, were read by a
 reviewer who had no part in them. Its findings are Q1 to Q5, each fixed in
-the plan before the circuits changed.
+the plan before the circuits changed. Q6 was found later by a run of the
+built macro.
 
 .. list-table::
    :header-rows: 1
@@ -487,3 +488,10 @@ the plan before the circuits changed.
        the whole macro at ff_hot, nominal sample, and kept only with the
        I/Q phase within 0.1 degree of 90.
      - ``quad`` at ff_hot, nominal sample and 30 samples.
+   * - Q6
+     - At ff, 1.62 V, 85 C the open lvt gate reset rectified the swing, so
+       the gates' DC state lay 64 mV under vb, 0.55 % off after the
+       wake-up.
+     - serious
+     - Standard-threshold reset behind 8.6 kOhm.
+     - The wakeup_low_supply rows.

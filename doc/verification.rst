@@ -58,9 +58,20 @@ the build-up rectifies the swing by a few millivolts, and a Vtune step
 couples about a fifth of itself onto them. A gates' average delta above vb
 acts as Vtune lowered by delta, so ``tune`` and ``model`` take each window as
 the point at Vtune less delta and read the curve back at the set Vtunes.
-``quad`` searches under the bypass 0.4 % high (the reset path holds the
-frequency there) and again after the release within 1 MHz. The benches of the whelm
-configuration are listed in the following table.
+``quad`` searches under the bypass 0.09 % high (the reset path holds the
+frequency there) and again after the release within 1 MHz.
+
+The reset leaves the gates within a few millivolts of vb, but their DC state
+is set by what the open reset draws from them over the cycle, which they
+reach only over some 10 us. ``wake`` therefore finds that state with a run
+of the tank cell alone (``benches/wake_gate_dc.sp``): the cell is driven by
+the settled run's tank waveform (DC and five harmonics) with the reset
+open, both gates start at seven trial levels from 40 mV over to 160 mV
+under vb, and the level at which the mean current from vb over 16 cycles
+is zero, interpolated between trials, is the DC state. The settled
+frequency is carried to that state through the gates' sensitivity from the
+Vtune step, and every wake is judged against the result. The benches of
+the whelm configuration are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -102,11 +113,17 @@ configuration are listed in the following table.
      - whole macro, code 3, Vtune 0.4 V, a settled run from the operating
        point (read from 1.5 ns after its release) and three wakes (from
        power-down, after 20 ns and 100 ns low), each to 16 ns after its
-       release, and a Vtune step of the settled run for the gates'
-       sensitivity
-     - settle_ns (wakeup), idd_overshoot_pct (wake_overshoot), release and
-       window of each run, the gates' average less vb at the end of each
-       wake in mV and MHz (gate_offset_mhz), peak voltages of the pair
+       release, a Vtune step of the settled run for the gates'
+       sensitivity, and the tank-cell run for the gates' DC state; at
+       ff_hot with vdd at 1.62 V also the wake from power-down alone
+       (``wakes = 1``) at code 7, Vtune 0.604 V (1.895 GHz) and at code 3,
+       Vtune 0.4 V
+     - settle_ns (wakeup, wakeup_low_supply, wakeup_low_supply_nominal),
+       idd_overshoot_pct (wake_overshoot), release and window of each run,
+       the gates' level in the settled run and their DC state less vb
+       (gate_settled_mv, gate_dc_mv), the final frequency (f_final_ghz),
+       the gates' average less vb at the end of each wake in mV and MHz
+       (gate_offset_mhz), peak voltages of the pair
    * - pd
      - whole macro, en low, codes 0 and 7, Vtune 0.2 V, reference sink on;
        code 0 holds every bank node from the always-on reference
@@ -137,8 +154,9 @@ The rows wake_overshoot (at most 10 % at every corner), bias_phase_noise (at
 most -126 dBc/Hz at tt, ss_cold and ss_hot), core_loop_gain (at least 3
 at ss_hot), device_stress (at most 2.05 V), junction_forward (at most 0.3 V)
 and wake_stress (wake-up peaks at most 0.1 V over the settled ones), the last
-three at every corner, are the project's own, in ``signoff/whelm.toml``. The
-others are the specification's locked rows.
+three at every corner, and wakeup_low_supply and wakeup_low_supply_nominal
+(at most 200 ns at ff_hot with vdd at 1.62 V) are the project's own, in
+``signoff/whelm.toml``. The others are the specification's locked rows.
 
 Two circuit faults are planted as patches that signoff applies to a copy.
 ``tests/faults/crossed_q_chain.patch`` crosses the inputs of the first Q

@@ -2,12 +2,13 @@
 # test_gate_state.py  varactor gates' DC state from the trial levels
 # =============================================================================
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
 from conftest import CASES
-from whelm import gate_state, measure
+from whelm import deck, gate_state, measure, waveform
 
 VB = 1.15895
 TRIALS = (0.04, 0.01, 0.0, -0.01, -0.04, -0.08, -0.16)
@@ -125,3 +126,81 @@ def test_failed_measure_fails(tmp_path, field):
                    f"trial offset = 0 gates = {values['gates']} vb = {VB} current = {values['current']}\n")
     with pytest.raises(measure.MeasureError, match="did not run"):
         gate_state.read_trials(log)
+
+
+# -----------------------------------------------------------------------------
+# Header of the block deck
+# -----------------------------------------------------------------------------
+
+RUN_DECK = """* run at ff, 1.62 V, 85 C, res low, cap low
+.param MC_MM_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=1
+.temp 85
+.param vdd=1.62
+.param code=7.0
+.param wakes=1.0
+.include cells.spice
+.subckt whelm vdd vss
+.ends
+.param code=7.0
+"""
+
+BENCH_DECK = """WHELM wake-up
+.param vtune = 0.4
+.param code  = 3
+.param wakes = 3
+"""
+
+
+def test_run_header_keeps_the_models_and_drops_the_bench_parameters(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_DECK)
+    (tmp_path / "wake.sp").write_text(BENCH_DECK)
+    header = deck.run_header(tmp_path / "run.sp", tmp_path / "wake.sp", tmp_path / "header.spice")
+    lines = header.read_text().splitlines()
+    assert lines == ["* run at ff, 1.62 V, 85 C, res low, cap low", ".param MC_MM_SWITCH=0",
+                     ".include /kit/models_fet.spice", ".option seed=1", ".temp 85", ".param vdd=1.62"]
+
+
+@pytest.mark.parametrize("cut", [".include cells.spice\n", ".temp 85\n", ".param vdd=1.62\n",
+                                 ".include /kit/models_fet.spice\n"])
+def test_run_header_needs_models_temperature_supply_and_cells(tmp_path, cut):
+    (tmp_path / "run.sp").write_text(RUN_DECK.replace(cut, "", 1))
+    (tmp_path / "wake.sp").write_text(BENCH_DECK)
+    with pytest.raises(measure.MeasureError):
+        deck.run_header(tmp_path / "run.sp", tmp_path / "wake.sp", tmp_path / "header.spice")
+
+
+# -----------------------------------------------------------------------------
+# Drive of the block deck
+# -----------------------------------------------------------------------------
+
+def test_drive_plays_the_settled_run(simulate):
+    raw = simulate("wake_settled")
+    lines = gate_state.drive(raw, 150e-9)
+    assert float(lines[".param f_ac"].split("=")[1]) == pytest.approx(1.895e9, rel=1e-4)
+    assert float(lines[".param vb "].split("=")[1]) == pytest.approx(1.3, abs=1e-4)
+    assert float(lines[".param vmid"].split("=")[1]) == pytest.approx(1.08, abs=1e-4)
+    assert float(lines[".param vtune"].split("=")[1]) == pytest.approx(1.0, abs=1e-4)
+    bands = [float(lines[f".param band{k}"].split("=")[1]) for k in range(3)]
+    assert bands == pytest.approx([1.8, 1.8, 0.0], abs=1e-4)
+    # tank at 1.8 V with 0.55 V a side, grown from its DC, p and n in antiphase
+    fundamentals = {}
+    for side in ("p", "n"):
+        first = lines[f"V{side} "].splitlines()[0]
+        values = first[first.index("sin(") + 4:first.index(")")].split()
+        fundamentals[side] = (float(values[1]), float(values[5]))
+        assert "V = 1.8000" in lines[f"V{side} "]
+    assert fundamentals["p"] == pytest.approx((0.55, 90.0), abs=1e-3)
+    assert fundamentals["n"] == pytest.approx((0.55, -90.0), abs=1e-3)
+
+
+def test_drive_needs_cmos_band_pins_and_its_traces(simulate, tmp_path):
+    # b1 halfway between the rails
+    case = (CASES / "wake_settled.sp").read_text()
+    (tmp_path / "half_band.sp").write_text(case.replace("Vb1  b1 0 1.8", "Vb1  b1 0 0.9"))
+    subprocess.run(["ngspice", "-b", "half_band.sp"], cwd=tmp_path, capture_output=True, check=True)
+    with pytest.raises(measure.MeasureError, match="CMOS"):
+        gate_state.drive(tmp_path / "case.raw", 150e-9)
+    with pytest.raises(waveform.WaveformError):
+        gate_state.drive(simulate("wake_cold"), 120e-9)

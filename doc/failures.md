@@ -278,6 +278,15 @@ runs at code 3, and the mean phase error of 30 samples is 0.54 degree at tt
 and 0.47 degree at ss_cold in CI. No low-pass was added to the follower
 divider.
 
+5.8 Wake judged at the reset's level. The settled run was read just after
+its own release, where the gates sit at the level that the reset leaves,
+as in every wake, and no run looked further than 16 ns past the release.
+The gates' walk to a DC state away from vb (8.11) was therefore invisible,
+and CI held ff only at 1.98 V. The wake bench now finds the gates' DC state
+from a tank-cell run at trial gate levels, carries the settled frequency
+there through the gates' measured sensitivity, and judges every wake
+against that frequency.
+
 ## 6. Model
 
 6.1 Pure-sine swing put the model 1.4 % low. With every block driven by a
@@ -451,6 +460,40 @@ frequency within 1 MHz.
 release, but the release now moves the frequency by about 0.4 % over 3 ns,
 so at ss_cold and ff_hot the last 20 cycles were not yet settled. Each wake
 now runs 16 ns past its release.
+
+8.11 Gate reset leaked at the low supply. At ff, 1.62 V, 85 C the gates'
+swing peaks at vdd (1.618 V against vb = 1.159 V at code 3, Vtune 0.4 V),
+and the open reset's sw terminal follows it. The pfet_01v8_lvt switch
+(W = 20 um, L = 0.35 um) then conducted near VGS = 0 at every peak and
+rectified the swing, 85 nA a side at vb. The wake bench put the gates' DC
+state 64 mV under vb at code 7, Vtune 0.604 V and 68 mV at code 3, Vtune
+0.4 V, and both wakes ended 0.545 % under the frequency of that state. At
+tt, 1.62 V, 85 C it lay 16.7 mV under vb (0.127 %), and at ff_hot, code 3,
+19.7 mV (0.083 %, inside the row). The candidates below were tried on the
+tank cell alone, driven by a sine of 0.58 V a side and opened after 150 ns
+closed:
+
+- L = 1 um, W = 40 um. No measurable leakage, but its channel charge left
+  the gates 15 to 24 mV over vb at a 0.1 ns release.
+- L = 0.5 um, W = 20 and 28 um. Ten times less leakage, still 13 to 15 nA
+  at 3 kOhm and 6.7 nA at 6 kOhm.
+- 6 and 12 kOhm in place of 3 kOhm, same switch. The sw node's few fF left
+  the swing there almost whole, and the leakage fell only to 106 and 84 nA.
+- The lvt switch in series with a standard-threshold one. The node between
+  them charged from the gates for some 200 ns (2.6 to 5.2 nA), and closed
+  at ss_cold the gates sat 5 to 10 mV low.
+- The switch's gate bootstrapped from its sw terminal through 64 fF. Closed
+  within 0.4 mV of vb, but the switch's own gate step coupled 22 to 28 mV
+  onto the gates at the release.
+
+The reset is now a pfet_01v8 of W = 60 um, L = 0.15 um behind 8.6 kOhm.
+Its leakage at ff, 1.62 V, 85 C is 0.6 nA for both gates, which puts their
+DC state 1.2 mV under vb in the trial deck and within 0.15 mV of vb in the
+wake bench at every corner run. Closed, it gives 360 Ohm at ss_cold, under a
+twentieth of the resistor, so the gates settle within 3 mV of vb there,
+where the narrower standard-threshold switch of 8.3 had failed. The closed
+path's pull on the frequency fell from 0.27 to 0.44 % to 0.06 to 0.12 %,
+so the quad search under the bypass now aims 0.09 % high.
 
 ## 9. Core against the noise over the cycle
 
