@@ -81,11 +81,12 @@ save v(xdut.xquad.drive_p) v(xdut.xquad.drive_n) v(xdut.xbias.bypass) v(vdd)
 * loss and switch capacitance hold the frequency 0.06 to 0.09 % above its
 * open value (wake bench at the four corners), while the gates relax after
 * every move with a 30 ns time constant. The search under the bypass
-* therefore aims 0.09 % high and stops within 4 MHz of that, and a second
-* search after the release, where the gates hold their charge and a move
-* acts at once, brings the frequency within 1 MHz of 1895 MHz.
+* therefore aims 0.09 % high and stops within 6 MHz of that, because its
+* points still carry part of that relaxation, and a second search after the
+* release, where the gates hold their charge and a move acts at once, brings
+* the frequency within 1 MHz of 1895 MHz.
 let target    = 1895 * 1.0009
-let tolerance = 4
+let tolerance = 6
 let final_target    = 1895
 let final_tolerance = 1
 let settle    = 0.1

@@ -39,14 +39,14 @@ XRb_n    gate_n  vb      vss sky130_fd_pr__res_high_po w=0.35 l=4110
 * channel charge the release leaves them within 4.5 mV of vb.
 XRs_p    gate_p  sw_p    vss sky130_fd_pr__res_high_po w=1.41 l=36                                               $ 8.6 kOhm, 30 ns with Cg
 XRs_n    gate_n  sw_n    vss sky130_fd_pr__res_high_po w=1.41 l=36
-XMsw_p   sw_p    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48  $ 360 Ohm closed at ss_cold
+XMsw_p   sw_p    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 360 Ohm closed at ss_cold
 XMsw_n   sw_n    bypass_n vb    vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * ----------------------------------------------------------------------------
 * Fixed band capacitance
 * ----------------------------------------------------------------------------
-XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=16    l=16                                                  $ puts code 3 at 1.895 GHz near Vtune 0.4 V, where the noise is lowest
-XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=16    l=16
+XCfix_p  tank_p  vss     sky130_fd_pr__cap_mim_m3_1 w=16.09 l=16.09                                              $ puts code 3 at 1.895 GHz near Vtune 0.4 V, where the noise is lowest
+XCfix_n  tank_n  vss     sky130_fd_pr__cap_mim_m3_1 w=16.09 l=16.09
 
 * ----------------------------------------------------------------------------
 * Band bank

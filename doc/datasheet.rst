@@ -655,18 +655,27 @@ records", section 2.
 =========================
 
 Wake-up is timed from the rising edge of en until the frequency stays within
-0.1 % and the I and Q amplitudes above 90 % of their settled values. The
-settled values come from a separate run started with en high at the
-operating point, read just after its own bypass release. The wake bench runs
-at code 3 and Vtune 0.4 V, and wakes the macro from a held power-down and
-after 20 ns and 100 ns low. The slowest of the three is reported. While the
-one-shot holds the bias, the varactor gate reset also holds the frequency
-about 0.4 % above its final value, so the wake-up ends 2 to 3 ns after the
-one-shot releases, at 178.1 ns at most (ss_cold, extracted, CI). At the
-end of each wake the varactor gates' average lies within 3.0 mV of vb,
-0.51 MHz of frequency. The supply current per LO cycle rises to its
-settled value with at most 7.47 % overshoot, most of it the 10.8 pF tail
-capacitor charging through the pair.
+0.1 % and the I and Q amplitudes above 90 % of their final values. The final
+amplitudes come from a separate run started with en high at the operating
+point, read just after its own bypass release. The final frequency is that
+run's frequency carried to the varactor gates' DC state, which the gates
+reach only over some 10 us and which the wake bench finds from a run of the
+tank cell driven by the settled waveform (WHELM verification, section 1).
+The wake bench runs at code 3 and Vtune 0.4 V, and wakes the macro from a
+held power-down and after 20 ns and 100 ns low. The slowest of the three is
+reported. At ff_hot with vdd at 1.62 V it also wakes the macro from a held
+power-down at code 7 and Vtune 0.604 V (1.895 GHz) and at code 3 and Vtune
+0.4 V.
+
+The gates' DC state lies within 0.11 mV of vb at every corner run, so the
+gates keep the level that the reset leaves them at. While the one-shot holds
+the bias, the closed reset holds the frequency 0.06 to 0.12 % above its
+final value, and the wake-up ends 7 to 40 ns before the one-shot releases,
+at 157.2 ns at most (ss_cold) and at 120.8 and 117.8 ns at ff_hot and
+1.62 V (extracted, CI). At the end of each wake the varactor gates' average
+lies within 4.2 mV of vb, 0.55 MHz of frequency. The supply current per LO
+cycle rises to its settled value with at most 7.40 % overshoot, most of it
+the 10.8 pF tail capacitor charging through the pair.
 
 The wake from power-down at tt is shown below.
 

@@ -306,9 +306,9 @@ in the following table.
      - 85
      - low
 
-The benches were run at the five crossings once more on the AC-coupled tank
-and the present core (``make crossings``, nominal sample, extracted
-whelm_quad). The figures are listed in the following table.
+The benches were run at the five crossings once more on the present tank and
+core (``make crossings``, nominal sample, extracted whelm_quad). The figures
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -320,17 +320,17 @@ whelm_quad). The figures are listed in the following table.
      - ff_cold_rc_high
      - ss_hot_rc_low
    * - macro I/Q phase (deg)
-     - 89.58
+     - 89.60
      - 90.04
-     - 88.94
-     - 89.56
-     - 89.65
+     - 88.96
+     - 89.59
+     - 89.66
    * - macro LO amplitude (V)
      - 0.939
-     - 0.594
+     - 0.592
      - 0.720
      - 0.943
-     - 0.654
+     - 0.653
    * - macro supply current (mA)
      - 23.37
      - 22.58
@@ -339,16 +339,16 @@ whelm_quad). The figures are listed in the following table.
      - 22.30
    * - startup smallest LO amplitude (V)
      - 0.931
-     - 0.591
+     - 0.589
      - 0.715
-     - 0.934
-     - 0.652
+     - 0.933
+     - 0.651
    * - startup settled stress (V)
      - 1.998
-     - 1.768
-     - 2.005
-     - 2.004
      - 1.770
+     - 2.003
+     - 2.004
+     - 1.774
    * - tune band code
      - 3
      - 7
@@ -356,41 +356,47 @@ whelm_quad). The figures are listed in the following table.
      - 3
      - 7
    * - tune f at Vtune 0.2 V (GHz)
-     - 1.8363
-     - 1.8431
-     - 1.8478
-     - 1.8352
-     - 1.8488
+     - 1.8382
+     - 1.8451
+     - 1.8501
+     - 1.8371
+     - 1.8510
    * - tune f at Vtune 1.6 V (GHz)
-     - 1.9565
-     - 1.9510
-     - 1.9603
-     - 1.9518
-     - 1.9554
+     - 1.9595
+     - 1.9543
+     - 1.9646
+     - 1.9549
+     - 1.9591
    * - tune largest KVCO, DC (MHz/V)
-     - 163.5
-     - 161.2
-     - 159.1
-     - 163.2
-     - 157.9
+     - 165.4
+     - 164.1
+     - 162.9
+     - 164.5
+     - 160.9
    * - wake settling (ns)
-     - 167.7
-     - 132.3
-     - 127.5
-     - 158.7
-     - 140.8
+     - 118.8
+     - 117.8
+     - 109.4
+     - 117.0
+     - 120.5
    * - wake supply overshoot (%)
-     - 5.83
-     - 2.03
-     - 1.45
-     - 2.65
-     - 5.44
+     - 6.02
+     - 2.05
+     - 1.51
+     - 2.81
+     - 5.68
+   * - wake gates' DC state less vb (mV)
+     - 0.02
+     - -0.02
+     - 0.02
+     - 0.03
+     - -0.05
    * - wake gate offset (MHz)
-     - 0.05
-     - 0.13
-     - 0.18
-     - 0.08
+     - 0.30
+     - 0.57
+     - 0.46
      - 0.22
+     - 0.60
    * - pd current (uA)
      - 0.671
      - 0.781
@@ -398,17 +404,17 @@ whelm_quad). The figures are listed in the following table.
      - 0.628
      - 0.697
    * - quad I/Q phase, nominal (deg)
-     - 89.60
-     - 90.07
-     - 89.07
-     - 89.59
+     - 89.64
+     - 90.08
+     - 89.09
+     - 89.65
      - 89.70
    * - quad image rejection, nominal (dB)
-     - 49.02
-     - 61.80
-     - 41.79
-     - 48.74
-     - 51.38
+     - 49.94
+     - 61.69
+     - 41.95
+     - 49.96
+     - 51.55
    * - quad band code
      - 3
      - 5
@@ -416,35 +422,35 @@ whelm_quad). The figures are listed in the following table.
      - 3
      - 5
    * - quad Vtune (V)
-     - 0.730
-     - 0.350
-     - 0.413
+     - 0.723
+     - 0.332
+     - 0.400
      - 0.767
-     - 0.284
+     - 0.260
    * - model phase noise at 1 MHz (dBc/Hz)
-     - -122.28
+     - -122.26
      - -117.13
-     - -118.20
-     - -120.39
-     - -117.82
+     - -118.22
+     - -120.42
+     - -117.80
    * - model mid-tune frequency error (%)
-     - 0.100
-     - 0.098
-     - 0.094
-     - 0.062
-     - 0.048
+     - 0.095
+     - 0.105
+     - 0.097
+     - 0.058
+     - 0.053
    * - model tail noise through pushing (dBc/Hz)
-     - -134.79
-     - -127.78
-     - -126.96
-     - -130.99
-     - -128.73
+     - -134.98
+     - -127.65
+     - -127.03
+     - -131.09
+     - -128.84
    * - loop_gain, code 7, Vtune 0.2 V
-     - 3.93
-     - 3.14
-     - 4.22
-     - 3.88
-     - 3.63
+     - 3.91
+     - 3.13
+     - 4.20
+     - 3.86
+     - 3.61
 
 Every locked row was met at every crossing except the phase-noise estimate,
 which reads -117.13 dBc/Hz at ff_hot_low_vdd and -117.82 dBc/Hz at
@@ -453,14 +459,18 @@ ss_hot. The model bench takes it at code 3 and Vtune 0.4 V at every corner,
 which at these two corners lies at 1.941 and 1.949 GHz, not at 1.895 GHz,
 with Gamma_rms of 0.86 and 0.84 and the pair at -120.3 and -121.1 dBc/Hz.
 The estimate was not run at the code and Vtune that give 1.895 GHz there
-(code 5 near 0.35 and 0.28 V in the quad bench). At ff_hot_low_vdd, ff_cold
-and ss_hot_rc_low the tune search now takes code 7, the last one, which still
-leaves 21 to 27 MHz under 1.87 GHz at Vtune 0.2 V.
+(code 5 near 0.33 and 0.26 V in the quad bench). At ff_hot_low_vdd, ff_cold
+and ss_hot_rc_low the tune search takes code 7, the last one, which still
+leaves 19 to 25 MHz under 1.87 GHz at Vtune 0.2 V. The same run also took
+the wake from power-down at 1.62 V, code 7, Vtune 0.604 V and code 3, Vtune
+0.4 V at each crossing, as the rows wakeup_low_supply and
+wakeup_low_supply_nominal do at ff_hot. Every such wake settled within
+117.8 to 157.2 ns, with the gates' DC state within 0.15 mV of vb.
 
 The quad bench ran 30 samples at the lowest and highest RC of the crossings
 (``make crossings_mismatch``), where the crossings configuration holds its
 own row image_rejection_crossings (at least 30 dB, mean minus three sigma).
-On the present tank and core it gave 38.35 dB at ff_cold and 38.80 dB at
+On the present tank and core it gave 38.70 dB at ff_cold and 39.68 dB at
 ss_cold_high_vdd, both above the 36 dB stretch as well.
 
 The first crossing run found one block that stopped working. At
@@ -544,25 +554,25 @@ table (``make crossings``, extracted whelm_quad).
      - 0.020
      - 2.029 (bias detector xmdet, VGD), 0.047
    * - ff_hot_low_vdd
-     - 1.768
+     - 1.770
      - varactor xmvar_n, VGB, code 0, 1.6 V
-     - 0.076 (gate reset switch xmsw_n)
-     - 1.746, 0.040
+     - 0.027 (bank switch xmb2_p)
+     - 1.764, 0.040
    * - ff_cold
-     - 2.005
+     - 2.003
      - varactor xmvar_n, VGB, code 0, 1.6 V
-     - 0.053 (xmsw_p)
+     - 0.015 (xmb2_p)
      - 2.030 (xmdet, VGD), 0.047
    * - ff_cold_rc_high
      - 2.004
      - varactor xmvar_n, VGB, code 0, 1.6 V
-     - 0.016 (bank switch xmb0_p)
+     - 0.015 (bank switch xmb0_p)
      - 2.030 (xmdet, VGD), 0.047
    * - ss_hot_rc_low
-     - 1.770
-     - varactor xmvar_p, VGB, code 0, 1.6 V
-     - 0.087 (xmsw_p)
-     - 1.751, 0.039
+     - 1.774
+     - varactor xmvar_n, VGB, code 0, 1.6 V
+     - 0.028 (xmb2_p)
+     - 1.769, 0.039
 
 At 1.98 V the bias cell's one-shot detector reaches 2.03 V from gate to drain
 during the wake-up, 0.02 to 0.03 V over the settled peak, within the 0.1 V
