@@ -229,7 +229,16 @@ while $again = 1
       let stamp = now * 1e9
       echo search: code $&code and Vtune $&vset V give $&fnow MHz at $&stamp ns
 
-      if abs(fnow - target) <= tolerance
+      * A point at an end of the range that would need Vtune beyond it is
+      * taken only within the final tolerance, so that the code moves on.
+      let reach = tolerance
+      if (fnow > target) & (vset <= 0.2)
+        let reach = final_tolerance
+      end
+      if (fnow < target) & (vset >= 1.6)
+        let reach = final_tolerance
+      end
+      if abs(fnow - target) <= reach
         let stage = 2
       else
         * bracket, then secant from the last two points
