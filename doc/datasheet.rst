@@ -125,33 +125,33 @@ listed in the following table.
      - Source
      - Run
    * - LO frequency, code 3, Vtune 0.4 V
-     - 1.8545
-     - 1.8942
-     - 1.9188
+     - 1.8541
+     - 1.8944
+     - 1.9194
      -
      - GHz
      - extracted
      - CI
    * - I/Q phase at the mixer-switch gates
-     - 89.35
-     - 89.35
-     - 90.14
+     - 89.37
+     - 89.37
+     - 90.15
      - 87 to 93 at tt
      - deg
      - extracted
      - CI
    * - LO amplitude, smaller of I and Q, peak differential
-     - 0.676
-     - 0.814
-     - 0.884
+     - 0.675
+     - 0.813
+     - 0.883
      - at least 0.4
      - V
      - extracted
      - CI
    * - Tank amplitude, peak differential
-     - 1.120
-     - 1.191
-     - 1.211
+     - 1.115
+     - 1.185
+     - 1.203
      -
      - V
      - extracted
@@ -165,57 +165,57 @@ listed in the following table.
      - extracted
      - CI
    * - Start-up, smallest LO amplitude at codes 0 and 7, Vtune 0.2 and 1.6 V
-     - 0.674
-     - 0.809
-     - 0.877
+     - 0.673
+     - 0.808
+     - 0.876
      - at least 0.4
      - V
      - extracted
      - CI
    * - Frequency at Vtune 0.2 V, chosen band code
-     - 1.8322
-     - 1.8551
-     - 1.8551
+     - 1.8317
+     - 1.8552
+     - 1.8552
      - at most 1.87
      - GHz
      - extracted
      - CI
    * - Frequency at Vtune 1.6 V, chosen band code
      - 1.9420
-     - 1.9705
-     - 1.9729
+     - 1.9716
+     - 1.9745
      - at least 1.92
      - GHz
      - extracted
      - CI
    * - Largest KVCO, DC, 0.2 to 1.6 V
-     - 157.6
-     - 162.3
-     - 174.8
+     - 159.7
+     - 163.4
+     - 176.3
      - at most 250
      - MHz/V
      - extracted
      - CI
    * - Largest tuning slope above the gates' corner
-     - 138.6
-     - 145.0
-     - 159.2
+     - 140.7
+     - 146.9
+     - 160.7
      -
      - MHz/V
      - extracted
      - CI
    * - Varactor gates' corner, 1/(2 pi Rb (Cc + Cv))
      - 9.1
-     - 11.4
-     - 13.8
+     - 11.3
+     - 13.7
      -
      - kHz
      - extracted
      - CI
    * - Image rejection, mean minus three sigma of 30 samples
-     - 38.22
-     - 40.23
-     - 41.93
+     - 37.87
+     - 40.63
+     - 40.63
      - at least 30 (stretch 36)
      - dB
      - extracted
@@ -229,27 +229,43 @@ listed in the following table.
      - extracted
      - CI, drawn block
    * - Wake-up to 0.1 % of frequency and 90 % of amplitude
-     - 126.1
-     - 149.8
-     - 178.1
+     - 101.5
+     - 117.7
+     - 156.3
+     - at most 200
+     - ns
+     - extracted
+     - CI
+   * - Wake-up at ff_hot and 1.62 V, code 7 at 0.62 V and code 3 at 0.4 V
+     - 117.3
+     -
+     - 120.7
      - at most 200
      - ns
      - extracted
      - CI
    * - Supply overshoot at wake-up
-     - 1.58
-     - 4.96
-     - 7.47
+     - 1.60
+     - 5.14
+     - 7.49
      - at most 10
      - %
      - extracted
      - CI
    * - Varactor gates' offset from vb at the end of a wake, as frequency
-     - 0.09
-     - 0.09
-     - 0.51
+     - 0.26
+     - 0.41
+     - 0.41
      -
      - MHz
+     - extracted
+     - CI
+   * - Varactor gates' DC state less vb
+     - -0.115
+     - -0.003
+     - -0.003
+     -
+     - mV
      - extracted
      - CI
    * - Power-down current, ff_hot, codes 0 and 7
@@ -261,31 +277,31 @@ listed in the following table.
      - extracted
      - CI
    * - Largest settled terminal voltage of a 1.8 V device
-     - 1.740
-     - 1.917
+     - 1.741
+     - 1.915
      - 2.011
      - at most 2.05
      - V
      - extracted
      - CI
    * - Largest settled junction forward bias
-     - 0.029
-     - 0.052
-     - 0.052
+     - 0.021
+     - 0.022
+     - 0.028
      - at most 0.3
      - V
      - extracted
      - CI
    * - Low-frequency tail noise through pushing, 1 MHz, tt, ss_cold and ss_hot
-     - -134.78
-     - -129.98
-     - -129.98
+     - -135.10
+     - -130.15
+     - -130.15
      - at most -126
      - dBc/Hz
      - model
      - CI
    * - Core loop gain, code 7, Vtune 0.2 V, ss_hot
-     - 3.21
+     - 3.20
      -
      -
      - at least 3 at ss_hot
@@ -293,49 +309,49 @@ listed in the following table.
      - extracted
      - CI
    * - Phase noise at 1 MHz, tt, ss_cold and ss_hot
-     - -121.14
-     - -119.12
-     - -119.12
+     - -121.20
+     - -119.17
+     - -119.17
      - at most -118 (stretch -123)
      - dBc/Hz
      - model
      - CI
    * - Model mid-tune frequency error against its macro run
-     - 0.010
-     - 0.010
+     - 0.012
+     - 0.012
      - 0.101
      - at most 0.5
      - %
      - model
      - CI
    * - KVCO at the tuning point above the gates' corner, code 3, Vtune 0.4 V
-     - 52.1
-     - 109.9
-     - 152.2
+     - 52.4
+     - 110.8
+     - 153.7
      -
      - MHz/V
      - extracted
      - CI
    * - KVCO at the tuning point, DC, code 3, Vtune 0.4 V
-     - 65.0
-     - 129.3
-     - 169.0
+     - 65.5
+     - 130.5
+     - 170.4
      -
      - MHz/V
      - extracted
      - CI
    * - Frequency pushing by the tail current, code 3, Vtune 0.4 V
-     - -29.67
-     - -24.86
-     - -15.92
+     - -29.35
+     - -24.36
+     - -15.49
      -
      - MHz/mA
      - extracted
      - CI
 
-The limits of the supply current, power-down current, I/Q phase, loop gain
-and tail noise rows hold at the corners named. Every other limit holds at
-every corner.
+The limits of the supply current, power-down current, I/Q phase, loop gain,
+tail noise and low-supply wake-up rows hold at the corners named. Every other
+limit holds at every corner.
 
 4. Tuning
 =========
@@ -360,36 +376,36 @@ corner is listed in the following table (extracted, CI).
      - Largest slope above the corner (MHz/V)
    * - tt
      - 4
-     - 1.8551
-     - 1.9705
-     - 162.3
-     - 145.0
+     - 1.8552
+     - 1.9716
+     - 163.4
+     - 146.9
    * - ss_cold
      - 3
-     - 1.8479
-     - 1.9548
-     - 174.8
-     - 159.2
+     - 1.8474
+     - 1.9550
+     - 176.3
+     - 160.7
    * - ss_hot
      - 3
-     - 1.8322
+     - 1.8317
      - 1.9420
-     - 161.8
-     - 146.5
+     - 162.7
+     - 147.4
    * - ff_hot
      - 6
-     - 1.8537
-     - 1.9729
-     - 157.6
-     - 138.6
+     - 1.8540
+     - 1.9745
+     - 159.7
+     - 140.7
 
-Every end keeps at least 14.9 MHz of room (tt's low end). The tuning port
+Every end keeps at least 14.8 MHz of room (tt's low end). The tuning port
 has two slopes. Below the varactor gates' corner, 1/(2 pi Rb (Cc + Cv)),
-which the tune bench measures at 9.1 to 13.8 kHz over the four corners, the
+which the tune bench measures at 9.1 to 13.7 kHz over the four corners, the
 gates sit at vb and the port has its DC slope. Above it the gates hold their
 charge, a step of Vtune moves each gate by Cv/(Cc + Cv) of itself, and the
-slope falls to 0.85 to 0.9 of the DC value. At code 3 and Vtune 0.4 V the DC
-slope is 129 MHz/V and the slope above the corner 110 MHz/V at tt (model
+slope falls to 0.88 to 0.91 of the DC value. At code 3 and Vtune 0.4 V the DC
+slope is 130 MHz/V and the slope above the corner 111 MHz/V at tt (model
 bench, CI). A loop filter whose bandwidth lies above the corner sees the
 second slope, and one that holds Vtune for longer than about 100 us sees
 the first.
@@ -404,18 +420,18 @@ tune bench's points at 0.2 and 1.6 V.
 
 .. image:: plots/tuning_corners.png
 
-The model meets the transistors at the tuning point (0.010 to 0.101 %) but
+The model meets the transistors at the tuning point (0.012 to 0.101 %) but
 spans a wider range, because it holds the swing and harmonics of the tuning
-point at every Vtune. Its ends lie 0.34 to 0.73 % below the transistor
-frequency at 0.2 V and 0.48 to 0.74 % above it at 1.6 V at the chosen codes,
-and its KVCO at the tuning point is 85 to 205 MHz/V against a DC slope of 65
-to 169 MHz/V on transistors. The model's curves therefore show which codes
+point at every Vtune. Its ends lie 0.34 to 0.72 % below the transistor
+frequency at 0.2 V and 0.49 to 0.73 % above it at 1.6 V at the chosen codes,
+and its KVCO at the tuning point is 85 to 206 MHz/V against a DC slope of 65
+to 170 MHz/V on transistors. The model's curves therefore show which codes
 cover the range but do not replace the tune bench. The full curves at every
 code and corner are in "WHELM model records", section 1, written by ``make
 records`` from the same run.
 
 At the five crossing corners the chosen codes run from 3 to 7, and every
-corner covers the range with at least 21 MHz to spare at its worse end
+corner covers the range with at least 20.9 MHz to spare at its worse end
 (WHELM verification, section 4).
 
 The varactor gates sit at vb, 0.72 vdd, so the supply moves the frequency as
@@ -438,11 +454,11 @@ reads every frequency about 0.06 % low, which leaves the slope unchanged.
      - 1.8930
      - 23.06
    * - 1.98
-     - 1.8824
+     - 1.8825
      - 23.83
 
 The supply pushing is therefore about -73 MHz/V (-87 MHz/V below 1.8 V and
--59 MHz/V above), against -118 MHz/V when the varactor gates sat on the tank
+-58 MHz/V above), against -118 MHz/V when the varactor gates sat on the tank
 at vdd. Noise on vdd still enters the phase noise as noise on Vtune would,
 at about 0.6 of the DC slope at the tuning point.
 
@@ -471,37 +487,37 @@ at ff_hot, where every sample landed at code 4.
      - Worst sample (dB)
    * - tt
      - 89.34
-     - 0.074
-     - 44.27
-     - 1.35
-     - 40.23
-     - 39.98
+     - 0.072
+     - 44.06
+     - 1.14
+     - 40.63
+     - 40.32
    * - ss_cold
      - 89.67
-     - 0.093
-     - 48.84
-     - 3.54
-     - 38.22
-     - 40.32
+     - 0.104
+     - 48.01
+     - 2.87
+     - 39.40
+     - 40.71
    * - ss_hot
      - 90.13
-     - 0.073
-     - 52.46
-     - 3.51
-     - 41.93
-     - 42.50
+     - 0.072
+     - 52.76
+     - 4.84
+     - 38.23
+     - 44.82
    * - ff_hot
-     - 90.00
-     - 0.053
-     - 58.44
-     - 6.21
-     - 39.82
-     - 46.93
+     - 89.99
+     - 0.047
+     - 56.03
+     - 6.05
+     - 37.87
+     - 46.60
 
-The stretch row (36 dB) is now met at every corner, where the previous tank
-and core missed it at ss_hot and ff_hot (33.16 and 32.06 dB). At the
-crossings with the lowest and highest RC the statistic is 38.35 dB (ff_cold)
-and 38.80 dB (ss_cold_high_vdd), from the crossings mismatch run.
+The stretch row (36 dB) is met at every corner, with 1.87 dB to spare at
+ff_hot. At the crossings with the lowest and highest RC the statistic is
+38.76 dB (ff_cold) and 39.69 dB (ss_cold_high_vdd), from the crossings
+mismatch run.
 
 The samples at each corner are shown below, with mean minus three sigma and
 the 30 dB and 36 dB lines.
@@ -555,78 +571,78 @@ following table (model, CI).
      - ss_hot
      - ff_hot
    * - core and tank over the cycle (dBc/Hz)
-     - -120.08
-     - -122.65
-     - -120.82
-     - -118.30
+     - -120.13
+     - -122.73
+     - -120.85
+     - -118.33
    * - of which the pair (dBc/Hz)
-     - -122.29
-     - -124.98
-     - -122.76
-     - -120.46
+     - -122.35
+     - -125.08
+     - -122.81
+     - -120.49
    * - of which the tail (dBc/Hz)
-     - -128.45
-     - -132.12
-     - -132.72
-     - -126.27
+     - -128.61
+     - -132.33
+     - -132.83
+     - -126.39
    * - of which the coil (dBc/Hz)
-     - -126.31
-     - -128.09
-     - -126.36
-     - -124.98
+     - -126.32
+     - -128.10
+     - -126.37
+     - -124.97
    * - loop filter (dBc/Hz)
-     - -130.00
-     - -128.26
-     - -127.90
-     - -135.72
+     - -129.92
+     - -128.18
+     - -127.84
+     - -135.66
    * - varactor gate noise (dBc/Hz)
-     - -133.82
-     - -133.64
-     - -133.38
+     - -133.80
+     - -133.63
+     - -133.39
      - -137.80
    * - tail current through pushing (dBc/Hz)
-     - -129.98
-     - -134.74
-     - -134.78
-     - -127.25
+     - -130.15
+     - -135.10
+     - -135.01
+     - -127.35
    * - total (dBc/Hz)
-     - -119.12
-     - -121.14
-     - -119.71
-     - -117.67
+     - -119.17
+     - -121.20
+     - -119.73
+     - -117.70
    * - Gamma_rms, differential
-     - 0.835
-     - 0.769
-     - 0.754
-     - 0.881
+     - 0.830
+     - 0.764
+     - 0.750
+     - 0.875
    * - F over the cycle
-     - 4.11
-     - 3.40
-     - 3.45
-     - 4.55
+     - 4.03
+     - 3.33
+     - 3.42
+     - 4.47
    * - F, closed form (Rael and Abidi)
-     - 2.64
-     - 2.55
+     - 2.63
+     - 2.54
      - 2.42
      - 2.72
    * - raw ratio at the balanced point
-     - 9.18
-     - 9.79
-     - 8.52
-     - 8.64
+     - 9.12
+     - 9.73
+     - 8.48
+     - 8.57
    * - differential tank amplitude (V)
-     - 1.194
-     - 1.161
-     - 1.129
-     - 1.213
+     - 1.188
+     - 1.155
+     - 1.124
+     - 1.204
 
 The limit is -118 dBc/Hz at tt, ss_cold and ss_hot, and it is met with
-1.12 dB to spare at the worst of them (tt), 3.14 dB at ss_cold and 1.71 dB
+1.17 dB to spare at the worst of them (tt), 3.20 dB at ss_cold and 1.73 dB
 at ss_hot. ff_hot is printed but not held. The stretch goal of -123 dBc/Hz
 is missed at every corner. The pair, which works in triode into the tail
 capacitor near the peaks of the swing, carries the largest share, and the
 measured Gamma peaks about 45 degrees from the zero crossings, so
-Gamma_rms^2 is about 0.70 at tt rather than the 0.5 of a sinusoid. The
+Gamma_rms^2 is about 0.69 at tt rather than the 0.5 of a sinusoid. The
 closed form assumes a quiet switched pair and reads the noise factor low,
 and the raw balanced-point ratio reads it high. Both are printed beside the
 figure and neither is used.
@@ -664,17 +680,17 @@ tank cell driven by the settled waveform (WHELM verification, section 1).
 The wake bench runs at code 3 and Vtune 0.4 V, and wakes the macro from a
 held power-down and after 20 ns and 100 ns low. The slowest of the three is
 reported. At ff_hot with vdd at 1.62 V it also wakes the macro from a held
-power-down at code 7 and Vtune 0.604 V (1.895 GHz) and at code 3 and Vtune
+power-down at code 7 and Vtune 0.62 V (1.895 GHz) and at code 3 and Vtune
 0.4 V.
 
-The gates' DC state lies within 0.11 mV of vb at every corner run, so the
+The gates' DC state lies within 0.12 mV of vb at every corner run, so the
 gates keep the level that the reset leaves them at. While the one-shot holds
 the bias, the closed reset holds the frequency 0.06 to 0.12 % above its
 final value, and the wake-up ends 7 to 40 ns before the one-shot releases,
-at 157.2 ns at most (ss_cold) and at 120.8 and 117.8 ns at ff_hot and
+at 156.3 ns at most (ss_cold) and at 120.7 and 117.3 ns at ff_hot and
 1.62 V (extracted, CI). At the end of each wake the varactor gates' average
-lies within 4.2 mV of vb, 0.55 MHz of frequency. The supply current per LO
-cycle rises to its settled value with at most 7.40 % overshoot, most of it
+lies within 4.4 mV of vb, 0.57 MHz of frequency. The supply current per LO
+cycle rises to its settled value with at most 7.49 % overshoot, most of it
 the 10.8 pF tail capacitor charging through the pair.
 
 The wake from power-down at tt is shown below.
@@ -710,24 +726,24 @@ WHELM verification, section 5).
      - Settled forward bias (V)
      - Wake-up peak (V)
    * - tt
-     - 1.917
+     - 1.915
      - varactor, VGB with the channel off
-     - 0.052
-     - 1.896
+     - 0.022
+     - 1.910
    * - ss_cold
-     - 1.740
+     - 1.741
      - varactor, VGB
-     - 0.049
-     - 1.728
+     - 0.021
+     - 1.739
    * - ss_hot
-     - 1.744
+     - 1.746
      - varactor, VGB
-     - 0.039
-     - 1.731
+     - 0.028
+     - 1.742
    * - ff_hot
      - 2.011
      - varactor, VGB
-     - 0.030
+     - 0.026
      - 2.030
 
 The five crossing corners are given in the WHELM verification, section 5.
@@ -764,11 +780,11 @@ gap leaves open.
      - Status
    * - model and loop_gain at the crossing corners
      - Run once outside CI (WHELM verification, section 4). The model's
-       error is at most 0.100 % there. The phase-noise estimate at code 3
-       and Vtune 0.4 V reads -117.13 dBc/Hz at ff_hot_low_vdd and
+       error is at most 0.103 % there. The phase-noise estimate at code 3
+       and Vtune 0.4 V reads -117.14 dBc/Hz at ff_hot_low_vdd and
        -117.82 dBc/Hz at ss_hot_rc_low, where that point lies at 1.94 to
        1.95 GHz, and was not run at the code and Vtune that give 1.895 GHz
-       there. The loop gain at ff_hot_low_vdd is 3.14, held by no row.
+       there. The loop gain at ff_hot_low_vdd is 3.12, held by no row.
    * - One-shot pulse under mismatch
      - Not run from en. The 121.6 to 174.7 ns pulse after en comes from a
        trial deck of bias, core and reference sink at the nominal sample
@@ -782,6 +798,12 @@ gap leaves open.
        bench gives 4.48 uA at tt and 4.11 to 4.83 uA over the four corners
        (``signoff sim`` of ``start_noise``, schematic). The seed was left at
        4.4 uA, and no row judges ``start_noise``.
+   * - Varactor gates' DC state
+     - Found by the wake bench from a run of the tank cell alone, driven by
+       the settled run's tank waveform, at seven trial gate levels, and the
+       final frequency is carried there through the gates' measured
+       sensitivity. No run of the whole macro lasts the 10 us or more that
+       the gates take to reach that state.
    * - Short bypass hold in the quad bench
      - The quad bench presets the one-shot's ramp to 0.73 V and trips it
        with a bench current 4 ns after the search's last move, so the bypass

@@ -266,108 +266,108 @@ specification's phase-noise row holds tt, ss_cold and ss_hot.
      - ss_hot
      - ff_hot
    * - pn_1mhz_dbc (total)
-     - -119.12
-     - -121.14
-     - -119.71
-     - -117.67
+     - -119.17
+     - -121.20
+     - -119.73
+     - -117.70
    * - frozen-point sum
-     - -120.08
-     - -122.65
-     - -120.82
-     - -118.30
+     - -120.13
+     - -122.73
+     - -120.85
+     - -118.33
    * - pair
-     - -122.29
-     - -124.98
-     - -122.76
-     - -120.46
+     - -122.35
+     - -125.08
+     - -122.81
+     - -120.49
    * - tail
-     - -128.45
-     - -132.12
-     - -132.72
-     - -126.27
+     - -128.61
+     - -132.33
+     - -132.83
+     - -126.39
    * - degeneration and bias
-     - -141.74
-     - -146.27
-     - -146.10
-     - -138.78
+     - -141.89
+     - -146.47
+     - -146.20
+     - -138.90
    * - coil
-     - -126.31
-     - -128.09
-     - -126.36
-     - -124.98
+     - -126.32
+     - -128.10
+     - -126.37
+     - -124.97
    * - tank cell
-     - -142.79
-     - -143.67
-     - -140.59
-     - -141.73
+     - -141.40
+     - -142.71
+     - -140.01
+     - -139.98
    * - follower load
-     - -147.74
-     - -149.31
-     - -147.47
-     - -146.58
+     - -147.75
+     - -149.33
+     - -147.48
+     - -146.57
    * - the rest
-     - -149.43
-     - -152.34
+     - -149.42
+     - -152.31
      - -150.51
-     - -147.65
+     - -147.62
    * - pair flicker
-     - -164.32
-     - -164.81
-     - -162.21
-     - -148.61
+     - -164.28
+     - -164.86
+     - -161.97
+     - -148.49
    * - loop filter
-     - -130.00
-     - -128.26
-     - -127.90
-     - -135.72
+     - -129.92
+     - -128.18
+     - -127.84
+     - -135.66
    * - varactor gate noise
-     - -133.82
-     - -133.64
-     - -133.38
+     - -133.80
+     - -133.63
+     - -133.39
      - -137.80
    * - pushing (lf_pn_dbc)
-     - -129.98
-     - -134.74
-     - -134.78
-     - -127.25
+     - -130.15
+     - -135.10
+     - -135.01
+     - -127.35
    * - Gamma_rms, differential
-     - 0.835
-     - 0.769
-     - 0.754
-     - 0.881
+     - 0.830
+     - 0.764
+     - 0.750
+     - 0.875
    * - Gamma_rms, common-mode
-     - 0.307
+     - 0.305
      - 0.263
-     - 0.259
-     - 0.328
+     - 0.257
+     - 0.326
    * - F over the cycle
-     - 4.11
-     - 3.40
-     - 3.45
-     - 4.55
+     - 4.03
+     - 3.33
+     - 3.42
+     - 4.47
    * - F, closed form
-     - 2.64
-     - 2.55
+     - 2.63
+     - 2.54
      - 2.42
      - 2.72
    * - raw balanced-point ratio
-     - 9.18
-     - 9.79
-     - 8.52
-     - 8.64
+     - 9.12
+     - 9.73
+     - 8.48
+     - 8.57
    * - KVCO above the gates' corner, DC (MHz/V)
-     - 110, 129
-     - 152, 169
-     - 128, 145
+     - 111, 130
+     - 154, 170
+     - 129, 146
      - 52, 65
    * - differential tank amplitude (V)
-     - 1.194
-     - 1.161
-     - 1.129
-     - 1.213
+     - 1.188
+     - 1.155
+     - 1.124
+     - 1.204
 
 Gamma peaks about 45 degrees from the zero crossings of the tank voltage,
-towards the peaks, so Gamma_rms^2 is about 0.70 at tt against the 0.5 of a
+towards the peaks, so Gamma_rms^2 is about 0.69 at tt against the 0.5 of a
 sinusoid. The pair carries more noise than the coil at every corner, mostly
 near the peaks, where the device that is on works in triode into the tail
 capacitor. The estimate depends on the tuning point through the varactor's

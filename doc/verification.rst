@@ -116,7 +116,7 @@ the whelm configuration are listed in the following table.
        release, a Vtune step of the settled run for the gates'
        sensitivity, and the tank-cell run for the gates' DC state; at
        ff_hot with vdd at 1.62 V also the wake from power-down alone
-       (``wakes = 1``) at code 7, Vtune 0.604 V (1.895 GHz) and at code 3,
+       (``wakes = 1``) at code 7, Vtune 0.62 V (1.895 GHz) and at code 3,
        Vtune 0.4 V
      - settle_ns (wakeup, wakeup_low_supply, wakeup_low_supply_nominal),
        idd_overshoot_pct (wake_overshoot), release and window of each run,
@@ -164,10 +164,10 @@ limiter, which turns Q to lead I, and the function_typical row catches it.
 ``tests/faults/tail_cap_source.patch`` connects the six tail capacitor
 units to the degeneration node in place of the tail node. The tail's noise
 at f0 and 2f0 then reaches the pair unshunted, the tail's share over the
-cycle rises from -128.45 to -119.84 dBc/Hz at tt and the estimate from
--119.12 to -117.71 dBc/Hz, and the phase_noise row catches it at tt. At
+cycle rises from -128.61 to -119.89 dBc/Hz at tt and the estimate from
+-119.17 to -117.72 dBc/Hz, and the phase_noise row catches it at tt. At
 ss_cold and ss_hot the faulty core still meets the row (-118.52 and
--118.09 dBc/Hz), so the catch rests on tt alone, by 0.29 dB.
+-118.07 dBc/Hz), so the catch rests on tt alone, by 0.28 dB.
 
 2. Extracted filter
 ===================
@@ -205,7 +205,7 @@ sample. At tt, 30 samples gave a frequency at code 3 and Vtune 1.0 V spread
 with a sigma of 1.6 MHz, a chosen Vtune sigma of 16.5 mV and a phase sigma of
 0.067 degree (``signoff sim`` of ``quad`` with 30 samples, extracted
 whelm_quad, on the first release's tank). On the present tank the frequency
-under the bypass at code 3 and Vtune 0.4 V spread with a sigma of 1.8 MHz at
+under the bypass at code 3 and Vtune 0.4 V spread with a sigma of 1.5 MHz at
 tt (CI).
 
 The statistics of the ``signoff run`` in CI are listed in the following table
@@ -224,40 +224,40 @@ where every sample landed at code 4.
      - Worst sample (dB)
    * - tt
      - 89.34
-     - 0.074
-     - 44.27
-     - 1.35
-     - 40.23
-     - 39.98
+     - 0.072
+     - 44.06
+     - 1.14
+     - 40.63
+     - 40.32
    * - ss_cold
      - 89.67
-     - 0.093
-     - 48.84
-     - 3.54
-     - 38.22
-     - 40.32
+     - 0.104
+     - 48.01
+     - 2.87
+     - 39.40
+     - 40.71
    * - ss_hot
      - 90.13
-     - 0.073
-     - 52.46
-     - 3.51
-     - 41.93
-     - 42.50
+     - 0.072
+     - 52.76
+     - 4.84
+     - 38.23
+     - 44.82
    * - ff_hot
-     - 90.00
-     - 0.053
-     - 58.44
-     - 6.21
-     - 39.82
-     - 46.93
+     - 89.99
+     - 0.047
+     - 56.03
+     - 6.05
+     - 37.87
+     - 46.60
 
 Where the mean phase lies within a few hundredths of a degree of 90, the
 image rejection of each sample is set by its random error alone and spreads
 widely in dB, so mean minus three sigma falls below the worst sample, as at
-ff_hot (sigma 6.21 dB). The stretch row (36 dB) is met at every corner, with
-2.22 dB to spare at ss_cold. The systematic error is largest at tt
+ff_hot (sigma 6.05 dB). The stretch row (36 dB) is met at every corner, with
+1.87 dB to spare at ff_hot. The systematic error is largest at tt
 (0.66 degree), while the third harmonic at the follower outputs is highest at
-ss_cold (-29.0 dB against -31.7 dB at tt, in sample 1). The statistics
+ss_cold (-28.8 dB against -31.3 dB at tt, in sample 1). The statistics
 before the previous step's bench changes and against a
 bench armed from the foot of the one-shot's ramp are in section 6.
 
@@ -321,10 +321,10 @@ are listed in the following table.
      - ss_hot_rc_low
    * - macro I/Q phase (deg)
      - 89.60
-     - 90.04
-     - 88.96
+     - 90.05
+     - 88.97
      - 89.59
-     - 89.66
+     - 89.67
    * - macro LO amplitude (V)
      - 0.939
      - 0.592
@@ -345,10 +345,10 @@ are listed in the following table.
      - 0.651
    * - startup settled stress (V)
      - 1.998
-     - 1.770
-     - 2.003
+     - 1.768
      - 2.004
-     - 1.774
+     - 2.004
+     - 1.773
    * - tune band code
      - 3
      - 7
@@ -356,47 +356,47 @@ are listed in the following table.
      - 3
      - 7
    * - tune f at Vtune 0.2 V (GHz)
-     - 1.8382
-     - 1.8451
-     - 1.8501
-     - 1.8371
-     - 1.8510
+     - 1.8359
+     - 1.8433
+     - 1.8484
+     - 1.8350
+     - 1.8491
    * - tune f at Vtune 1.6 V (GHz)
-     - 1.9595
-     - 1.9543
-     - 1.9646
-     - 1.9549
-     - 1.9591
+     - 1.9569
+     - 1.9523
+     - 1.9626
+     - 1.9524
+     - 1.9569
    * - tune largest KVCO, DC (MHz/V)
-     - 165.4
-     - 164.1
-     - 162.9
-     - 164.5
-     - 160.9
+     - 165.0
+     - 164.4
+     - 162.2
+     - 164.9
+     - 159.8
    * - wake settling (ns)
-     - 118.8
-     - 117.8
-     - 109.4
-     - 117.0
-     - 120.5
+     - 118.9
+     - 117.3
+     - 108.4
+     - 115.6
+     - 120.6
    * - wake supply overshoot (%)
-     - 6.02
-     - 2.05
-     - 1.51
-     - 2.81
-     - 5.68
+     - 5.92
+     - 2.03
+     - 1.50
+     - 2.75
+     - 5.71
    * - wake gates' DC state less vb (mV)
+     - 0.05
+     - -0.07
      - 0.02
-     - -0.02
      - 0.02
-     - 0.03
-     - -0.05
+     - -0.04
    * - wake gate offset (MHz)
-     - 0.30
+     - 0.31
      - 0.57
-     - 0.46
+     - 0.42
      - 0.22
-     - 0.60
+     - 0.59
    * - pd current (uA)
      - 0.671
      - 0.781
@@ -404,17 +404,17 @@ are listed in the following table.
      - 0.628
      - 0.697
    * - quad I/Q phase, nominal (deg)
-     - 89.64
+     - 89.63
      - 90.08
      - 89.09
-     - 89.65
-     - 89.70
+     - 89.63
+     - 89.71
    * - quad image rejection, nominal (dB)
-     - 49.94
-     - 61.69
-     - 41.95
-     - 49.96
-     - 51.55
+     - 49.68
+     - 61.62
+     - 41.98
+     - 49.64
+     - 51.68
    * - quad band code
      - 3
      - 5
@@ -422,55 +422,55 @@ are listed in the following table.
      - 3
      - 5
    * - quad Vtune (V)
-     - 0.723
-     - 0.332
+     - 0.739
+     - 0.348
      - 0.400
-     - 0.767
-     - 0.260
+     - 0.783
+     - 0.277
    * - model phase noise at 1 MHz (dBc/Hz)
-     - -122.26
-     - -117.13
-     - -118.22
-     - -120.42
-     - -117.80
+     - -122.35
+     - -117.14
+     - -118.25
+     - -120.45
+     - -117.82
    * - model mid-tune frequency error (%)
+     - 0.099
+     - 0.103
      - 0.095
-     - 0.105
-     - 0.097
-     - 0.058
-     - 0.053
+     - 0.062
+     - 0.051
    * - model tail noise through pushing (dBc/Hz)
-     - -134.98
-     - -127.65
-     - -127.03
-     - -131.09
-     - -128.84
+     - -135.12
+     - -127.73
+     - -127.06
+     - -131.16
+     - -128.90
    * - loop_gain, code 7, Vtune 0.2 V
-     - 3.91
-     - 3.13
-     - 4.20
+     - 3.90
+     - 3.12
+     - 4.19
      - 3.86
      - 3.61
 
 Every locked row was met at every crossing except the phase-noise estimate,
-which reads -117.13 dBc/Hz at ff_hot_low_vdd and -117.82 dBc/Hz at
+which reads -117.14 dBc/Hz at ff_hot_low_vdd and -117.82 dBc/Hz at
 ss_hot_rc_low against the -118 dBc/Hz that the row holds at tt, ss_cold and
 ss_hot. The model bench takes it at code 3 and Vtune 0.4 V at every corner,
-which at these two corners lies at 1.941 and 1.949 GHz, not at 1.895 GHz,
-with Gamma_rms of 0.86 and 0.84 and the pair at -120.3 and -121.1 dBc/Hz.
-The estimate was not run at the code and Vtune that give 1.895 GHz there
-(code 5 near 0.33 and 0.26 V in the quad bench). At ff_hot_low_vdd, ff_cold
-and ss_hot_rc_low the tune search takes code 7, the last one, which still
-leaves 19 to 25 MHz under 1.87 GHz at Vtune 0.2 V. The same run also took
-the wake from power-down at 1.62 V, code 7, Vtune 0.604 V and code 3, Vtune
-0.4 V at each crossing, as the rows wakeup_low_supply and
-wakeup_low_supply_nominal do at ff_hot. Every such wake settled within
-117.8 to 157.2 ns, with the gates' DC state within 0.15 mV of vb.
+which at these two corners lies at 1.942 and 1.950 GHz, not at
+1.895 GHz. The estimate was not run at the code and Vtune that give
+1.895 GHz there (code 5 near 0.35 and 0.28 V in the quad bench). At
+ff_hot_low_vdd, ff_cold and ss_hot_rc_low the tune search takes code 7, the
+last one, which still leaves 21 to 27 MHz under 1.87 GHz at Vtune 0.2 V.
+The same run also took the wake from power-down at 1.62 V, code 7, Vtune
+0.62 V and code 3, Vtune 0.4 V at each crossing, as the rows
+wakeup_low_supply and wakeup_low_supply_nominal do at ff_hot. Every such
+wake settled within 117.3 to 156.3 ns, with the gates' DC state within
+0.12 mV of vb.
 
 The quad bench ran 30 samples at the lowest and highest RC of the crossings
 (``make crossings_mismatch``), where the crossings configuration holds its
 own row image_rejection_crossings (at least 30 dB, mean minus three sigma).
-On the present tank and core it gave 38.70 dB at ff_cold and 39.68 dB at
+On the present tank and core it gave 38.76 dB at ff_cold and 39.69 dB at
 ss_cold_high_vdd, both above the 36 dB stretch as well.
 
 The first crossing run found one block that stopped working. At
@@ -508,24 +508,24 @@ the extracted whelm_quad).
      - Settled forward bias (V)
      - Wake-up peak, forward bias (V)
    * - tt
-     - 1.917
+     - 1.915
      - varactor xmvar_n, VGB with the channel off, code 0, 1.6 V
-     - 0.052 (gate reset switch xmsw_n)
-     - 1.896, 0.044
+     - 0.022 (bank switch xmb1_p)
+     - 1.910, 0.044
    * - ss_cold
-     - 1.740
+     - 1.741
      - varactor xmvar_n, VGB, code 0, 1.6 V
-     - 0.049 (xmsw_n)
-     - 1.728, 0.049
+     - 0.021 (xmb0_p)
+     - 1.739, 0.049
    * - ss_hot
-     - 1.744
+     - 1.746
      - varactor xmvar_p, VGB, code 0, 1.6 V
-     - 0.039 (xmsw_p)
-     - 1.731, 0.039
+     - 0.028 (xmb0_p)
+     - 1.742, 0.039
    * - ff_hot
      - 2.011
      - varactor xmvar_p, VGB, code 0, 1.6 V
-     - 0.030 (xmsw_n)
+     - 0.026 (xmb2_p)
      - 2.030 (bias detector xmdet, VGD), 0.047
 
 The largest VGS, VGD and VDS at ff_hot belong to the bank switch of bit 2
@@ -534,7 +534,7 @@ which sees the supply on its gate, and to the bias cell's logic, which sees
 it from drain to source. Before the varactors were AC-coupled the varactor
 VGS reached 2.363 V at ff_hot and 2.173 V at tt, the off bank switches
 2.465 V and the PMOS holders' drains 0.485 V over their n-well (the startup
-bench on the previous tank, ff_hot). The wake-up peaks stay within 0.019 V
+bench on the previous tank, ff_hot). The wake-up peaks stay within 0.028 V
 of the settled ones (the wake_stress row allows 0.1 V).
 
 The same figures at the five crossing corners are listed in the following
@@ -554,25 +554,25 @@ table (``make crossings``, extracted whelm_quad).
      - 0.020
      - 2.029 (bias detector xmdet, VGD), 0.047
    * - ff_hot_low_vdd
-     - 1.770
+     - 1.768
      - varactor xmvar_n, VGB, code 0, 1.6 V
      - 0.027 (bank switch xmb2_p)
-     - 1.764, 0.040
+     - 1.762, 0.040
    * - ff_cold
-     - 2.003
+     - 2.004
      - varactor xmvar_n, VGB, code 0, 1.6 V
      - 0.015 (xmb2_p)
      - 2.030 (xmdet, VGD), 0.047
    * - ff_cold_rc_high
      - 2.004
      - varactor xmvar_n, VGB, code 0, 1.6 V
-     - 0.015 (bank switch xmb0_p)
+     - 0.015 (bank switch xmb0_n)
      - 2.030 (xmdet, VGD), 0.047
    * - ss_hot_rc_low
-     - 1.774
-     - varactor xmvar_n, VGB, code 0, 1.6 V
+     - 1.773
+     - varactor xmvar_p, VGB, code 0, 1.6 V
      - 0.028 (xmb2_p)
-     - 1.769, 0.039
+     - 1.768, 0.039
 
 At 1.98 V the bias cell's one-shot detector reaches 2.03 V from gate to drain
 during the wake-up, 0.02 to 0.03 V over the settled peak, within the 0.1 V
@@ -816,6 +816,14 @@ core-seconds and 8 min 45 s in a clean clone on the same host, 103.6 % of
 3,118, against 3,941 core-seconds for ``signoff run signoff/whelm.toml``
 alone before these two changes (same host, not a clean clone).
 
+The gate reset's change added the tank-cell run of the gates' DC state to
+every wake and the two wakes at 1.62 V, and the reset's 30 ns relaxation
+under the bypass cost the quad search a point a sample at ff_hot until its
+stop under the bypass widened from 4 to 6 MHz. On a second host of the same
+kind, where the previous landing took 4,145 and 4,453 core-seconds in two
+clean-clone runs, the whole of ``.ci/run`` now takes 4,086 core-seconds and
+11 min 43 s.
+
 7. Phase noise over the cycle
 =============================
 
@@ -833,109 +841,109 @@ following table, in dBc/Hz (model, CI run).
      - ss_hot
      - ff_hot
    * - pn_1mhz_dbc (total)
-     - -119.12
-     - -121.14
-     - -119.71
-     - -117.67
+     - -119.17
+     - -121.20
+     - -119.73
+     - -117.70
    * - frozen-point sum
-     - -120.08
-     - -122.65
-     - -120.82
-     - -118.30
+     - -120.13
+     - -122.73
+     - -120.85
+     - -118.33
    * - pair
-     - -122.29
-     - -124.98
-     - -122.76
-     - -120.46
+     - -122.35
+     - -125.08
+     - -122.81
+     - -120.49
    * - tail
-     - -128.45
-     - -132.12
-     - -132.72
-     - -126.27
+     - -128.61
+     - -132.33
+     - -132.83
+     - -126.39
    * - degeneration and bias
-     - -141.74
-     - -146.27
-     - -146.10
-     - -138.78
+     - -141.89
+     - -146.47
+     - -146.20
+     - -138.90
    * - coil
-     - -126.31
-     - -128.09
-     - -126.36
-     - -124.98
+     - -126.32
+     - -128.10
+     - -126.37
+     - -124.97
    * - tank cell
-     - -142.79
-     - -143.67
-     - -140.59
-     - -141.73
+     - -141.40
+     - -142.71
+     - -140.01
+     - -139.98
    * - follower load
-     - -147.74
-     - -149.31
-     - -147.47
-     - -146.58
+     - -147.75
+     - -149.33
+     - -147.48
+     - -146.57
    * - the rest
-     - -149.43
-     - -152.34
+     - -149.42
+     - -152.31
      - -150.51
-     - -147.65
+     - -147.62
    * - pair flicker
-     - -164.32
-     - -164.81
-     - -162.21
-     - -148.61
+     - -164.28
+     - -164.86
+     - -161.97
+     - -148.49
    * - loop filter
-     - -130.00
-     - -128.26
-     - -127.90
-     - -135.72
+     - -129.92
+     - -128.18
+     - -127.84
+     - -135.66
    * - varactor gate noise
-     - -133.82
-     - -133.64
-     - -133.38
+     - -133.80
+     - -133.63
+     - -133.39
      - -137.80
    * - pushing (lf_pn_dbc)
-     - -129.98
-     - -134.74
-     - -134.78
-     - -127.25
+     - -130.15
+     - -135.10
+     - -135.01
+     - -127.35
    * - Gamma_rms, differential
-     - 0.835
-     - 0.769
-     - 0.754
-     - 0.881
+     - 0.830
+     - 0.764
+     - 0.750
+     - 0.875
    * - Gamma_rms, common-mode
-     - 0.307
+     - 0.305
      - 0.263
-     - 0.259
-     - 0.328
+     - 0.257
+     - 0.326
    * - F over the cycle
-     - 4.11
-     - 3.40
-     - 3.45
-     - 4.55
+     - 4.03
+     - 3.33
+     - 3.42
+     - 4.47
    * - F, closed form
-     - 2.64
-     - 2.55
+     - 2.63
+     - 2.54
      - 2.42
      - 2.72
    * - raw balanced-point ratio
-     - 9.18
-     - 9.79
-     - 8.52
-     - 8.64
+     - 9.12
+     - 9.73
+     - 8.48
+     - 8.57
    * - KVCO above the gates' corner, DC (MHz/V)
-     - 110, 129
-     - 152, 169
-     - 128, 145
+     - 111, 130
+     - 154, 170
+     - 129, 146
      - 52, 65
    * - differential tank amplitude (V)
-     - 1.194
-     - 1.161
-     - 1.129
-     - 1.213
+     - 1.188
+     - 1.155
+     - 1.124
+     - 1.204
 
-The row (at most -118 dBc/Hz at tt, ss_cold and ss_hot) is met with 1.12 dB
-to spare at tt, 3.14 dB at ss_cold and 1.71 dB at ss_hot. ff_hot is printed
-and not held; it reads -117.67 dBc/Hz, because the swing and Gamma_rms are
+The row (at most -118 dBc/Hz at tt, ss_cold and ss_hot) is met with 1.17 dB
+to spare at tt, 3.20 dB at ss_cold and 1.73 dB at ss_hot. ff_hot is printed
+and not held; it reads -117.70 dBc/Hz, because the swing and Gamma_rms are
 largest there. The pair's share is the largest at every corner. Of the core
 candidates of WHELM failures, section 9, only the doubled tail capacitor
 bought more than a few tenths of a decibel, and the rest came from the

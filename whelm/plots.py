@@ -408,8 +408,9 @@ def plot_wake(wake, run, out):
                              f"code {wake['code']}, Vtune {wake['vtune']:.1f} V", fontsize=10)
     footnote = (f"Source: {wake['source']}, whole macro (wake bench, run from power-down). "
                 "Per-cycle values of the I and Q differential outputs, frequency averaged "
-                "over 4 cycles. Dotted lines: 90 % of settled amplitude, 0.1 % of settled "
-                f"frequency, settled current. Run folder {run}.")
+                "over 4 cycles. Dotted lines: 90 % of settled amplitude, 0.1 % of the "
+                "frequency at the varactor gates' DC state, settled current. "
+                f"Run folder {run}.")
     return save(figure, out / f"wake_{wake['corner']}.png", footnote)
 
 

@@ -72,32 +72,32 @@ caught.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| LO frequency at code 3, Vtune 0.4 V (GHz) | | 1.8942 | 1.8780 | 1.8545 | 1.9188 |
-| I/Q phase, macro (deg) | 87 to 93 at tt | 89.35 | 89.74 | 90.14 | 89.97 |
-| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.814 | 0.857 | 0.884 | 0.676 |
-| Tank amplitude (V peak diff.) | | 1.191 | 1.154 | 1.120 | 1.211 |
+| LO frequency at code 3, Vtune 0.4 V (GHz) | | 1.8944 | 1.8778 | 1.8541 | 1.9194 |
+| I/Q phase, macro (deg) | 87 to 93 at tt | 89.37 | 89.76 | 90.15 | 89.98 |
+| LO amplitude, smaller of I and Q (V peak diff.) | >= 0.4 | 0.813 | 0.857 | 0.883 | 0.675 |
+| Tank amplitude (V peak diff.) | | 1.185 | 1.148 | 1.115 | 1.203 |
 | Supply current (mA) | <= 40 at tt | 23.06 | 21.41 | 21.79 | 24.23 |
-| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.809 | 0.851 | 0.877 | 0.674 |
+| Start-up, smallest LO amplitude (V) | >= 0.4 | 0.808 | 0.851 | 0.876 | 0.673 |
 | Band code used for tuning | | 4 | 3 | 3 | 6 |
-| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.855 | 1.848 | 1.832 | 1.854 |
-| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.971 | 1.955 | 1.942 | 1.973 |
-| Largest KVCO, DC (MHz/V) | <= 250 | 162.3 | 174.8 | 161.8 | 157.6 |
-| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.23 | 38.22 | 41.93 | 39.82 |
-| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 149.8 | 178.1 | 174.1 | 126.1 |
-| Supply overshoot at wake-up (%) | <= 10 | 4.96 | 6.05 | 7.47 | 1.58 |
+| Frequency at Vtune 0.2 V (GHz) | <= 1.87 | 1.855 | 1.847 | 1.832 | 1.854 |
+| Frequency at Vtune 1.6 V (GHz) | >= 1.92 | 1.972 | 1.955 | 1.942 | 1.975 |
+| Largest KVCO, DC (MHz/V) | <= 250 | 163.4 | 176.3 | 162.7 | 159.7 |
+| Image rejection, quad bench (dB) | >= 30 (36 stretch) | 40.63 | 39.40 | 38.23 | 37.87 |
+| Wake-up to 0.1 % and 90 % (ns) | <= 200 | 117.7 | 156.3 | 130.0 | 101.5 |
+| Wake-up at 1.62 V, code 7 and Vtune 0.62 V, code 3 and 0.4 V (ns) | <= 200 at ff_hot | | | | 120.7, 117.3 |
+| Supply overshoot at wake-up (%) | <= 10 | 5.14 | 6.08 | 7.49 | 1.60 |
 | Power-down current, codes 0 and 7 (uA) | <= 5 at ff_hot | | | | 1.046 |
-| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -119.12 | -121.14 | -119.71 | -117.67 |
-| Model mid-tune frequency error (%) | <= 0.5 | 0.010 | 0.086 | 0.101 | 0.084 |
-| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -130.0 | -134.7 | -134.8 | -127.3 |
-| Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.21 | |
-| Largest settled device voltage (V) | <= 2.05 | 1.917 | 1.740 | 1.744 | 2.011 |
-| Largest settled junction forward bias (V) | <= 0.3 | 0.052 | 0.049 | 0.038 | 0.029 |
+| Phase noise at 1 MHz, model (dBc/Hz) | <= -118 at tt and ss (-123 stretch) | -119.17 | -121.20 | -119.73 | -117.70 |
+| Model mid-tune frequency error (%) | <= 0.5 | 0.012 | 0.083 | 0.101 | 0.085 |
+| Low-frequency tail noise through pushing (dBc/Hz) | <= -126 at tt and ss | -130.2 | -135.1 | -135.0 | -127.3 |
+| Core loop gain, code 7, Vtune 0.2 V | >= 3 at ss_hot | | | 3.20 | |
+| Largest settled device voltage (V) | <= 2.05 | 1.915 | 1.741 | 1.746 | 2.011 |
+| Largest settled junction forward bias (V) | <= 0.3 | 0.022 | 0.021 | 0.028 | 0.026 |
 
-The image-rejection statistic now meets the 36 dB stretch row at every
-corner, where the previous tank and core gave 33.2 and 32.1 dB at ss_hot and
-ff_hot. The samples' spread in dB fell from 7.58 to 3.51 dB at ss_hot, where
-the mean phase moved from 90.06 to 90.13 degrees, and from 8.21 to 6.21 dB
-at ff_hot.
+The image-rejection statistic meets the 36 dB stretch row at every corner,
+with 1.87 dB to spare at ff_hot. Every wake is judged against the frequency
+at the varactor gates' DC state, which lies within 0.12 mV of vb at every
+corner, and the two wake-up rows at ff_hot and 1.62 V are the project's own.
 
 The drawn block's own configuration, `signoff/whelm_quad.toml`, ended SIGNOFF
 PASS in the same run. Its figures are listed in the following table.
@@ -116,7 +116,7 @@ pair's noise near the peaks of the swing. Every 1.8 V device stays within
 2.05 V between its terminals in the settled oscillation and has no junction
 forward-biased by more than 0.3 V (rows device_stress and junction_forward,
 start-up bench, every corner). The tuning port has a DC slope and, above the
-varactor gates' corner near 11 kHz, a slope 0.85 to 0.9 times as large
+varactor gates' corner near 11 kHz, a slope 0.88 to 0.91 times as large
 (datasheet, section 4).
 
 ## 3. Set-up and use
@@ -167,13 +167,17 @@ The whole of `.ci/run` was timed with `/usr/bin/time` (user plus system) in a
 clean clone with an empty HOME, on one host (AMD EPYC, CPU family 25 model 1,
 8 cores under KVM), before and after the sign-off was shortened, and again
 once the tank was AC-coupled and the phase noise taken over the cycle. The
-figures are listed in the following table.
+varactor gate reset's change was timed on another host of the same kind,
+where the previous landing ran twice for comparison. The figures are listed
+in the following table.
 
-| Run | Core-seconds | Wall time on 8 cores |
-|---|---|---|
-| `.ci/run` before the shortening | 7,929 | 20 min 25 s |
-| `.ci/run` after the shortening | 3,118 (39.3 %) | 8 min 34 s |
-| `.ci/run` now | 3,229 (103.6 % of 3,118) | 8 min 45 s |
+| Run | Host | Core-seconds | Wall time on 8 cores |
+|---|---|---|---|
+| `.ci/run` before the shortening | first | 7,929 | 20 min 25 s |
+| `.ci/run` after the shortening | first | 3,118 (39.3 %) | 8 min 34 s |
+| `.ci/run` with the AC-coupled tank | first | 3,229 (103.6 % of 3,118) | 8 min 45 s |
+| the same, run again | second | 4,145 and 4,453 | 11 min 26 s, 12 min 21 s |
+| `.ci/run` now | second | 4,086 (91.8 to 98.6 % of the two) | 11 min 43 s |
 
 The time of each bench was measured before the shortening and after it as
 the sum of its runs' times in the CI runs. Now it was measured with
@@ -194,11 +198,15 @@ listed in the following table.
 | loop_gain | 1 | 1 | 4 | ss_hot |
 | filter | 45 | 40 | about 40 | tt, ss_cold, ff_hot, drawn block |
 
-The quad bench is about half of the sign-off, at some 13 s a sample (20 to
-45 ns of transient at a 4 ps step). It now trips the bias one-shot with a
+The tank-cell run that finds the varactor gates' DC state adds about 4
+core-seconds to each wake run, and the two wakes at 1.62 V about 33
+core-seconds each (`signoff sim` on the second host). The quad bench is
+about half of the sign-off, at some 13 s a sample (20 to 45 ns of transient
+at a 4 ps step). It now trips the bias one-shot with a
 bench current once its search has held Vtune for 4 ns, which paid for the
 model bench's phase noise over the cycle. The budget is at most 110 % of the
-3,118 core-seconds after the shortening, on the same host. A slower host of
+3,118 core-seconds after the shortening, on the same host, and the second
+host ran the previous landing 1.33 to 1.43 times slower than the first. A slower host of
 this kind took 21,883 core-seconds for the version before the shortening,
 2.8 times this host's, so the present sign-off needs about 9,000
 core-seconds there, some 75 minutes on two cores against CI's 120. `start_noise`

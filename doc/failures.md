@@ -287,6 +287,16 @@ from a tank-cell run at trial gate levels, carries the settled frequency
 there through the gates' measured sensitivity, and judges every wake
 against that frequency.
 
+5.9 A wider stop held a code at its end. Under the bypass the gates now relax
+over 30 ns, so the quad search's points there are still moving, and a 4 MHz
+stop cost ff_hot one more point a sample. With a 6 MHz stop, 4 of 30
+samples at ff_cold took code 4 at Vtune 0.2 V 5.9 to 6 MHz above the
+target, and the search after the release stayed at 0.2 V, 4.4 to 5.8 MHz
+above 1895 MHz, and failed with too_many_steps (crossings mismatch run). A
+point at an end of the range that needs Vtune beyond it now has to lie
+within the final 1 MHz, so the code moves on, and all 30 samples at ff_cold
+passed (38.76 dB).
+
 ## 6. Model
 
 6.1 Pure-sine swing put the model 1.4 % low. With every block driven by a
@@ -494,6 +504,13 @@ twentieth of the resistor, so the gates settle within 3 mV of vb there,
 where the narrower standard-threshold switch of 8.3 had failed. The closed
 path's pull on the frequency fell from 0.27 to 0.44 % to 0.06 to 0.12 %,
 so the quad search under the bypass now aims 0.09 % high.
+
+8.12 The new reset moved the tuning. The wider switch behind 8.6 kOhm shows
+the tank less of its node's capacitance, and every corner ran 2.0 to 2.6 MHz
+higher at code 3 and Vtune 0.4 V. At ff_hot some quad samples at code 4 then
+needed a Vtune below 0.2 V. The fixed capacitance grew from 16 to 16.09 um a
+side, which put the wake bench's settled frequency within 0.6 MHz of its
+value before the change at tt and ff_hot.
 
 ## 9. Core against the noise over the cycle
 
