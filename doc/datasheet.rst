@@ -63,7 +63,8 @@ The top cell is ``whelm``. Its pins are listed in the following table.
      - 50 uA sunk from the pin
    * - en
      - in
-     - enable, active high, CMOS levels
+     - enable, active high, CMOS levels, held low until vdd is within 1.62
+       to 1.98 V
    * - vtune
      - in
      - 0.2 to 1.6 V, through the loop filter's 1 kOhm
@@ -692,6 +693,14 @@ at 156.3 ns at most (ss_cold) and at 120.7 and 117.3 ns at ff_hot and
 lies within 4.4 mV of vb, 0.57 MHz of frequency. The supply current per LO
 cycle rises to its settled value with at most 7.49 % overshoot, most of it
 the 10.8 pF tail capacitor charging through the pair.
+
+The wake-up time holds from a rising edge of en once vdd is within 1.62 to
+1.98 V, so en is held low until the supply has settled. The one-shot's ramp
+starts with en, so an en tied to vdd, or raised with it, lets the one-shot
+release while the bias is still settling, and the vbn_core low-pass keeps
+the remaining error on the tail. The frequency then settles with that
+low-pass's time constant, some 85 us (2 MOhm into the 21.6 pF of MIM and
+about 21 pF of tail gates), rather than within 200 ns.
 
 The wake from power-down at tt is shown below.
 

@@ -418,8 +418,8 @@ this release.
 
 The architecture's sections 5 to 13, revised after V1 to V12, were read by a
 reviewer who had no part in them. Its findings are Q1 to Q5, each fixed in
-the plan before the circuits changed. Q6 was found later by a run of the
-built macro.
+the plan before the circuits changed. Q6 and Q7 were found later by runs of
+the built macro.
 
 .. list-table::
    :header-rows: 1
@@ -495,3 +495,11 @@ built macro.
      - serious
      - Standard-threshold reset behind 8.6 kOhm.
      - The wakeup_low_supply rows.
+   * - Q7
+     - With en tied to vdd the one-shot releases before the bias settles,
+       and the frequency then settles with the 85 us of the vbn_core
+       low-pass, while the datasheet gave the 200 ns wake-up from any
+       rising en.
+     - moderate
+     - en is held low until vdd is in range.
+     - Datasheet, sections 2 and 7.

@@ -49,7 +49,7 @@ following table.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | in | 50 uA sunk from the pin |
-| en | in | enable, active high, CMOS levels |
+| en | in | enable, active high, CMOS levels, held low until vdd is within 1.62 to 1.98 V |
 | vtune | in | 0.2 to 1.6 V, through the loop filter's 1 kOhm |
 | b0, b1, b2 | in | band code, binary; a higher code lowers the frequency |
 | lo_ip, lo_in | out | I, differential CML, into one mixer switch pair |
