@@ -250,7 +250,7 @@ def wake_runs(folder):
     return WAKES[:int(count)]
 
 
-def unsettled(time, diff, enable, final_freq, period, run):
+def unsettled(time, diff, final_freq, period, run):
     """Error that states how far the end of an unsettled wake lies from its final frequency."""
     try:
         end = measure.frequency(time, diff, time[-1] - (FINAL_CYCLES + 0.5) * period, time[-1],
@@ -286,7 +286,7 @@ def wake(folder, runs, finals, idd_settled):
             except measure.MeasureError as error:
                 if "not settled" not in str(error):
                     raise
-                raise unsettled(time, diff, enable, finals[name][0], period, run) from None
+                raise unsettled(time, diff, finals[name][0], period, run) from None
         _, settle[run] = measure.worst(chain_settle, "max")
         emit(f"settle_{run}_ns", settle[run] * 1e9)
 

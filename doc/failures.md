@@ -297,6 +297,16 @@ point at an end of the range that needs Vtune beyond it now has to lie
 within the final 1 MHz, so the code moves on, and all 30 samples at ff_cold
 passed (38.76 dB).
 
+5.10 First tank-cell decks for the gates' DC state. Gates held through
+1 uH rang with their 3.4 pF for tens of nanoseconds, and the hold's mean
+current read tens of nanoamperes off. Gates forced by voltage sources
+carried the full capacitive current, some 18 mA peak, whose mean over whole
+cycles read 0.2 to 0.8 uA off at a 2 ps step. A drive that started at the
+tank's peak charged each gate some 0.45 V off vb, as in 8.7. The deck now grows
+the drive from the tank's DC over 2 ns, starts the floating gates at each
+trial level by an initial condition, and reads the mean current from vb,
+the gates' only DC path, which is clean to a fraction of a nanoampere.
+
 ## 6. Model
 
 6.1 Pure-sine swing put the model 1.4 % low. With every block driven by a
