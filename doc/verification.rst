@@ -821,8 +821,9 @@ every wake and the two wakes at 1.62 V, and the reset's 30 ns relaxation
 under the bypass cost the quad search a point a sample at ff_hot until its
 stop under the bypass widened from 4 to 6 MHz. On a second host of the same
 kind, where the previous landing took 4,145 and 4,453 core-seconds in two
-clean-clone runs, the whole of ``.ci/run`` now takes 4,086 core-seconds and
-11 min 43 s.
+clean-clone runs, the whole of ``.ci/run`` now takes 4,086 and 4,269
+core-seconds (11 min 43 s and 12 min 33 s) in two such runs, with the same
+figures.
 
 7. Phase noise over the cycle
 =============================

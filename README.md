@@ -177,7 +177,7 @@ in the following table.
 | `.ci/run` after the shortening | first | 3,118 (39.3 %) | 8 min 34 s |
 | `.ci/run` with the AC-coupled tank | first | 3,229 (103.6 % of 3,118) | 8 min 45 s |
 | the same, run again | second | 4,145 and 4,453 | 11 min 26 s, 12 min 21 s |
-| `.ci/run` now | second | 4,086 (91.8 to 98.6 % of the two) | 11 min 43 s |
+| `.ci/run` now | second | 4,086 and 4,269 (91.8 to 103.0 % of the two above) | 11 min 43 s, 12 min 33 s |
 
 The time of each bench was measured before the shortening and after it as
 the sum of its runs' times in the CI runs. Now it was measured with
